@@ -1,0 +1,8 @@
+//! ablat: generators and views of pulsed and single-phase flip-flops for the
+//! SKY130 high-speed row.
+
+pub mod build;
+pub mod cdl;
+pub mod cells;
+pub mod draw;
+pub mod template;
