@@ -151,3 +151,42 @@ pub fn mcon(cell: &mut Cell, x: i64, y: i64, horizontal: bool) -> Rect {
     cell.rect(Layer::Met1, landing);
     landing
 }
+
+/// Replaces npc shapes that stand closer than the kit's npc spacing
+/// (0.27 um) with the rectangle that holds each such group. Magic bridges
+/// such gaps itself when it writes GDS, and the hull contains its result.
+pub fn merge_npc(cell: &mut Cell) {
+    const NPC_SPACE: i64 = 270;
+    let mut groups: Vec<Rect> = Vec::new();
+    let mut rest = Vec::new();
+    for (layer, shape) in cell.shapes.drain(..) {
+        match (layer, &shape) {
+            (Layer::Npc, geometry::Shape::Rect(rect)) => groups.push(*rect),
+            _ => rest.push((layer, shape)),
+        }
+    }
+    let near = |a: &Rect, b: &Rect| {
+        let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
+        let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
+        dx * dx + dy * dy < NPC_SPACE * NPC_SPACE
+    };
+    let mut merged = true;
+    while merged {
+        merged = false;
+        'outer: for i in 0..groups.len() {
+            for j in i + 1..groups.len() {
+                if near(&groups[i], &groups[j]) {
+                    let hull = groups[i].hull(&groups[j]);
+                    groups.swap_remove(j);
+                    groups[i] = hull;
+                    merged = true;
+                    break 'outer;
+                }
+            }
+        }
+    }
+    cell.shapes = rest;
+    for rect in groups {
+        cell.rect(Layer::Npc, rect);
+    }
+}

@@ -5,4 +5,5 @@ pub mod build;
 pub mod cdl;
 pub mod cells;
 pub mod draw;
+pub mod rows;
 pub mod template;
