@@ -40,22 +40,6 @@ MACRO ab_dfxtp_tspc_1
                 RECT 0.000 -0.245 9.120 0.245 ;
         END
     END VGND
-    PIN VNB
-        DIRECTION INOUT ;
-        USE GROUND ;
-        PORT
-            LAYER met1 ;
-                RECT 0.000 0.000 0.250 0.250 ;
-        END
-    END VNB
-    PIN VPB
-        DIRECTION INOUT ;
-        USE POWER ;
-        PORT
-            LAYER met1 ;
-                RECT 0.000 3.080 0.250 3.330 ;
-        END
-    END VPB
     PIN VPWR
         DIRECTION INOUT ;
         USE POWER ;

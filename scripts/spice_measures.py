@@ -4,7 +4,8 @@
 import re
 import sys
 
-BLOCK = re.compile(r"^Measurements for .* Analysis$")
+BLOCK_START = re.compile(r"^Measurements for .* Analysis$")
+BLOCK_END = re.compile(r"^Total analysis time")
 MEASURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^({NUMBER})(?:\s+[a-z]+=\s*{NUMBER})*$")
@@ -18,7 +19,6 @@ def read_measures(path):
     values = {}
     problems = []
     in_block = False
-    block_started = False
     with open(path, errors="replace") as log:
         for line_number, line in enumerate(log, 1):
             line = line.strip()
@@ -27,16 +27,15 @@ def read_measures(path):
                 problems.append(f"{where}: ngspice error: {line}")
                 continue
 
-            # ngspice prints a title, a blank line, then one measure a line up to the next blank line
-            if BLOCK.match(line):
-                in_block, block_started = True, False
+            # measures run from the block title to the analysis time that ngspice prints after them
+            if BLOCK_START.match(line):
+                in_block = True
                 continue
-            if not in_block:
+            if BLOCK_END.match(line):
+                in_block = False
                 continue
-            if not line:
-                in_block = not block_started
+            if not in_block or not line:
                 continue
-            block_started = True
 
             measure = MEASURE.match(line)
             value = VALUE.match(measure.group(2)) if measure else None

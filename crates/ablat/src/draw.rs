@@ -71,14 +71,14 @@ pub fn frame(cell: &mut Cell, template: &Template) {
 }
 
 /// Supply and well pins, which follow the signal pins in the kit's port order
-/// (VGND VNB VPB VPWR). The rail pins cover the rail inside the outline; VNB
-/// and VPB are labels on the substrate and the nwell, and the LEF gives them
-/// the platform's met1 squares at the cell's left corners.
+/// (VGND VNB VPB VPWR). The rail pins cover the rail inside the outline. VNB
+/// and VPB are labels on the substrate and the nwell, as in the kit's GDS.
+/// They have no shape in the LEF: the platform's technology LEF has no well
+/// layers, and its own cells' met1 squares for them lie on the rails' metal.
 pub fn supply_pins(cell: &Cell, template: &Template) -> Vec<Pin> {
     let width = cell.width;
     let height = template.site.height;
     let rails = &template.rails;
-    let square = 250;
     let vgnd_inside = Rect::new(0, 0, width, rails.met1_vgnd[1]);
     let vpwr_inside = Rect::new(0, rails.met1_vpwr[0], width, height);
     let vgnd = Rect::new(0, rails.met1_vgnd[0], width, rails.met1_vgnd[1]);
@@ -98,7 +98,7 @@ pub fn supply_pins(cell: &Cell, template: &Template) -> Vec<Pin> {
             direction: Direction::Inout,
             pin_use: PinUse::Ground,
             label: vgnd_inside,
-            shapes: vec![Rect::new(0, 0, square, square)],
+            shapes: Vec::new(),
         },
         Pin {
             name: "VPB".into(),
@@ -106,7 +106,7 @@ pub fn supply_pins(cell: &Cell, template: &Template) -> Vec<Pin> {
             direction: Direction::Inout,
             pin_use: PinUse::Power,
             label: vpwr_inside,
-            shapes: vec![Rect::new(0, height - square, square, height)],
+            shapes: Vec::new(),
         },
         Pin {
             name: "VPWR".into(),

@@ -290,8 +290,8 @@ fn draw_row(
             continue;
         }
         let (gx0, gx1) = spans[index];
-        let mut left = diffusion_reach(columns, spans, index, polarity, -1, &node_of)?;
-        let mut right = diffusion_reach(columns, spans, index, polarity, 1, &node_of)?;
+        let mut left = diffusion_reach(columns, spans, index, -1, &node_of)?;
+        let mut right = diffusion_reach(columns, spans, index, 1, &node_of)?;
         if matches!(gate_of(column), Some(Gate::Device(_))) {
             let own = y1 - y0;
             let narrower = |step: isize| -> bool {
@@ -386,7 +386,6 @@ fn diffusion_reach(
     columns: &[Column],
     spans: &[(i64, i64)],
     gate: usize,
-    polarity: Polarity,
     step: isize,
     node_of: &dyn Fn(&Column) -> Option<Node>,
 ) -> Result<i64, String> {

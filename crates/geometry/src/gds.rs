@@ -85,3 +85,59 @@ pub fn write(cell: &Cell, path: &Path) -> Result<(), Error> {
         .save(path)
         .map_err(|error| Error::new(format!("cannot write {}: {error}", path.display())))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{Direction, Pin, PinUse};
+
+    fn cell() -> Cell {
+        let mut cell = Cell::new("ab_probe", 480, 3330);
+        cell.rect(Layer::Met1, Rect::new(0, -245, 480, 245));
+        cell.pins.push(Pin {
+            name: "VGND".into(),
+            layer: PinLayer::Met1,
+            direction: Direction::Inout,
+            pin_use: PinUse::Ground,
+            label: Rect::new(0, 0, 480, 245),
+            shapes: vec![Rect::new(0, -245, 480, 245)],
+        });
+        cell
+    }
+
+    fn bytes(cell: &Cell) -> Vec<u8> {
+        let mut out = Vec::new();
+        library(&[cell]).unwrap().write(&mut out).unwrap();
+        out
+    }
+
+    #[test]
+    fn same_cell_gives_same_bytes() {
+        assert_eq!(bytes(&cell()), bytes(&cell()));
+    }
+
+    #[test]
+    fn pin_has_its_pin_shape_and_centred_text() {
+        let structure = structure(&cell()).unwrap();
+        let text = structure.elems.iter().find_map(|element| match element {
+            GdsElement::GdsTextElem(text) => Some(text.clone()),
+            _ => None,
+        });
+        let text = text.expect("a text");
+        assert_eq!((text.layer, text.texttype, text.string.as_str()), (68, 5, "VGND"));
+        assert_eq!((text.xy.x, text.xy.y), (240, 122));
+        let pins = structure
+            .elems
+            .iter()
+            .filter(|element| matches!(element, GdsElement::GdsBoundary(shape) if (shape.layer, shape.datatype) == (68, 16)))
+            .count();
+        assert_eq!(pins, 1);
+    }
+
+    #[test]
+    fn off_grid_cell_is_refused() {
+        let mut cell = cell();
+        cell.rect(Layer::Li1, Rect::new(1, 0, 171, 170));
+        assert!(structure(&cell).is_err());
+    }
+}

@@ -36,8 +36,8 @@ fn layer_geometries(layer_name: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-/// The LEF layer of a pin's port. The platform's technology LEF has no well
-/// layers, so its cells give VPB and VNB as met1 squares, and we do the same.
+/// The LEF layer of a pin's port. Well pins have no LEF layer on this
+/// platform, and a caller that gives them shapes gets met1.
 fn port_layer(pin: &Pin) -> &'static str {
     match pin.layer {
         PinLayer::Li1 => "li1",

@@ -177,3 +177,56 @@ pub fn write(cell: &Cell, path: &Path) -> Result<(), Error> {
     let text = text(cell)?;
     std::fs::write(path, text).map_err(|error| Error::new(format!("cannot write {}: {error}", path.display())))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn transistor(p_type: bool) -> Cell {
+        let mut cell = Cell::new("ab_probe", 960, 3330);
+        cell.rect(Layer::Diff, Rect::new(100, 400, 800, 1000));
+        cell.rect(Layer::Poly, Rect::new(400, 270, 550, 1130));
+        cell.rect(Layer::Licon, Rect::new(160, 500, 330, 670));
+        cell.rect(Layer::Li1, Rect::new(160, 420, 330, 750));
+        if p_type {
+            cell.rect(Layer::Psdm, Rect::new(0, 0, 960, 3330));
+        }
+        cell
+    }
+
+    #[test]
+    fn gate_over_n_diffusion_is_scnmos() {
+        let text = text(&transistor(false)).unwrap();
+        assert!(text.contains("<< scnmos >>\nrect 80 80 110 200\n"), "{text}");
+        assert!(text.contains("<< ndiffc >>\nrect 32 100 66 134\n"));
+        assert!(!text.contains("pdiff"));
+    }
+
+    #[test]
+    fn psdm_makes_it_p_type() {
+        let text = text(&transistor(true)).unwrap();
+        assert!(text.contains("<< scpmos >>"));
+        assert!(text.contains("<< pdiffc >>"));
+        assert!(text.contains("string MASKHINTS_PSDM 0 0 192 666"));
+    }
+
+    #[test]
+    fn li1_under_a_contact_is_left_to_the_contact() {
+        let text = text(&transistor(false)).unwrap();
+        assert!(text.contains("<< locali >>\nrect 32 84 66 100\nrect 32 134 66 150\n"), "{text}");
+    }
+
+    #[test]
+    fn licon_on_nothing_is_an_error() {
+        let mut cell = transistor(false);
+        cell.rect(Layer::Licon, Rect::new(2000, 2000, 2170, 2170));
+        assert!(text(&cell).unwrap_err().message.contains("neither diffusion nor poly"));
+    }
+
+    #[test]
+    fn licon_on_a_gate_is_an_error() {
+        let mut cell = transistor(false);
+        cell.rect(Layer::Licon, Rect::new(400, 600, 550, 750));
+        assert!(text(&cell).unwrap_err().message.contains("on a gate"));
+    }
+}

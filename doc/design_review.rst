@@ -1,0 +1,105 @@
+Design review
+=============
+
+The design review of the plan lists twelve findings, each with a failing case, a severity and a fix that the plan took. The second review of the plan adds four cases. We keep both here with the test or run that covers each one. Only ab_dfxtp_tspc_1 is drawn so far, so nearly every cover is a bench, block or characterisation step that is not built yet. Each of those has a row on the pending list, under the key given in the tables, until it runs.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - The CRC block never holds ab_pgen_1 or ab_dlxtp_p_1, because Yosys maps flip-flops only to cells with an ``ff`` group.
+     - high
+     - A pulsed-latch variant maps each flip-flop to ab_dlxtp_p_1 and gives each group of latches one ab_pgen. Clock-tree synthesis and repair leave the P nets alone.
+     - Not covered yet. The CRC pulsed-latch variant in CI and a count of each central cell in its routed netlist (``block:crc32``).
+   * - 2
+     - OpenSTA times the pair wrongly with a single CLK to P arc (hold slack +1.97 ns where the true slack is -0.03 ns).
+     - high
+     - P is a ``pulse_clock`` pin (``rise_triggered_high_pulse``) with no function and two arcs from the CLK rise, a positive_unate arc with only cell_rise and a negative_unate arc with only cell_fall.
+     - Not covered yet. The OpenSTA test on one generator and two latches (``char:opensta_fixture``) and the check of the CLK to P fall arc against ngspice at five corners (``char:pulse_arcs``).
+   * - 3
+     - A pulse that peaked at 1.11 V of 1.6 V passed the capture margin and never captured.
+     - high
+     - Capture is judged on the real pair at its block load with D at the Liberty setup time. P must peak above 90 % of VDD, and the margin must be at least 10 % of the pulse width, at all five corners.
+     - Not covered yet. Rows capture, margin and peak of the specification (``ablat:spec:capture``, ``ablat:spec:margin``, ``ablat:spec:peak``).
+   * - 4
+     - No whole number of delay stages meets both the 120 ps hold and the 10 % capture margin.
+     - high
+     - The pulse width is set by a continuous trim of the chain's last stage. Hold at ff_m40 is the binding limit and the capture margin is the floor.
+     - Not covered yet. Rows hold, capture and margin (``ablat:spec:hold`` and the rows above).
+   * - 5
+     - The short-chain fault cannot fail at exactly one slow corner, and with a one-stage chain it leaves no pulse and voids the run.
+     - high
+     - None to the design, which is never changed to suit the fault. The fault must turn the capture row from pass to fail, a failure at both slow corners stays a listed miss with the measured widths, and the capture bench reports a miss when no pulse forms.
+     - Not covered yet. The fault pgen_short_chain and the project's test of which corners fail (``fault:pgen_short_chain``).
+   * - 6
+     - A node held only by charge loses its state within tens of nanoseconds at ff_125, far short of 1 us.
+     - high
+     - Every node that floats while the clock is stopped gets a weak keeper. Retention binds at ss_125 as well as ff_125, and capture and hold are sized again with the keepers in place.
+     - Not covered yet. Row retention at ff_125 and ss_125 (``ablat:spec:retention``).
+   * - 7
+     - Routing every CRC variant in CI takes 20 to 35 minutes on two cores against a budget of 10.
+     - high
+     - CI routes the chain block, the CRC reference and the variants of the central cells at a committed period. The other variants run under ``make block``, and CI prints the time of each step.
+     - Not covered yet. The CI step times, which need the CI script and both blocks (``block:chain``, ``block:crc32``).
+   * - 8
+     - Characterisation overruns its budget, because every ngspice process parses the models again and the grids need long transients.
+     - high
+     - One ngspice session loads each corner's models once and runs several cells in one transient with its own maximum step. Delay grids are 7 by 7 at tt_025 and 5 by 5 elsewhere.
+     - Not covered yet. The benchmark of one pulsed flip-flop at ss_m40 (``char:benchmark``).
+   * - 9
+     - The hold row took the latch's own hold against the GATE fall, which is far shorter than the pair's hold against CLK.
+     - medium
+     - For the pair, the hold is the one that OpenSTA builds from both cells' arcs against CLK. For the merged flip-flops it is their Liberty hold.
+     - Not covered yet. The OpenSTA fixture test and row hold (``char:opensta_fixture``, ``ablat:spec:hold``).
+   * - 10
+     - OpenSTA reports flip-flop clock pins under Sequential, so its Clock group could not match a hand check of clock power.
+     - medium
+     - Clock power is the Clock group plus the sequential cells' internal power with data activity set to zero, and the hand check uses the same sum.
+     - Not covered yet. The hand check in the block report (``block:report``).
+   * - 11
+     - Slow clock edges at the fast corners give runt pulses and output glitches that no row judged.
+     - high
+     - Every clock and GATE pin has a max_transition from a clock-slew bench at all five corners, and the Liberty slew index ends there. Capture and the Q glitch are judged at that slew, and a failed measure or an unbracketed search is an error.
+     - Not covered yet. Rows slew_capture, slew_margin and glitch, and the characteriser's own tests (``char:max_transition``, ``char:self_tests``).
+   * - 12
+     - The capture margin is smaller at the skewed corners (35.9 % at fs_m40 against 39.6 % at ss_m40), which the specification does not list.
+     - medium
+     - No change to the five corners. The capture bench is also run at sf and fs as a study, and what it finds goes on the pending list.
+     - Not covered yet. See case 4 below (``case:skewed_corners``).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - Case
+     - Failing case
+     - Rule added to the specification
+     - State and cover
+   * - 1
+     - The retention row did not say what D does once the clock has stopped. A node that floats while the clock is stopped can still be moved through the devices that D drives, so a cell may lose its state when D changes after the clock stops.
+     - Capture each value and stop CLK at each level. Once any pulse has closed, drive D to the opposite value and hold it for 1 us. Q must not change. The rule is in the about text of row retention.
+     - Pre-layout retention test, tests/scripts/test_tspc_retention_prelayout.sh, on ab_dfxtp_tspc_1. The run after extraction waits for its bench (``ablat:spec:retention``).
+   * - 2
+     - The load on the P net was never checked. A generator that captures with one latch can fail once several latches and their wire hang on P.
+     - The capture, margin and peak rows of the pair run at the P net's max_capacitance including wire, and again with one latch.
+     - Not built yet (``case:p_net_load``, ``ablat:spec:capture``, ``ablat:spec:margin``, ``ablat:spec:peak``).
+   * - 3
+     - Hold in the CRC block is closed at tt_025 only, where paths are slower than at the fast corners that bind the pulsed cells' hold.
+     - None yet. The platform ships Liberty for its own cells at tt_025C_1v80 and tt_100C_1v80 only, so the block is timed at tt_025C_1v80.
+     - Not built yet (``case:crc_hold_corners``).
+   * - 4
+     - No row is run at the skewed process corners.
+     - The capture, margin, hold, retention and glitch rows are also to be run at sf and fs, at 1.60 V and 1.95 V and at -40 C and 125 C. The rule is in the about text of each of those rows. The corners are not in the specification yet.
+     - Not built yet (``case:skewed_corners``).

@@ -1,0 +1,53 @@
+# ablat
+
+ablat draws pulsed and single-phase flip-flops for the SKY130 high-speed row, the sky130hs platform of OpenROAD-flow-scripts (3.33 um rows on the 0.48 um `unit` site). One Rust tool builds every view of a cell from its generator and its hand-written CDL, characterises the extracted netlist with ngspice, and writes Liberty, Verilog and a datasheet. The cells are placed and routed with OpenROAD beside the platform's sky130_fd_sc_hs cells and judged by `signoff`. Only ab_dfxtp_tspc_1 is drawn so far, and what is not built yet is listed in signoff/pending.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Rust with cargo | the ablat tool and its tests |
+| Magic 8.3 | extraction, DRC and the .mag check |
+| netgen | LVS |
+| KLayout with its Python module | the kit's DRC deck and the GDS XOR |
+| ngspice 45 | characterisation and the benches |
+| OpenROAD and the ORFS sky130hs platform (`$FLOW_HOME`) | the two blocks |
+| SKY130 PDK under `$PDK_ROOT` | device models, rules and the kit's cells |
+| `signoff` | the sign-off of the library |
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending.
+
+## Building and testing
+
+```
+make          # builds every cell into build/
+make test     # runs every test
+```
+
+`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. The whole sign-off is run as CI runs it:
+
+```
+signoff extract signoff/ablat.toml
+signoff run signoff/ablat.toml
+```
+
+## Tree
+
+| Path | Holds |
+|---|---|
+| crates/geometry | the geometry core (GDS, .mag and LEF writers) |
+| crates/ablat | the command-line tool, generators and characteriser |
+| tech/template.toml | the row template |
+| cells/ | hand-written CDL |
+| lef/, lib/, verilog/ | committed generated views |
+| benches/ | ngspice decks run by signoff |
+| scripts/ | Magic Tcl, KLayout Python and OpenROAD Tcl |
+| block/ | the chain and CRC-32 blocks |
+| signoff/ | ablat.toml, ablat.limits.toml and pending |
+| tests/ | own cases, fixtures from elsewhere, planted faults and script tests |
+| doc/ | topology notes, datasheets, the survey study, the block report and the design review |
+| build/ | everything built, never committed |
+
+## Known limits
+
+- lef21 3.0.0-pre.2 writes the macro line as `MACRO name ;`, and ablat corrects that line after writing the LEF.
