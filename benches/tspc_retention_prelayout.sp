@@ -16,13 +16,13 @@ XN2 out mid VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 Vvpwr vpwr 0 {supply}
 Vvgnd vgnd 0 0
 Vvpwr_q1highsame vpwr_q1highsame 0 {supply}
-Vvpwr_q1highflip vpwr_q1highflip 0 {supply}
+Vvpwr_q1highopposite vpwr_q1highopposite 0 {supply}
 Vvpwr_q1lowsame vpwr_q1lowsame 0 {supply}
-Vvpwr_q1lowflip vpwr_q1lowflip 0 {supply}
+Vvpwr_q1lowopposite vpwr_q1lowopposite 0 {supply}
 Vvpwr_q0highsame vpwr_q0highsame 0 {supply}
-Vvpwr_q0highflip vpwr_q0highflip 0 {supply}
+Vvpwr_q0highopposite vpwr_q0highopposite 0 {supply}
 Vvpwr_q0lowsame vpwr_q0lowsame 0 {supply}
-Vvpwr_q0lowflip vpwr_q0lowflip 0 {supply}
+Vvpwr_q0lowopposite vpwr_q0lowopposite 0 {supply}
 
 * clocks
 * The edge at 2 ns stores the opposite value, so that the edge at 6 ns is a real capture.
@@ -34,54 +34,54 @@ Xclklowdrv clklow_src clklow vpwr vgnd driver
 * data
 * D is either held or driven to the opposite value at 20 ns, then held until 1020 ns.
 Vd1same d1same_src 0 pwl(0 0 4.5n 0 4.55n {supply})
-Vd1flip d1flip_src 0 pwl(0 0 4.5n 0 4.55n {supply} 20n {supply} 20.05n 0)
+Vd1opposite d1opposite_src 0 pwl(0 0 4.5n 0 4.55n {supply} 20n {supply} 20.05n 0)
 Vd0same d0same_src 0 pwl(0 {supply} 4.5n {supply} 4.55n 0)
-Vd0flip d0flip_src 0 pwl(0 {supply} 4.5n {supply} 4.55n 0 20n 0 20.05n {supply})
+Vd0opposite d0opposite_src 0 pwl(0 {supply} 4.5n {supply} 4.55n 0 20n 0 20.05n {supply})
 Xd1samedrv d1same_src d1same vpwr vgnd driver
-Xd1flipdrv d1flip_src d1flip vpwr vgnd driver
+Xd1oppositedrv d1opposite_src d1opposite vpwr vgnd driver
 Xd0samedrv d0same_src d0same vpwr vgnd driver
-Xd0flipdrv d0flip_src d0flip vpwr vgnd driver
+Xd0oppositedrv d0opposite_src d0opposite vpwr vgnd driver
 
 * devices under test
 Xq1highsame clkhigh d1same vgnd vgnd vpwr_q1highsame vpwr_q1highsame q1highsame ab_dfxtp_tspc_1
-Xq1highflip clkhigh d1flip vgnd vgnd vpwr_q1highflip vpwr_q1highflip q1highflip ab_dfxtp_tspc_1
+Xq1highopposite clkhigh d1opposite vgnd vgnd vpwr_q1highopposite vpwr_q1highopposite q1highopposite ab_dfxtp_tspc_1
 Xq1lowsame clklow d1same vgnd vgnd vpwr_q1lowsame vpwr_q1lowsame q1lowsame ab_dfxtp_tspc_1
-Xq1lowflip clklow d1flip vgnd vgnd vpwr_q1lowflip vpwr_q1lowflip q1lowflip ab_dfxtp_tspc_1
+Xq1lowopposite clklow d1opposite vgnd vgnd vpwr_q1lowopposite vpwr_q1lowopposite q1lowopposite ab_dfxtp_tspc_1
 Xq0highsame clkhigh d0same vgnd vgnd vpwr_q0highsame vpwr_q0highsame q0highsame ab_dfxtp_tspc_1
-Xq0highflip clkhigh d0flip vgnd vgnd vpwr_q0highflip vpwr_q0highflip q0highflip ab_dfxtp_tspc_1
+Xq0highopposite clkhigh d0opposite vgnd vgnd vpwr_q0highopposite vpwr_q0highopposite q0highopposite ab_dfxtp_tspc_1
 Xq0lowsame clklow d0same vgnd vgnd vpwr_q0lowsame vpwr_q0lowsame q0lowsame ab_dfxtp_tspc_1
-Xq0lowflip clklow d0flip vgnd vgnd vpwr_q0lowflip vpwr_q0lowflip q0lowflip ab_dfxtp_tspc_1
+Xq0lowopposite clklow d0opposite vgnd vgnd vpwr_q0lowopposite vpwr_q0lowopposite q0lowopposite ab_dfxtp_tspc_1
 Cq1highsame q1highsame 0 5f
-Cq1highflip q1highflip 0 5f
+Cq1highopposite q1highopposite 0 5f
 Cq1lowsame q1lowsame 0 5f
-Cq1lowflip q1lowflip 0 5f
+Cq1lowopposite q1lowopposite 0 5f
 Cq0highsame q0highsame 0 5f
-Cq0highflip q0highflip 0 5f
+Cq0highopposite q0highopposite 0 5f
 Cq0lowsame q0lowsame 0 5f
-Cq0lowflip q0lowflip 0 5f
+Cq0lowopposite q0lowopposite 0 5f
 
 .tran 1p 1020n 0 1n
 
 * distance of Q from its rail, 10 ns to 1020 ns
 .meas tran supply_volts find v(vpwr) at=1n
 .meas tran qdev_stored1_clkhigh_dsame max par('v(vpwr)-v(q1highsame)') from=10n to=1020n
-.meas tran qdev_stored1_clkhigh_dopposite max par('v(vpwr)-v(q1highflip)') from=10n to=1020n
+.meas tran qdev_stored1_clkhigh_dopposite max par('v(vpwr)-v(q1highopposite)') from=10n to=1020n
 .meas tran qdev_stored1_clklow_dsame max par('v(vpwr)-v(q1lowsame)') from=10n to=1020n
-.meas tran qdev_stored1_clklow_dopposite max par('v(vpwr)-v(q1lowflip)') from=10n to=1020n
+.meas tran qdev_stored1_clklow_dopposite max par('v(vpwr)-v(q1lowopposite)') from=10n to=1020n
 .meas tran qdev_stored0_clkhigh_dsame max v(q0highsame) from=10n to=1020n
-.meas tran qdev_stored0_clkhigh_dopposite max v(q0highflip) from=10n to=1020n
+.meas tran qdev_stored0_clkhigh_dopposite max v(q0highopposite) from=10n to=1020n
 .meas tran qdev_stored0_clklow_dsame max v(q0lowsame) from=10n to=1020n
-.meas tran qdev_stored0_clklow_dopposite max v(q0lowflip) from=10n to=1020n
+.meas tran qdev_stored0_clklow_dopposite max v(q0lowopposite) from=10n to=1020n
 
 * supply current of each cell, 100 ns to 1020 ns
 .meas tran idd_stored1_clkhigh_dsame avg par('-i(vvpwr_q1highsame)') from=100n to=1020n
-.meas tran idd_stored1_clkhigh_dopposite avg par('-i(vvpwr_q1highflip)') from=100n to=1020n
+.meas tran idd_stored1_clkhigh_dopposite avg par('-i(vvpwr_q1highopposite)') from=100n to=1020n
 .meas tran idd_stored1_clklow_dsame avg par('-i(vvpwr_q1lowsame)') from=100n to=1020n
-.meas tran idd_stored1_clklow_dopposite avg par('-i(vvpwr_q1lowflip)') from=100n to=1020n
+.meas tran idd_stored1_clklow_dopposite avg par('-i(vvpwr_q1lowopposite)') from=100n to=1020n
 .meas tran idd_stored0_clkhigh_dsame avg par('-i(vvpwr_q0highsame)') from=100n to=1020n
-.meas tran idd_stored0_clkhigh_dopposite avg par('-i(vvpwr_q0highflip)') from=100n to=1020n
+.meas tran idd_stored0_clkhigh_dopposite avg par('-i(vvpwr_q0highopposite)') from=100n to=1020n
 .meas tran idd_stored0_clklow_dsame avg par('-i(vvpwr_q0lowsame)') from=100n to=1020n
-.meas tran idd_stored0_clklow_dopposite avg par('-i(vvpwr_q0lowflip)') from=100n to=1020n
+.meas tran idd_stored0_clklow_dopposite avg par('-i(vvpwr_q0lowopposite)') from=100n to=1020n
 
 .control
 set num_threads=1

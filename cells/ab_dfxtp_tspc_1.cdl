@@ -24,7 +24,7 @@ XMN6 Q qn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * keepers
 XKN1 dn pre n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
 XKP2 pre qn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XKN2 pre qn n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XKN2 pre qn n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XKP3 qn Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XKN3 qn Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
 .ends

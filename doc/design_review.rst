@@ -44,7 +44,7 @@ Findings of the first review
      - A node held only by charge loses its state within tens of nanoseconds at ff_125, far short of 1 us.
      - high
      - Every node that floats while the clock is stopped gets a weak keeper. Retention binds at ss_125 as well as ff_125, and capture and hold are sized again with the keepers in place.
-     - Not covered yet. Row retention at ff_125 and ss_125 (``ablat:spec:retention``).
+     - ab_dfxtp_tspc_1 has a keeper on every such node. The pre-layout retention test (tests/scripts/test_tspc_retention_prelayout.sh) holds each stored value for 1 us at ff_125 and ss_125, with the clock stopped at each level. Row retention after extraction is not covered yet (``ablat:spec:retention``).
    * - 7
      - Routing every CRC variant in CI takes 20 to 35 minutes on two cores against a budget of 10.
      - high
@@ -90,7 +90,7 @@ Cases of the second review
    * - 1
      - The retention row did not say what D does once the clock has stopped. A node that floats while the clock is stopped can still be moved through the devices that D drives, so a cell may lose its state when D changes after the clock stops.
      - Capture each value and stop CLK at each level. Once any pulse has closed, drive D to the opposite value and hold it for 1 us. Q must not change. The rule is in the about text of row retention.
-     - Pre-layout retention test, tests/scripts/test_tspc_retention_prelayout.sh, on ab_dfxtp_tspc_1. The run after extraction waits for its bench (``ablat:spec:retention``).
+     - The case held for ab_dfxtp_tspc_1: with its dn keeper (XKN1) taken out of a scratch copy of the CDL, a stored 1 was lost at ff_125 and ss_125 once D fell. The keeper is in the cell, and the pre-layout retention test (tests/scripts/test_tspc_retention_prelayout.sh) runs all eight cases at both corners with Q moving by at most 7.6 mV. The run after extraction waits for its bench (``ablat:spec:retention``).
    * - 2
      - The load on the P net was never checked. A generator that captures with one latch can fail once several latches and their wire hang on P.
      - The capture, margin and peak rows of the pair run at the P net's max_capacitance including wire, and again with one latch.

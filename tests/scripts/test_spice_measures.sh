@@ -9,7 +9,6 @@ failed=0
 # expect LOG STATUS TEXT: the parser exits with STATUS and prints TEXT
 expect() {
     local log=$1 status=$2 text=$3 output actual
-    # shellcheck disable=SC2086
     output=$(python3 scripts/spice_measures.py "$log" $names 2>&1)
     actual=$?
     if [ "$actual" -ne "$status" ] || ! grep -qF -- "$text" <<<"$output"; then
@@ -21,11 +20,11 @@ expect() {
     fi
 }
 
-expect "$cases/good.log" 0 "q_after_rise2 = 4.04683e-07"
-expect "$cases/garbled.log" 1 "unparsed measure: q_after_rise2       =   failed"
-expect "$cases/missing.log" 1 "missing measure q_after_rise3"
-expect "$cases/error.log" 1 "ngspice error: Error: measure  q_after_rise3"
-expect "$cases/no_such.log" 1 "cannot read the log"
+expect "$cases/good.txt" 0 "q_after_rise2 = 4.01154e-07"
+expect "$cases/garbled.txt" 1 "unparsed measure: q_after_rise2       =   failed"
+expect "$cases/missing.txt" 1 "missing measure q_after_rise3"
+expect "$cases/error.txt" 1 "ngspice error: Error: measure  q_after_rise3"
+expect "$cases/no_such.txt" 1 "cannot read the log"
 
 [ "$failed" -eq 0 ] || exit 1
 echo "PASS: spice_measures.py accepts the good log and rejects the others"

@@ -30,7 +30,6 @@ for corner in tt_025 ss_125 ff_125; do
     fi
 
     # measures
-    # shellcheck disable=SC2086
     if ! python3 "$root/scripts/spice_measures.py" ngspice.log $names >measures.txt; then
         echo "FAIL: $corner: measures missing or unreadable in $work/ngspice.log"
         failed=1

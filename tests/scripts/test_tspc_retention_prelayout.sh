@@ -33,7 +33,6 @@ for corner in ff_125 ss_125; do
     fi
 
     # measures
-    # shellcheck disable=SC2086
     if ! python3 "$root/scripts/spice_measures.py" ngspice.log $names >measures.txt; then
         echo "FAIL: $corner: measures missing or unreadable in $work/ngspice.log"
         failed=1

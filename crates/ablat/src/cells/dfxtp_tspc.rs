@@ -208,7 +208,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     let _ = (pre_n, pre_p);
 
     // qn: the third stage's output, on the high row's track
-    let keeper_qn = gate_contact(&mut cell, &placement, "XKN2", centre(9), ROW_HIGH);
+    let keeper_qn = gate_contact(&mut cell, &placement, "XKN2", centre(9) + 60, ROW_HIGH);
     let keeper_qn_via = pad_mcon(&mut cell, keeper_qn, (LICON + MCON) / 2 + 30);
     let qn_n = cut(&placement, 14, Polarity::N, "qn")?;
     let qn_p = cut(&placement, 14, Polarity::P, "qn")?;
