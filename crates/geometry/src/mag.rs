@@ -12,7 +12,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::layers::magic_types::*;
-use crate::region::{merge_cells, Region};
+use crate::region::{edges, merge_cells, Region};
 use crate::{Cell, Direction, Error, Layer, PinLayer, PinUse, Rect, GRID_NM};
 
 fn units(nm: i64) -> i64 {
@@ -29,20 +29,7 @@ fn active_plane(cell: &Cell) -> Result<BTreeMap<&'static str, Vec<Rect>>, Error>
     let poly = cell.region(Layer::Poly);
     let licon = cell.region(Layer::Licon);
     let psdm = cell.region(Layer::Psdm);
-    let layers = [&diff, &poly, &licon, &psdm];
-
-    let mut xs: Vec<i64> = Vec::new();
-    let mut ys: Vec<i64> = Vec::new();
-    for region in layers {
-        for rect in region.rects() {
-            xs.extend([rect.x0, rect.x1]);
-            ys.extend([rect.y0, rect.y1]);
-        }
-    }
-    xs.sort_unstable();
-    xs.dedup();
-    ys.sort_unstable();
-    ys.dedup();
+    let (xs, ys) = edges(&[&diff, &poly, &licon, &psdm]);
     let mut planes: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
     if xs.len() < 2 || ys.len() < 2 {
         return Ok(planes);

@@ -62,8 +62,8 @@ impl Region {
     }
 }
 
-/// Evaluates `keep` on every cell of the grid that the regions' edges make.
-pub fn combine(regions: &[&Region], keep: impl Fn(&[bool]) -> bool) -> Region {
+/// The sorted x and y of every edge of the regions.
+pub fn edges(regions: &[&Region]) -> (Vec<i64>, Vec<i64>) {
     let mut xs: Vec<i64> = Vec::new();
     let mut ys: Vec<i64> = Vec::new();
     for region in regions {
@@ -76,6 +76,12 @@ pub fn combine(regions: &[&Region], keep: impl Fn(&[bool]) -> bool) -> Region {
     xs.dedup();
     ys.sort_unstable();
     ys.dedup();
+    (xs, ys)
+}
+
+/// Evaluates `keep` on every cell of the grid that the regions' edges make.
+pub fn combine(regions: &[&Region], keep: impl Fn(&[bool]) -> bool) -> Region {
+    let (xs, ys) = edges(regions);
     if xs.len() < 2 || ys.len() < 2 {
         return Region::new();
     }

@@ -48,7 +48,7 @@ signoff run signoff/ablat.toml
 | doc/ | topology notes, datasheets, the survey study, the block report and the design review |
 | build/ | everything built, never committed |
 
-`ablat build --all` draws and writes every cell in about 8 ms a cell (ten runs of `target/release/ablat build --all --out /tmp/bench` took 0.08 s on 2026-12-19). CI sets its own `CARGO_HOME` under build/, so it fetches the crates from crates.io and needs nothing in HOME.
+`ablat build --all` draws and writes every cell in about 8 ms a cell (ten runs of `target/release/ablat build --all --out build/bench` took 0.08 s on 2026-12-19). CI sets its own `CARGO_HOME` under build/, so it fetches the crates from crates.io and needs nothing in HOME.
 
 ## Known limits
 
