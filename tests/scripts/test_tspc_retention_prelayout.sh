@@ -3,6 +3,7 @@
 set -u
 cd "$(dirname "$0")/../.."
 root=$(pwd)
+. tests/scripts/corner_run.sh
 
 command -v ngspice >/dev/null || { echo "FAIL: ngspice not found"; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "FAIL: PDK_ROOT is not set"; exit 1; }
@@ -19,26 +20,7 @@ done
 failed=0
 for corner in ff_125 ss_125; do
     work=$root/build/tests/tspc_retention_prelayout/$corner
-    rm -rf "$work"
-    mkdir -p "$work"
-    cd "$work"
-
-    # simulation
-    if ! ABLAT_CORNER=$root/benches/corners/$corner.spice OMP_NUM_THREADS=1 \
-            ngspice -b "$root/benches/tspc_retention_prelayout.sp" >ngspice.log 2>&1; then
-        tail -n 20 ngspice.log
-        echo "FAIL: $corner: ngspice exited with an error, log in $work/ngspice.log"
-        failed=1
-        continue
-    fi
-
-    # measures
-    if ! python3 "$root/scripts/spice_measures.py" ngspice.log $names >measures.txt; then
-        echo "FAIL: $corner: measures missing or unreadable in $work/ngspice.log"
-        failed=1
-        continue
-    fi
-    sed "s/^/$corner /" measures.txt
+    corner_run benches/tspc_retention_prelayout.sp "$corner" "$work" $names || { failed=1; continue; }
 
     # Q within 10 % of VDD in every case
     # The supply currents are printed for the record and have no limit here.
@@ -54,7 +36,7 @@ for corner in ff_125 ss_125; do
                 }
             }
             exit failed
-        }' measures.txt || failed=1
+        }' "$work/measures.txt" || failed=1
 done
 
 [ "$failed" -eq 0 ] || exit 1

@@ -103,13 +103,8 @@ fn to_track(cell: &mut Cell, placement: &Placement, column: usize, polarity: Pol
 /// returns its li1 pad, which reaches 80 nm past the cut to either side.
 fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64, y: i64) -> Rect {
     let gate = placement.gate(device);
-    let cut = draw::licon(cell, x, y);
-    let landing = cut.grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE);
-    cell.rect(Layer::Poly, landing);
+    let (landing, pad) = draw::poly_contact(cell, x, y);
     cell.rect(Layer::Poly, Rect::new(landing.x0.min(gate.x0), landing.y0, landing.x1.max(gate.x1), landing.y1));
-    cell.rect(Layer::Npc, cut.grown(NPC_ENCLOSE_LICON));
-    let pad = cut.grown_xy(LI_ENCLOSE_LICON_ONE, 0);
-    cell.rect(Layer::Li1, pad);
     pad
 }
 
