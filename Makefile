@@ -2,13 +2,18 @@
 #   make         build every cell into build/
 #   make test    every unit and script test
 #   make verify  signoff's layout and logic checks, and the .mag re-export check
+#   make compare ab_dfxtp_tspc_1 beside sky130_fd_sc_hs__dfxtp_1, both extracted
 
 CARGO ?= cargo
 BUILD ?= build
 ABLAT := target/release/ablat
 SOURCES := $(shell find crates -name '*.rs') Cargo.toml Cargo.lock
 
-.PHONY: all cells lef verify verify-mag extract signoff test clean
+PLATFORM = $(FLOW_HOME)/platforms/sky130hs
+REFERENCE := sky130_fd_sc_hs__dfxtp_1
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all cells lef verify verify-mag extract signoff compare reference test clean
 
 all: cells
 
@@ -33,6 +38,20 @@ verify: verify-mag extract
 
 signoff: extract
 	signoff run signoff/ablat.toml
+
+# the platform flop, extracted from the platform's GDS as signoff extracts ours
+reference: build/reference/$(REFERENCE).spice
+
+build/reference/$(REFERENCE).spice: scripts/extract_reference.tcl
+	mkdir -p build/reference
+	cd build/reference && CELL=$(REFERENCE) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../scripts/extract_reference.tcl </dev/null >extract.log 2>&1 \
+		|| { tail -n 5 extract.log; exit 1; }
+
+compare: extract reference
+	python3 scripts/flopbench.py compare --out build/compare --corner tt_025 ss_125 ff_m40 \
+		--flop ab_dfxtp_tspc_1 build/extracted/ab_dfxtp_tspc_1.spice $(BUILD)/lef/ab_dfxtp_tspc_1.lef \
+		--flop $(REFERENCE) build/reference/$(REFERENCE).spice $(PLATFORM)/lef/sky130_fd_sc_hs_merged.lef
 
 test: $(ABLAT)
 	$(CARGO) test --release --locked

@@ -1,0 +1,3 @@
+* no subckt here
+.subckt other_cell A B
+.ends
