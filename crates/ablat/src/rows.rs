@@ -290,8 +290,8 @@ fn draw_row(
             continue;
         }
         let (gx0, gx1) = spans[index];
-        let mut left = diffusion_reach(columns, spans, index, -1, &node_of)?;
-        let mut right = diffusion_reach(columns, spans, index, 1, &node_of)?;
+        let mut left = diffusion_reach(columns, spans, index, -1, &node_of, &gate_of)?;
+        let mut right = diffusion_reach(columns, spans, index, 1, &node_of, &gate_of)?;
         if matches!(gate_of(column), Some(Gate::Device(_))) {
             let own = y1 - y0;
             let narrower = |step: isize| -> bool {
@@ -381,13 +381,16 @@ fn draw_row(
     Ok(())
 }
 
-/// How far a device's diffusion reaches towards the node beside it.
+/// How far a device's diffusion reaches towards the node beside it. A node
+/// with no device beyond it in this row ends the strip, so the strip runs
+/// to the node's far edge and encloses its contacts.
 fn diffusion_reach(
     columns: &[Column],
     spans: &[(i64, i64)],
     gate: usize,
     step: isize,
     node_of: &dyn Fn(&Column) -> Option<Node>,
+    gate_of: &dyn Fn(&Column) -> Option<Gate>,
 ) -> Result<i64, String> {
     let index = gate as isize + step;
     if index < 0 || index as usize >= columns.len() {
@@ -400,8 +403,10 @@ fn diffusion_reach(
         // a gate or span next door: the diffusion runs on
         None => Ok(if step < 0 { x0 } else { x1 }),
         Some(Node::Contact(_)) | Some(Node::One(_)) | Some(Node::Plain) => {
-            // ends of the row stop a contact's enclosure past the cut
-            let is_end = index == 0 || index == columns.len() - 1;
+            let beyond = index as isize + step;
+            let is_end = beyond < 0
+                || beyond as usize >= columns.len()
+                || !matches!(gate_of(&columns[beyond as usize]), Some(Gate::Device(_)) | Some(Gate::Span));
             if is_end {
                 Ok(if step < 0 { x0 } else { x1 })
             } else {

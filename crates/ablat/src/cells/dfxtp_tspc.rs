@@ -1,11 +1,12 @@
 //! ab_dfxtp_tspc_1: a true single-phase clock flip-flop with keepers and a
 //! static output inverter.
 //!
-//! Both rows are one diffusion strip each, read left to right as the input
-//! stage, the precharged second stage and the output stage. Shared gates run
-//! through the band between the rows, where their poly contacts sit on two
-//! contact rows. met1 carries the long nets on tracks over the rows and the
-//! band; the wide keeper gates leave room for li1 to climb between them.
+//! Each row is read left to right as the first stage, the precharged second
+//! stage, the clocked third stage and the output inverter. The nMOS row stops
+//! under the first stage's pMOS stacks and the pMOS row stops over the
+//! second stage's nMOS-only gates, so that poly from those gates can reach
+//! the band between the rows. Gate contacts sit on two rows in the band, and
+//! met1 carries the long nets on tracks across the rows and the band.
 
 use geometry::{Cell, Direction, Layer, Pin, PinLayer, PinUse, Rect};
 
@@ -16,40 +17,62 @@ use crate::template::Template;
 
 pub const NAME: &str = "ab_dfxtp_tspc_1";
 
-/// Centre lines of the contact rows in the band and of the met1 tracks.
+/// Contact rows in the band and met1 tracks, on the platform's met1 grid.
 const ROW_LOW: i64 = 1295;
 const ROW_HIGH: i64 = 1665;
-const TRACK_N: i64 = 925;
-const TRACK_P: i64 = 2035;
-const TRACK_P2: i64 = 2405;
+const TRACK_N2: i64 = 555;
+const TRACK_N3: i64 = 925;
+const TRACK_Q: i64 = 2035;
+const TRACK_QN: i64 = 2775;
+/// li1 from the precharge device to the keepers, over the empty pMOS row
+const PRE_LI: i64 = 2105;
+/// The qn contact on the keepers' gate, moved right to clear the pre strip
+const QN_SHIFT: i64 = 110;
+
+/// The widest devices the band leaves room for: a ROW_LOW contact must stay
+/// 190 nm from ndiff and a ROW_HIGH contact 235 nm from pdiff.
+const N_BOTTOM: i64 = 320;
+const P_TOP: i64 = 3035;
+const N_WIDEST: i64 = 700;
+const P_WIDEST: i64 = 1050;
 
 fn columns() -> Vec<Column> {
-    use Gate::{Device as G, Span};
-    use Node::{Break, Contact as C, One, Plain};
+    use Gate::{Device as G, Empty as NoGate};
+    use Node::{Contact as C, Empty, Plain};
     vec![
-        node(One("n2"), One("dn")),
-        Column::Gate { n: G("XMN3"), p: G("XMP2") },
-        node(C("VGND"), Plain),
-        Column::Gate { n: G("XMN1"), p: G("XMP1") },
-        wide(One("dn"), C("VPWR"), 320, Align::Right),
-        Column::Gate { n: G("XKN1"), p: Span },
-        node(One("n2"), Plain),
-        Column::Gate { n: G("XMN2"), p: Span },
-        wide(One("pre"), C("VPWR"), 250, Align::Right),
+        node(C("n2"), C("VPWR")),
+        Column::Gate { n: G("XMN3"), p: G("XMP1B") },
+        wide(C("VGND"), Plain, 220, Align::Left),
+        Column::Gate { n: G("XMN1"), p: G("XMP2B") },
+        node(C("dn"), C("dn")),
+        Column::Gate { n: NoGate, p: G("XMP2A") },
+        node(Empty, Plain),
+        Column::Gate { n: NoGate, p: G("XMP1A") },
+        node(Empty, C("VPWR")),
+        Column::Gate { n: NoGate, p: G("XMP3") },
+        node(C("dn"), C("pre")),
+        Column::Gate { n: G("XKN1"), p: NoGate },
+        wide(C("n2"), Empty, 70, Align::Centre),
+        Column::Gate { n: G("XMN2"), p: NoGate },
+        node(C("pre"), C("pre")),
         Column::Gate { n: G("XKN2"), p: G("XKP2") },
-        wide(One("n3"), One("pre"), 200, Align::Left),
-        Column::Gate { n: G("XMN5"), p: G("XMP3") },
-        node(C("VGND"), C("VPWR")),
+        wide(C("n3"), C("VPWR"), 180, Align::Left),
+        Column::Gate { n: G("XMN4B"), p: G("XMP4B") },
+        node(C("qn"), C("qn")),
+        Column::Gate { n: G("XMN4A"), p: G("XMP4A") },
+        node(C("n3"), C("VPWR")),
         Column::Gate { n: G("XKN3"), p: G("XKP3") },
-        node(One("qn"), One("qn")),
-        Column::Gate { n: G("XMN4"), p: G("XMP4") },
-        wide(Break("n3", "VGND"), C("VPWR"), 250, Align::Right),
+        node(C("VGND"), C("qn")),
+        Column::Gate { n: G("XMN5A"), p: NoGate },
+        node(C("n3"), Empty),
+        Column::Gate { n: G("XMN5B"), p: NoGate },
+        wide(C("VGND"), C("VPWR"), 110, Align::Centre),
         Column::Gate { n: G("XMN6"), p: G("XMP5") },
         node(C("Q"), C("Q")),
     ]
 }
 
-/// A vertical li1 strip over a contact column.
+/// A vertical li1 strip centred at x.
 fn strip(cell: &mut Cell, x: i64, y0: i64, y1: i64) -> Rect {
     let rect = Rect::new(x - LI_WIDTH / 2, y0, x + LI_WIDTH / 2, y1);
     cell.rect(Layer::Li1, rect);
@@ -63,60 +86,88 @@ fn track(cell: &mut Cell, y: i64, x0: i64, x1: i64) {
     cell.rect(Layer::Met1, Rect::new(x0.min(x1) - reach, y - half, x0.max(x1) + reach, y + half));
 }
 
-/// The single cut of a node, and its centre line.
-fn cut(placement: &Placement, column: usize, polarity: Polarity, net: &str) -> Result<Rect, String> {
-    placement
-        .cuts_of(column, polarity, net)
-        .into_iter()
-        .next()
-        .ok_or_else(|| format!("column {column} has no {net} contact"))
+/// li1 over a set of diffusion contacts, stretched to cover `low` and
+/// `high` as well; returns the strip's x.
+fn cover(cell: &mut Cell, cuts: &[Rect], low: i64, high: i64) -> i64 {
+    let x0 = cuts.iter().map(|cut| cut.x0).min().unwrap();
+    let x1 = cuts.iter().map(|cut| cut.x1).max().unwrap();
+    let bottom = cuts.iter().map(|cut| cut.y0).min().unwrap() - LI_ENCLOSE_LICON_ONE;
+    let top = cuts.iter().map(|cut| cut.y1).max().unwrap() + LI_ENCLOSE_LICON_ONE;
+    cell.rect(Layer::Li1, Rect::new(x0, bottom.min(low), x1, top.max(high)));
+    (x0 + x1) / 2
+}
+
+/// li1 over the contacts of a node in one row; returns the strip's x.
+fn node_strip(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, low: i64, high: i64) -> Result<i64, String> {
+    let cuts = placement.cuts(column, polarity);
+    if cuts.is_empty() {
+        return Err(format!("column {column} has no contact in the {polarity:?} row"));
+    }
+    Ok(cover(cell, &cuts, low, high))
+}
+
+/// One strip over a node's nMOS and pMOS contacts, across the band.
+fn through_strip(cell: &mut Cell, placement: &Placement, column: usize) -> Result<i64, String> {
+    let mut cuts = placement.cuts(column, Polarity::N);
+    cuts.extend(placement.cuts(column, Polarity::P));
+    if cuts.is_empty() {
+        return Err(format!("column {column} has no contact"));
+    }
+    Ok(cover(cell, &cuts, i64::MAX, i64::MIN))
 }
 
 /// li1 from a node's contacts to the rail of its row.
-fn to_rail(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, height: i64) {
-    let cuts = placement.cuts(column, polarity);
-    let x = cuts[0].centre().0;
+fn to_rail(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, height: i64) -> Result<(), String> {
     match polarity {
-        Polarity::N => {
-            let top = cuts.iter().map(|cut| cut.y1).max().unwrap() + LI_ENCLOSE_LICON_ONE;
-            strip(cell, x, 0, top);
-        }
-        Polarity::P => {
-            let bottom = cuts.iter().map(|cut| cut.y0).min().unwrap() - LI_ENCLOSE_LICON_ONE;
-            strip(cell, x, bottom, height);
-        }
+        Polarity::N => node_strip(cell, placement, column, polarity, 0, i64::MIN),
+        Polarity::P => node_strip(cell, placement, column, polarity, i64::MAX, height),
     }
+    .map(|_| ())
 }
 
-/// li1 from a node's single cut to an mcon on a track; returns the mcon's x.
-fn to_track(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, net: &str, y: i64) -> Result<i64, String> {
-    let cut = cut(placement, column, polarity, net)?;
-    let x = cut.centre().0;
-    let low = (cut.y0 - LI_ENCLOSE_LICON_ONE).min(y - MCON / 2);
-    let high = (cut.y1 + LI_ENCLOSE_LICON_ONE).max(y + MCON / 2);
-    strip(cell, x, low, high);
-    draw::mcon(cell, x, y, true);
-    Ok(x)
+/// Whether a poly contact's li1 pad reaches past its cut across the cell
+/// (left and right) or along it (up and down). A pad along the cut keeps
+/// clear of li1 strips close beside it.
+#[derive(Clone, Copy)]
+enum Pad {
+    Across,
+    Along,
 }
 
 /// A poly contact at (x, y) joined by poly to the gate strip of `device`;
-/// returns its li1 pad, which reaches 80 nm past the cut to either side.
-fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64, y: i64) -> Rect {
+/// returns the li1 pad.
+fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64, y: i64, pad: Pad) -> Rect {
     let gate = placement.gate(device);
-    let (landing, pad) = draw::poly_contact(cell, x, y);
+    let cut = draw::licon(cell, x, y);
+    let landing = cut.grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE);
+    cell.rect(Layer::Poly, landing);
     cell.rect(Layer::Poly, Rect::new(landing.x0.min(gate.x0), landing.y0, landing.x1.max(gate.x1), landing.y1));
-    pad
+    cell.rect(Layer::Npc, cut.grown(NPC_ENCLOSE_LICON));
+    let rect = match pad {
+        Pad::Across => cut.grown_xy(LI_ENCLOSE_LICON_ONE, 0),
+        Pad::Along => cut.grown_xy(0, LI_ENCLOSE_LICON_ONE),
+    };
+    cell.rect(Layer::Li1, rect);
+    rect
 }
 
-/// An mcon in line with a poly contact's pad, `offset` nm from its centre,
-/// with li1 joining the two; returns the mcon's x.
+/// The poly landing of a contact whose cut is centred at (x, y).
+fn landing(x: i64, y: i64) -> Rect {
+    Rect::centred(x, y, LICON, LICON).grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE)
+}
+
+/// An mcon `offset` nm to the side of a pad, with li1 joining the two;
+/// returns the mcon's x.
 fn pad_mcon(cell: &mut Cell, pad: Rect, offset: i64) -> i64 {
     let (x, y) = pad.centre();
     let via_x = x + offset;
     draw::mcon(cell, via_x, y, true);
-    cell.rect(Layer::Li1, pad.hull(&Rect::centred(via_x, y, MCON, MCON)));
+    cell.rect(Layer::Li1, Rect::new(pad.x0.min(via_x - MCON / 2), y - MCON / 2, pad.x1.max(via_x + MCON / 2), y + MCON / 2));
     via_x
 }
+
+/// Centre-to-centre distance of a pad's cut and an mcon beside it.
+const MCON_STEP: i64 = (LICON + MCON) / 2 + 30;
 
 /// Poly joining the nMOS and pMOS halves of a shared gate across the band.
 fn bridge(cell: &mut Cell, placement: &Placement, n_device: &str, p_device: &str) {
@@ -128,10 +179,13 @@ fn bridge(cell: &mut Cell, placement: &Placement, n_device: &str, p_device: &str
     cell.rect(Layer::Poly, Rect::new(p.x0, n.y1 + POLY_ENDCAP, p.x1, p.y0));
 }
 
-/// Poly from an nMOS-only gate up to a contact at height `y`.
-fn riser(cell: &mut Cell, placement: &Placement, device: &str, y: i64) {
+/// Poly from a one-row gate into the band, up to (nMOS) or down to (pMOS) `y`.
+fn riser(cell: &mut Cell, placement: &Placement, device: &str, polarity: Polarity, y: i64) {
     let gate = placement.gate(device);
-    cell.rect(Layer::Poly, Rect::new(gate.x0, gate.y1, gate.x1, y));
+    match polarity {
+        Polarity::N => cell.rect(Layer::Poly, Rect::new(gate.x0, gate.y1, gate.x1, y)),
+        Polarity::P => cell.rect(Layer::Poly, Rect::new(gate.x0, y, gate.x1, gate.y0)),
+    }
 }
 
 fn signal_pin(name: &str, direction: Direction, shapes: Vec<Rect>) -> Pin {
@@ -142,87 +196,129 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     if subckt.ports != ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"] {
         return Err(format!("ports {:?} are not CLK D VGND VNB VPB VPWR Q", subckt.ports));
     }
+    for device in &subckt.devices {
+        let widest = if device.is_nmos() { N_WIDEST } else { P_WIDEST };
+        if device.width > widest {
+            return Err(format!("{} is {} nm wide, and this row takes {widest} nm at most", device.name, device.width));
+        }
+    }
     let height = template.site.height;
-    let rows = Rows { n_bottom: 350, p_top: 2985, margin: 140 };
+    let rows = Rows { n_bottom: N_BOTTOM, p_top: P_TOP, margin: 140 };
     let mut cell = Cell::new(NAME, 0, height);
     let placement = place(&mut cell, subckt, rows, &columns(), template.site.width)?;
     cell.width = placement.width;
     let centre = |column: usize| placement.centre(column);
+    let left = |column: usize| placement.columns[column].0;
+    let right = |column: usize| placement.columns[column].1;
 
     // gates across the band
-    for (n, p) in [("XMN3", "XMP2"), ("XMN1", "XMP1"), ("XKN2", "XKP2"), ("XMN5", "XMP3"), ("XKN3", "XKP3"), ("XMN4", "XMP4"), ("XMN6", "XMP5")] {
+    for (n, p) in [("XMN3", "XMP1B"), ("XMN1", "XMP2B"), ("XKN2", "XKP2"), ("XMN4B", "XMP4B"), ("XMN4A", "XMP4A"), ("XKN3", "XKP3"), ("XMN6", "XMP5")] {
         bridge(&mut cell, &placement, n, p);
     }
 
     // rails
-    for (column, polarity) in [(2, Polarity::N), (12, Polarity::N), (4, Polarity::P), (8, Polarity::P), (12, Polarity::P), (16, Polarity::P)] {
-        to_rail(&mut cell, &placement, column, polarity, height);
+    for (column, polarity) in [(2, Polarity::N), (22, Polarity::N), (26, Polarity::N)] {
+        to_rail(&mut cell, &placement, column, polarity, height)?;
     }
-    let ground = cut(&placement, 16, Polarity::N, "VGND")?;
-    strip(&mut cell, ground.centre().0, 0, ground.y1 + LI_ENCLOSE_LICON_ONE);
+    for column in [0, 8, 16, 20, 26] {
+        to_rail(&mut cell, &placement, column, Polarity::P, height)?;
+    }
 
-    // CLK: both contacts on the low row, joined on its met1 track
-    let clock_left = gate_contact(&mut cell, &placement, "XMN3", centre(1), ROW_LOW);
-    let clock_left_via = pad_mcon(&mut cell, clock_left, -(LICON + MCON) / 2 - 30);
-    let clock_right = gate_contact(&mut cell, &placement, "XMN5", centre(11), ROW_LOW);
-    let clock_right_via = pad_mcon(&mut cell, clock_right, -(LICON + MCON) / 2 - 30);
-    track(&mut cell, ROW_LOW, clock_left_via, clock_right_via);
-    let clock_pin = clock_left.hull(&Rect::centred(clock_left_via, ROW_LOW, MCON, MCON));
+    // CLK: one contact on each group of clocked gates, joined on the low row's track
+    // The npc of this contact must stay 270 nm inside the cell's edge, because
+    // the platform's cells draw npc up to their own edge.
+    let clock_x = centre(1) - 30;
+    let clock_pad = gate_contact(&mut cell, &placement, "XMN3", clock_x, ROW_LOW, Pad::Across);
+    let clock_via = pad_mcon(&mut cell, clock_pad, MCON_STEP);
+    let clock_pin = clock_pad.hull(&Rect::centred(clock_via, ROW_LOW, MCON, MCON));
 
-    // D: a contact on the high row, moved off the gate towards the wide node
-    let data = gate_contact(&mut cell, &placement, "XMN1", centre(3) + 150, ROW_HIGH);
+    riser(&mut cell, &placement, "XMP1A", Polarity::P, landing(0, ROW_LOW).y0);
+    riser(&mut cell, &placement, "XMP3", Polarity::P, landing(0, ROW_LOW).y0);
+    let stack_pad = gate_contact(&mut cell, &placement, "XMP1A", centre(8), ROW_LOW, Pad::Across);
+    let stack_landing = landing(centre(8), ROW_LOW);
+    cell.rect(Layer::Poly, Rect::new(left(7), stack_landing.y0, right(9), stack_landing.y1));
+    pad_mcon(&mut cell, stack_pad, -MCON_STEP);
 
-    // dn: the first stage's output, on the pMOS track
-    let dn_p = to_track(&mut cell, &placement, 0, Polarity::P, "dn", TRACK_P)?;
-    let dn_n = to_track(&mut cell, &placement, 4, Polarity::N, "dn", TRACK_P)?;
-    riser(&mut cell, &placement, "XMN2", TRACK_P + LICON / 2 + POLY_ENCLOSE_LICON_ONE);
-    let dn_gate = gate_contact(&mut cell, &placement, "XMN2", centre(7), TRACK_P);
-    let dn_gate_via = pad_mcon(&mut cell, dn_gate, -(LICON + MCON) / 2 - 30);
-    track(&mut cell, TRACK_P, dn_p, dn_gate_via.max(dn_n));
+    riser(&mut cell, &placement, "XMN5A", Polarity::N, landing(0, ROW_LOW).y1);
+    riser(&mut cell, &placement, "XMN5B", Polarity::N, landing(0, ROW_LOW).y1);
+    let foot_pad = gate_contact(&mut cell, &placement, "XMN5A", centre(24), ROW_LOW, Pad::Across);
+    let foot_landing = landing(centre(24), ROW_LOW);
+    cell.rect(Layer::Poly, Rect::new(left(23), foot_landing.y0, right(25), foot_landing.y1));
+    let foot_via = pad_mcon(&mut cell, foot_pad, MCON_STEP);
+    track(&mut cell, ROW_LOW, clock_via, foot_via);
 
-    // n2 and n3: the stacks' inner nodes, on the nMOS track
-    let n2_left = to_track(&mut cell, &placement, 0, Polarity::N, "n2", TRACK_N)?;
-    let n2_right = to_track(&mut cell, &placement, 6, Polarity::N, "n2", TRACK_N)?;
-    track(&mut cell, TRACK_N, n2_left, n2_right);
-    let n3_left = to_track(&mut cell, &placement, 10, Polarity::N, "n3", TRACK_N)?;
-    let n3_right = to_track(&mut cell, &placement, 16, Polarity::N, "n3", TRACK_N)?;
-    track(&mut cell, TRACK_N, n3_left, n3_right);
+    // D: a contact clear of the CLK gate, and poly over to the second pMOS
+    let data_x = landing(clock_x, ROW_LOW).x1.max(right(1)) + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2;
+    let data = gate_contact(&mut cell, &placement, "XMN1", data_x, ROW_HIGH, Pad::Across);
+    let data_landing = landing(data_x, ROW_HIGH);
+    cell.rect(Layer::Poly, Rect::new(data_landing.x0, data_landing.y0, right(5), data_landing.y1));
+    riser(&mut cell, &placement, "XMP2A", Polarity::P, data_landing.y0);
 
-    // pre: the precharged node, on the upper pMOS track
-    riser(&mut cell, &placement, "XKN1", ROW_HIGH + LICON / 2 + POLY_ENCLOSE_LICON_ONE);
-    let keeper_gate = gate_contact(&mut cell, &placement, "XKN1", centre(5), ROW_HIGH);
-    strip(&mut cell, centre(5), keeper_gate.y0, TRACK_P2 + MCON / 2);
-    draw::mcon(&mut cell, centre(5), TRACK_P2, true);
-    let pre_n = to_track(&mut cell, &placement, 8, Polarity::N, "pre", TRACK_P2)?;
-    let pre_p = to_track(&mut cell, &placement, 10, Polarity::P, "pre", TRACK_P2)?;
-    let stage_gate = gate_contact(&mut cell, &placement, "XMN4", placement.columns[16].0 + 115, ROW_LOW);
-    let stage_x = stage_gate.centre().0;
-    strip(&mut cell, stage_x, stage_gate.y0, TRACK_P2 + MCON / 2);
-    draw::mcon(&mut cell, stage_x, TRACK_P2, true);
-    track(&mut cell, TRACK_P2, centre(5), stage_x);
-    let _ = (pre_n, pre_p);
+    // dn: the first stage's output, on the high row's track
+    let dn_left = through_strip(&mut cell, &placement, 4)?;
+    draw::mcon(&mut cell, dn_left, ROW_HIGH, true);
+    let dn_keeper = node_strip(&mut cell, &placement, 10, Polarity::N, i64::MAX, ROW_HIGH + MCON / 2)?;
+    draw::mcon(&mut cell, dn_keeper, ROW_HIGH, true);
+    riser(&mut cell, &placement, "XMN2", Polarity::N, landing(0, ROW_HIGH).y1);
+    let dn_gate = gate_contact(&mut cell, &placement, "XMN2", centre(13) - 115, ROW_HIGH, Pad::Along);
+    let dn_gate_via = pad_mcon(&mut cell, dn_gate, -MCON_STEP);
+    track(&mut cell, ROW_HIGH, dn_left, dn_gate_via);
 
-    // qn: the third stage's output, on the high row's track
-    let keeper_qn = gate_contact(&mut cell, &placement, "XKN2", centre(9) + 60, ROW_HIGH);
-    let keeper_qn_via = pad_mcon(&mut cell, keeper_qn, (LICON + MCON) / 2 + 30);
-    let qn_n = cut(&placement, 14, Polarity::N, "qn")?;
-    let qn_p = cut(&placement, 14, Polarity::P, "qn")?;
-    let qn_x = qn_n.centre().0;
-    strip(&mut cell, qn_x, qn_n.y0 - LI_ENCLOSE_LICON_ONE, qn_p.y1 + LI_ENCLOSE_LICON_ONE);
-    draw::mcon(&mut cell, qn_x, ROW_HIGH, true);
-    let output_gate = gate_contact(&mut cell, &placement, "XMN6", placement.columns[17].0 - 175, ROW_HIGH);
-    let output_gate_via = pad_mcon(&mut cell, output_gate, -(LICON + MCON) / 2 - 30);
-    track(&mut cell, ROW_HIGH, keeper_qn_via, output_gate_via);
+    // n2 and n3: the stacks' inner nodes, on the nMOS tracks
+    let n2_left = node_strip(&mut cell, &placement, 0, Polarity::N, i64::MAX, TRACK_N2 + MCON / 2)?;
+    draw::mcon(&mut cell, n2_left, TRACK_N2, true);
+    let n2_right = node_strip(&mut cell, &placement, 12, Polarity::N, i64::MAX, TRACK_N2 + MCON / 2)?;
+    draw::mcon(&mut cell, n2_right, TRACK_N2, true);
+    track(&mut cell, TRACK_N2, n2_left, n2_right);
+    let mut n3 = Vec::new();
+    for column in [16, 20, 24] {
+        let x = node_strip(&mut cell, &placement, column, Polarity::N, i64::MAX, TRACK_N3 + MCON / 2)?;
+        draw::mcon(&mut cell, x, TRACK_N3, true);
+        n3.push(x);
+    }
+    track(&mut cell, TRACK_N3, n3[0], n3[2]);
 
-    // Q: the output strip, and the keeper gate on the low row's track
-    let q_n = placement.cuts(18, Polarity::N);
-    let q_p = placement.cuts(18, Polarity::P);
-    let q_x = q_n[0].centre().0;
-    let output = strip(&mut cell, q_x, q_n[0].y0 - LI_ENCLOSE_LICON_ONE, q_p.last().unwrap().y1 + LI_ENCLOSE_LICON_ONE);
-    draw::mcon(&mut cell, q_x, ROW_LOW, true);
-    let keeper_q = gate_contact(&mut cell, &placement, "XKN3", centre(13), ROW_LOW);
-    let keeper_q_via = pad_mcon(&mut cell, keeper_q, (LICON + MCON) / 2 + 30);
-    track(&mut cell, ROW_LOW, keeper_q_via, q_x);
+    // pre: li1 over the empty pMOS row from the precharge device to the
+    // keepers, and a contact on both third-stage gates
+    let pre_left = node_strip(&mut cell, &placement, 10, Polarity::P, PRE_LI - LI_WIDTH / 2, i64::MIN)?;
+    let pre_mid = through_strip(&mut cell, &placement, 14)?;
+    riser(&mut cell, &placement, "XKN1", Polarity::N, landing(0, PRE_LI).y1);
+    gate_contact(&mut cell, &placement, "XKN1", centre(11), PRE_LI, Pad::Across);
+    cell.rect(Layer::Li1, Rect::new(pre_left - LI_WIDTH / 2, PRE_LI - LI_WIDTH / 2, pre_mid + LI_WIDTH / 2, PRE_LI + LI_WIDTH / 2));
+
+    let qn_landing = landing(centre(15) + QN_SHIFT, ROW_HIGH);
+    // clear of the qn landing in poly, and of the qn mcon's li1 diagonally
+    let pre_x = qn_landing.x1.max(right(15)) + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2 + 20;
+    let pre_pad = gate_contact(&mut cell, &placement, "XMN4B", pre_x, ROW_LOW, Pad::Along);
+    let pre_landing = landing(pre_x, ROW_LOW);
+    cell.rect(Layer::Poly, Rect::new(pre_landing.x0, pre_landing.y0, right(19), pre_landing.y1));
+    cell.rect(Layer::Li1, Rect::new(pre_mid - LI_WIDTH / 2, ROW_LOW - LI_WIDTH / 2, pre_pad.x1, ROW_LOW + LI_WIDTH / 2));
+
+    // qn: the third stage's output, on the high row's track and over the pMOS row
+    let qn_keeper = gate_contact(&mut cell, &placement, "XKN2", centre(15) + QN_SHIFT, ROW_HIGH, Pad::Across);
+    let qn_keeper_via = pad_mcon(&mut cell, qn_keeper, MCON_STEP);
+    let qn_mid = through_strip(&mut cell, &placement, 18)?;
+    draw::mcon(&mut cell, qn_mid, ROW_HIGH, true);
+    draw::mcon(&mut cell, qn_mid, TRACK_QN, true);
+    let qn_right = node_strip(&mut cell, &placement, 22, Polarity::P, TRACK_QN - MCON / 2, i64::MIN)?;
+    draw::mcon(&mut cell, qn_right, TRACK_QN, true);
+    track(&mut cell, TRACK_QN, qn_mid, qn_right);
+    let output_gate = gate_contact(&mut cell, &placement, "XMN6", centre(27) - 120, ROW_HIGH, Pad::Along);
+    let output_gate_via = pad_mcon(&mut cell, output_gate, -MCON_STEP);
+    track(&mut cell, ROW_HIGH, qn_keeper_via, output_gate_via);
+
+    // Q: the output strip, and the keeper gate up to the Q track
+    let q_x = through_strip(&mut cell, &placement, 28)?;
+    draw::mcon(&mut cell, q_x, TRACK_Q, true);
+    let q_gate = gate_contact(&mut cell, &placement, "XKN3", centre(21), ROW_HIGH, Pad::Across);
+    strip(&mut cell, centre(21), q_gate.y0, TRACK_Q + MCON / 2);
+    draw::mcon(&mut cell, centre(21), TRACK_Q, true);
+    track(&mut cell, TRACK_Q, centre(21), q_x);
+    let q_shape = {
+        let n = placement.cuts(28, Polarity::N);
+        let p = placement.cuts(28, Polarity::P);
+        Rect::new(q_x - LI_WIDTH / 2, n[0].y0 - LI_ENCLOSE_LICON_ONE, q_x + LI_WIDTH / 2, p.iter().map(|cut| cut.y1).max().unwrap() + LI_ENCLOSE_LICON_ONE)
+    };
 
     draw::merge_npc(&mut cell);
     draw::frame(&mut cell, template);
@@ -231,7 +327,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
         signal_pin("D", Direction::Input, vec![data]),
     ];
     pins.extend(draw::supply_pins(&cell, template));
-    pins.push(signal_pin("Q", Direction::Output, vec![output]));
+    pins.push(signal_pin("Q", Direction::Output, vec![q_shape]));
     cell.pins = pins;
     Ok(cell)
 }

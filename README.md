@@ -11,6 +11,7 @@ ablat draws pulsed and single-phase flip-flops for the SKY130 high-speed row, th
 | netgen | LVS |
 | KLayout with its Python module | the kit's DRC deck and the GDS XOR |
 | ngspice 45 | characterisation and the benches |
+| Python 3 | the bench scripts and their tests |
 | OpenROAD and the ORFS sky130hs platform (`$FLOW_HOME`) | the two blocks |
 | SKY130 PDK under `$PDK_ROOT` | device models, rules and the kit's cells |
 | `signoff` | the sign-off of the library |
@@ -24,7 +25,7 @@ make          # builds every cell into build/
 make test     # runs every test
 ```
 
-`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. The whole sign-off is run as CI runs it:
+`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 beside sky130_fd_sc_hs__dfxtp_1, both extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md). The whole sign-off is run as CI runs it:
 
 ```
 signoff extract signoff/ablat.toml
@@ -39,13 +40,12 @@ signoff run signoff/ablat.toml
 | crates/ablat | the command-line tool, generators and characteriser |
 | tech/template.toml | the row template |
 | cells/ | hand-written CDL |
-| lef/, lib/, verilog/ | committed generated views |
-| benches/ | ngspice decks run by signoff |
-| scripts/ | Magic Tcl, KLayout Python and OpenROAD Tcl |
-| block/ | the chain and CRC-32 blocks |
+| lef/ | committed generated LEF |
+| benches/ | ngspice decks and corner files |
+| scripts/ | Magic Tcl, KLayout Python and the bench scripts |
 | signoff/ | ablat.toml, ablat.limits.toml and pending |
-| tests/ | own cases, fixtures from elsewhere, planted faults and script tests |
-| doc/ | topology notes, datasheets, the survey study, the block report and the design review |
+| tests/ | own cases, planted faults and script tests |
+| doc/ | the topology note of each cell and the design review |
 | build/ | everything built, never committed |
 
 `ablat build --all` draws and writes every cell in about 8 ms a cell (ten runs of `target/release/ablat build --all --out build/bench` took 0.08 s on 2026-12-19). CI sets its own `CARGO_HOME` under build/, so it fetches the crates from crates.io and needs nothing in HOME.
