@@ -12,7 +12,8 @@ XMN1 dn D VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 * second stage, precharged while CLK is low
 XMP3 pre CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN2 pre dn n2 VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
-XMN3 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMN3A n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMN3B n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 
 * third stage, transparent while CLK is high
 XMP4A qn pre VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15

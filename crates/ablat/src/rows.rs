@@ -348,17 +348,7 @@ fn draw_row(
                     (Some(a), Some(b)) => (a.0.max(b.0), a.1.min(b.1)),
                     (a, b) => range(a.or(b))?,
                 };
-                let left = x0 + if left_gate { LICON_GATE } else { DIFF_ENCLOSE_LICON };
-                let right = x1 - if right_gate { LICON_GATE } else { DIFF_ENCLOSE_LICON };
-                let align = match column {
-                    Column::Node { align, .. } => *align,
-                    Column::Gate { .. } => Align::Centre,
-                };
-                let centre = match align {
-                    Align::Left => left + LICON / 2,
-                    Align::Centre => (left + right) / 2,
-                    Align::Right => right - LICON / 2,
-                };
+                let centre = contact_centre(columns, spans, index, &gate_of);
                 for cut in stack(cell, centre, y0, y1, polarity, single) {
                     placement.contacts[index].push((polarity, net, cut));
                 }
@@ -407,10 +397,15 @@ fn diffusion_reach(
             let is_end = beyond < 0
                 || beyond as usize >= columns.len()
                 || !matches!(gate_of(&columns[beyond as usize]), Some(Gate::Device(_)) | Some(Gate::Span));
-            if is_end {
+            if !is_end {
+                Ok((x0 + x1) / 2)
+            } else if matches!(node_of(&columns[index]), Some(Node::Plain)) {
                 Ok(if step < 0 { x0 } else { x1 })
             } else {
-                Ok((x0 + x1) / 2)
+                // the strip stops just past the contact, however wide the node
+                let centre = contact_centre(columns, spans, index, gate_of);
+                let reach = LICON / 2 + DIFF_ENCLOSE_LICON;
+                Ok(if step < 0 { centre - reach } else { centre + reach })
             }
         }
         Some(Node::Break(_, _)) => {
@@ -418,6 +413,24 @@ fn diffusion_reach(
             Ok(if step < 0 { x1 - reach } else { x0 + reach })
         }
         Some(Node::Empty) => Err(format!("column {gate}: a device with no diffusion beside it")),
+    }
+}
+
+/// Centre line of the contacts of a node column in one row: clear of the
+/// gates beside it, and placed by the column's alignment.
+fn contact_centre(columns: &[Column], spans: &[(i64, i64)], index: usize, gate_of: &dyn Fn(&Column) -> Option<Gate>) -> i64 {
+    let (x0, x1) = spans[index];
+    let is_gate = |other: Option<usize>| matches!(other.and_then(|i| columns.get(i)).and_then(gate_of), Some(Gate::Device(_)));
+    let left = x0 + if is_gate(index.checked_sub(1)) { LICON_GATE } else { DIFF_ENCLOSE_LICON };
+    let right = x1 - if is_gate(Some(index + 1)) { LICON_GATE } else { DIFF_ENCLOSE_LICON };
+    let align = match columns[index] {
+        Column::Node { align, .. } => align,
+        Column::Gate { .. } => Align::Centre,
+    };
+    match align {
+        Align::Left => left + LICON / 2,
+        Align::Centre => (left + right) / 2,
+        Align::Right => right - LICON / 2,
     }
 }
 

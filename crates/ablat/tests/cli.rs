@@ -75,7 +75,7 @@ fn unknown_cell_is_one_line_and_writes_nothing() {
 #[test]
 fn garbled_cdl_is_one_line_and_writes_nothing() {
     let text = std::fs::read_to_string(root().join("cells/ab_dfxtp_tspc_1.cdl")).unwrap();
-    let garbled = text.replacen("w=0.65", "w=0.6.5", 1);
+    let garbled = text.replacen("w=0.70", "w=0.7.0", 1);
     assert_ne!(text, garbled);
     let folder = scratch("garbled", Some(&garbled));
     let (ok, _, stderr) = ablat(&folder, &["build", "--all"]);
@@ -93,6 +93,22 @@ fn cdl_missing_a_device_is_refused() {
     let (ok, _, stderr) = ablat(&folder, &["build", "ab_dfxtp_tspc_1"]);
     assert!(!ok);
     assert_one_line_error(&stderr);
+    assert!(!folder.join("out/lef").exists());
+}
+
+#[test]
+fn device_just_wider_than_the_row_is_refused() {
+    let text = std::fs::read_to_string(root().join("cells/ab_dfxtp_tspc_1.cdl")).unwrap();
+    let wider: String = text
+        .lines()
+        .map(|line| if line.starts_with("XMN6 ") { line.replace("w=0.70", "w=0.705") } else { line.to_string() } + "\n")
+        .collect();
+    assert_ne!(text, wider);
+    let folder = scratch("wider", Some(&wider));
+    let (ok, _, stderr) = ablat(&folder, &["build", "ab_dfxtp_tspc_1"]);
+    assert!(!ok);
+    assert_one_line_error(&stderr);
+    assert!(stderr.contains("XMN6 is 705 nm wide"), "{stderr}");
     assert!(!folder.join("out/lef").exists());
 }
 

@@ -41,14 +41,14 @@ fn columns() -> Vec<Column> {
     use Node::{Contact as C, Empty, Plain};
     vec![
         node(C("n2"), C("VPWR")),
-        Column::Gate { n: G("XMN3"), p: G("XMP1B") },
+        Column::Gate { n: G("XMN3A"), p: G("XMP1B") },
         wide(C("VGND"), Plain, 220, Align::Left),
         Column::Gate { n: G("XMN1"), p: G("XMP2B") },
-        node(C("dn"), C("dn")),
+        wide(C("dn"), C("dn"), 110, Align::Left),
         Column::Gate { n: NoGate, p: G("XMP2A") },
-        node(Empty, Plain),
-        Column::Gate { n: NoGate, p: G("XMP1A") },
-        node(Empty, C("VPWR")),
+        node(C("n2"), Plain),
+        Column::Gate { n: G("XMN3B"), p: G("XMP1A") },
+        wide(C("VGND"), C("VPWR"), 80, Align::Left),
         Column::Gate { n: NoGate, p: G("XMP3") },
         node(C("dn"), C("pre")),
         Column::Gate { n: G("XKN1"), p: NoGate },
@@ -212,12 +212,12 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     let right = |column: usize| placement.columns[column].1;
 
     // gates across the band
-    for (n, p) in [("XMN3", "XMP1B"), ("XMN1", "XMP2B"), ("XKN2", "XKP2"), ("XMN4B", "XMP4B"), ("XMN4A", "XMP4A"), ("XKN3", "XKP3"), ("XMN6", "XMP5")] {
+    for (n, p) in [("XMN3A", "XMP1B"), ("XMN3B", "XMP1A"), ("XMN1", "XMP2B"), ("XKN2", "XKP2"), ("XMN4B", "XMP4B"), ("XMN4A", "XMP4A"), ("XKN3", "XKP3"), ("XMN6", "XMP5")] {
         bridge(&mut cell, &placement, n, p);
     }
 
     // rails
-    for (column, polarity) in [(2, Polarity::N), (22, Polarity::N), (26, Polarity::N)] {
+    for (column, polarity) in [(2, Polarity::N), (8, Polarity::N), (22, Polarity::N), (26, Polarity::N)] {
         to_rail(&mut cell, &placement, column, polarity, height)?;
     }
     for column in [0, 8, 16, 20, 26] {
@@ -228,11 +228,10 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     // The npc of this contact must stay 270 nm inside the cell's edge, because
     // the platform's cells draw npc up to their own edge.
     let clock_x = centre(1) - 30;
-    let clock_pad = gate_contact(&mut cell, &placement, "XMN3", clock_x, ROW_LOW, Pad::Across);
+    let clock_pad = gate_contact(&mut cell, &placement, "XMN3A", clock_x, ROW_LOW, Pad::Across);
     let clock_via = pad_mcon(&mut cell, clock_pad, MCON_STEP);
     let clock_pin = clock_pad.hull(&Rect::centred(clock_via, ROW_LOW, MCON, MCON));
 
-    riser(&mut cell, &placement, "XMP1A", Polarity::P, landing(0, ROW_LOW).y0);
     riser(&mut cell, &placement, "XMP3", Polarity::P, landing(0, ROW_LOW).y0);
     let stack_pad = gate_contact(&mut cell, &placement, "XMP1A", centre(8), ROW_LOW, Pad::Across);
     let stack_landing = landing(centre(8), ROW_LOW);
@@ -267,6 +266,8 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     // n2 and n3: the stacks' inner nodes, on the nMOS tracks
     let n2_left = node_strip(&mut cell, &placement, 0, Polarity::N, i64::MAX, TRACK_N2 + MCON / 2)?;
     draw::mcon(&mut cell, n2_left, TRACK_N2, true);
+    let n2_mid = node_strip(&mut cell, &placement, 6, Polarity::N, i64::MAX, TRACK_N2 + MCON / 2)?;
+    draw::mcon(&mut cell, n2_mid, TRACK_N2, true);
     let n2_right = node_strip(&mut cell, &placement, 12, Polarity::N, i64::MAX, TRACK_N2 + MCON / 2)?;
     draw::mcon(&mut cell, n2_right, TRACK_N2, true);
     track(&mut cell, TRACK_N2, n2_left, n2_right);
