@@ -28,9 +28,9 @@ XMP5 Q qn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 XMN6 Q qn VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 
 * keepers
-XKN1 dn pre n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XKP2 pre qn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
-XKN2 pre qn n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+XKN1 dn pre n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+XKP2 pre qn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.6
+XKN2 pre qn n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
 XKP3 qn Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 XKN3 n3 Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 .ends

@@ -288,8 +288,11 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     cell.rect(Layer::Li1, Rect::new(pre_left - LI_WIDTH / 2, PRE_LI - LI_WIDTH / 2, pre_mid + LI_WIDTH / 2, PRE_LI + LI_WIDTH / 2));
 
     let qn_landing = landing(centre(15) + QN_SHIFT, ROW_HIGH);
-    // clear of the qn landing in poly, and of the qn mcon's li1 diagonally
-    let pre_x = qn_landing.x1.max(right(15)) + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2 + 20;
+    // clear of the qn landing in poly, and diagonally of the qn mcon's li1
+    // above and the n3 strip below
+    let n3_cut = placement.cuts(16, Polarity::N).iter().map(|cut| cut.x1).max().ok_or("column 16 has no n3 contact")?;
+    let diagonal = 125;
+    let pre_x = (qn_landing.x1.max(right(15)) + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2 + 20).max(n3_cut + diagonal + LICON / 2);
     let pre_pad = gate_contact(&mut cell, &placement, "XMN4B", pre_x, ROW_LOW, Pad::Along);
     let pre_landing = landing(pre_x, ROW_LOW);
     cell.rect(Layer::Poly, Rect::new(pre_landing.x0, pre_landing.y0, right(19), pre_landing.y1));
