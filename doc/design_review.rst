@@ -90,7 +90,7 @@ Cases of the second review
    * - 1
      - The retention row did not say what D does once the clock has stopped. A node that floats while the clock is stopped can still be moved through the devices that D drives, so a cell may lose its state when D changes after the clock stops.
      - Capture each value and stop CLK at each level. Once any pulse has closed, drive D to the opposite value and hold it for 1 us. Q must not change. The rule is in the about text of row retention.
-     - The case held for ab_dfxtp_tspc_1: with its dn keeper (XKN1) taken out of a scratch copy of the CDL, a stored 1 was lost at ff_125 and ss_125 once D fell. The keeper is in the cell, and the pre-layout retention test (tests/scripts/test_tspc_retention_prelayout.sh) runs all eight cases at both corners with Q moving by at most 7.6 mV. The run after extraction waits for its bench (``ablat:spec:retention``).
+     - The case held for ab_dfxtp_tspc_1: with its dn keeper (XKN1) taken out of a scratch copy of the first drawing's CDL, a stored 1 was lost at ff_125 and ss_125 once D fell. The keeper is in the cell, and the pre-layout retention test (tests/scripts/test_tspc_retention_prelayout.sh) runs all eight cases at both corners. With the sizes of the re-drawn cell, Q moved by at most 3.3 mV in its run of 2026-12-19 at commit dd471e6. The run after extraction waits for its bench (``ablat:spec:retention``).
    * - 2
      - The load on the P net was never checked. A generator that captures with one latch can fail once several latches and their wire hang on P.
      - The capture, margin and peak rows of the pair run at the P net's max_capacitance including wire, and again with one latch.

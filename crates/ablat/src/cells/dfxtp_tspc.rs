@@ -2,11 +2,12 @@
 //! static output inverter.
 //!
 //! Each row is read left to right as the first stage, the precharged second
-//! stage, the clocked third stage and the output inverter. The nMOS row stops
-//! under the first stage's pMOS stacks and the pMOS row stops over the
-//! second stage's nMOS-only gates, so that poly from those gates can reach
-//! the band between the rows. Gate contacts sit on two rows in the band, and
-//! met1 carries the long nets on tracks across the rows and the band.
+//! stage, the clocked third stage and the output inverter. The nMOS row is
+//! broken under the first stage's pMOS stacks, and the pMOS row over the
+//! nMOS-only gates of the second and third stages, so that poly from the
+//! one-row gates can reach the band between the rows. Gate contacts sit on
+//! two rows in the band, and met1 carries the long nets on tracks across the
+//! rows and the band.
 
 use geometry::{Cell, Direction, Layer, Pin, PinLayer, PinUse, Rect};
 

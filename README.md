@@ -54,4 +54,4 @@ signoff run signoff/ablat.toml
 
 - lef21 3.0.0-pre.2 writes the macro line as `MACRO name ;`, and ablat corrects that line after writing the LEF (crates/geometry/src/lef.rs). We draw no PATH shapes, which lef21 refuses to write. OpenROAD's `read_lef` and signoff's lef check both accept the corrected LEF.
 - VPB and VNB are labels on the nwell and the substrate in the GDS, as in the kit's cells, and have no PORT in the LEF. The platform's technology LEF has no well layers, and the met1 squares that the platform's own LEFs give these pins lie on the rails' metal, which signoff's lef check refuses.
-- ab_dfxtp_tspc_1 is 18 sites wide (8.64 um), one site wider than sky130_fd_sc_hs__dfxtp_1 (8.16 um), mostly because of its two 1 um nMOS keepers and the widened nodes that let li1 cross the band between the rows.
+- ab_dfxtp_tspc_1 is 18 sites wide (8.64 um), one site wider than sky130_fd_sc_hs__dfxtp_1 (8.16 um). It is no slower than that flop at tt_025 and ss_125 because six of its devices are doubled, and its CLK pin loads the clock tree with 9.9 fF against the platform flop's 3.0 fF (`make compare` at tt_025, doc/ab_dfxtp_tspc_1.md).
