@@ -200,9 +200,9 @@ PORT_NETS = {"CLK": "clk_{tag}", "D": "d_{tag}", "Q": "q_{tag}", "VGND": "vgnd",
 
 
 def instances(flops):
-    """Each flop and load: (tag, flop, load) with tags ab0, hs1 and so on."""
+    """Each flop and load as (tag, flop, load), tagged f0, f1 and so on."""
     result = []
-    for index, flop in enumerate(flops):
+    for flop in flops:
         for load in flop.loads:
             result.append((f"f{len(result)}", flop, load))
     return result

@@ -294,7 +294,9 @@ def check(arguments):
         print("\n".join(lines))
 
     area = flopbench.lef_area(flop.lef, flop.cell)
-    liberty_area = numbers([cell.attributes.get("area", "nan")], "area")[0]
+    if "area" not in cell.attributes:
+        raise BenchError(f"Liberty: cell {flop.cell} has no area")
+    liberty_area = numbers([cell.attributes["area"]], "area")[0]
     ok = abs(area - liberty_area) <= AREA * liberty_area
     passed &= ok
     print(f"{'ok  ' if ok else 'FAIL'}  area  LEF {area:.3f} um2  Liberty {liberty_area:.3f} um2  limit {AREA * 100:.0f} %")

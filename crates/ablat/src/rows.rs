@@ -296,9 +296,13 @@ fn draw_row(
             let own = y1 - y0;
             let narrower = |step: isize| -> bool {
                 let mut other = index as isize + step;
+                // the next gate column in this row, unless the strip ends first
                 while other >= 0 && (other as usize) < columns.len() {
                     if let Some((a, b)) = heights[other as usize] {
                         return b - a < own;
+                    }
+                    if gate_of(&columns[other as usize]).is_some() {
+                        return false;
                     }
                     other += step;
                 }
@@ -372,8 +376,8 @@ fn draw_row(
 }
 
 /// How far a device's diffusion reaches towards the node beside it. A node
-/// with no device beyond it in this row ends the strip, so the strip runs
-/// to the node's far edge and encloses its contacts.
+/// with no device beyond it in this row ends the strip just past its
+/// contacts.
 fn diffusion_reach(
     columns: &[Column],
     spans: &[(i64, i64)],
