@@ -136,8 +136,8 @@ enum Pad {
 }
 
 /// A poly contact at (x, y) joined by poly to the gate strip of `device`;
-/// returns the li1 pad.
-fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64, y: i64, pad: Pad) -> Rect {
+/// returns its poly landing and its li1 pad.
+fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64, y: i64, pad: Pad) -> (Rect, Rect) {
     let gate = placement.gate(device);
     let cut = draw::licon(cell, x, y);
     let landing = cut.grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE);
@@ -149,12 +149,7 @@ fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64, y:
         Pad::Along => cut.grown_xy(0, LI_ENCLOSE_LICON_ONE),
     };
     cell.rect(Layer::Li1, rect);
-    rect
-}
-
-/// The poly landing of a contact whose cut is centred at (x, y).
-fn landing(x: i64, y: i64) -> Rect {
-    Rect::centred(x, y, LICON, LICON).grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE)
+    (landing, rect)
 }
 
 /// An mcon `offset` nm to the side of a pad, with li1 joining the two;
@@ -229,28 +224,25 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     // The npc of this contact must stay 270 nm inside the cell's edge, because
     // the platform's cells draw npc up to their own edge.
     let clock_x = centre(1) - 30;
-    let clock_pad = gate_contact(&mut cell, &placement, "XMN3A", clock_x, ROW_LOW, Pad::Across);
+    let (clock_landing, clock_pad) = gate_contact(&mut cell, &placement, "XMN3A", clock_x, ROW_LOW, Pad::Across);
     let clock_via = pad_mcon(&mut cell, clock_pad, MCON_STEP);
     let clock_pin = clock_pad.hull(&Rect::centred(clock_via, ROW_LOW, MCON, MCON));
 
-    riser(&mut cell, &placement, "XMP3", Polarity::P, landing(0, ROW_LOW).y0);
-    let stack_pad = gate_contact(&mut cell, &placement, "XMP1A", centre(8), ROW_LOW, Pad::Across);
-    let stack_landing = landing(centre(8), ROW_LOW);
+    let (stack_landing, stack_pad) = gate_contact(&mut cell, &placement, "XMP1A", centre(8), ROW_LOW, Pad::Across);
+    riser(&mut cell, &placement, "XMP3", Polarity::P, stack_landing.y0);
     cell.rect(Layer::Poly, Rect::new(left(7), stack_landing.y0, right(9), stack_landing.y1));
     pad_mcon(&mut cell, stack_pad, -MCON_STEP);
 
-    riser(&mut cell, &placement, "XMN5A", Polarity::N, landing(0, ROW_LOW).y1);
-    riser(&mut cell, &placement, "XMN5B", Polarity::N, landing(0, ROW_LOW).y1);
-    let foot_pad = gate_contact(&mut cell, &placement, "XMN5A", centre(24), ROW_LOW, Pad::Across);
-    let foot_landing = landing(centre(24), ROW_LOW);
+    let (foot_landing, foot_pad) = gate_contact(&mut cell, &placement, "XMN5A", centre(24), ROW_LOW, Pad::Across);
+    riser(&mut cell, &placement, "XMN5A", Polarity::N, foot_landing.y1);
+    riser(&mut cell, &placement, "XMN5B", Polarity::N, foot_landing.y1);
     cell.rect(Layer::Poly, Rect::new(left(23), foot_landing.y0, right(25), foot_landing.y1));
     let foot_via = pad_mcon(&mut cell, foot_pad, MCON_STEP);
     track(&mut cell, ROW_LOW, clock_via, foot_via);
 
     // D: a contact clear of the CLK gate, and poly over to the second pMOS
-    let data_x = landing(clock_x, ROW_LOW).x1.max(right(1)) + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2;
-    let data = gate_contact(&mut cell, &placement, "XMN1", data_x, ROW_HIGH, Pad::Across);
-    let data_landing = landing(data_x, ROW_HIGH);
+    let data_x = clock_landing.x1.max(right(1)) + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2;
+    let (data_landing, data) = gate_contact(&mut cell, &placement, "XMN1", data_x, ROW_HIGH, Pad::Across);
     cell.rect(Layer::Poly, Rect::new(data_landing.x0, data_landing.y0, right(5), data_landing.y1));
     riser(&mut cell, &placement, "XMP2A", Polarity::P, data_landing.y0);
 
@@ -259,8 +251,8 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     draw::mcon(&mut cell, dn_left, ROW_HIGH, true);
     let dn_keeper = node_strip(&mut cell, &placement, 10, Polarity::N, i64::MAX, ROW_HIGH + MCON / 2)?;
     draw::mcon(&mut cell, dn_keeper, ROW_HIGH, true);
-    riser(&mut cell, &placement, "XMN2", Polarity::N, landing(0, ROW_HIGH).y1);
-    let dn_gate = gate_contact(&mut cell, &placement, "XMN2", centre(13) - 115, ROW_HIGH, Pad::Along);
+    let (dn_landing, dn_gate) = gate_contact(&mut cell, &placement, "XMN2", centre(13) - 115, ROW_HIGH, Pad::Along);
+    riser(&mut cell, &placement, "XMN2", Polarity::N, dn_landing.y1);
     let dn_gate_via = pad_mcon(&mut cell, dn_gate, -MCON_STEP);
     track(&mut cell, ROW_HIGH, dn_left, dn_gate_via);
 
@@ -284,23 +276,21 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     // keepers, and a contact on both third-stage gates
     let pre_left = node_strip(&mut cell, &placement, 10, Polarity::P, PRE_LI - LI_WIDTH / 2, i64::MIN)?;
     let pre_mid = through_strip(&mut cell, &placement, 14)?;
-    riser(&mut cell, &placement, "XKN1", Polarity::N, landing(0, PRE_LI).y1);
-    gate_contact(&mut cell, &placement, "XKN1", centre(11), PRE_LI, Pad::Across);
+    let (keeper_landing, _) = gate_contact(&mut cell, &placement, "XKN1", centre(11), PRE_LI, Pad::Across);
+    riser(&mut cell, &placement, "XKN1", Polarity::N, keeper_landing.y1);
     cell.rect(Layer::Li1, Rect::new(pre_left - LI_WIDTH / 2, PRE_LI - LI_WIDTH / 2, pre_mid + LI_WIDTH / 2, PRE_LI + LI_WIDTH / 2));
 
-    let qn_landing = landing(centre(15) + QN_SHIFT, ROW_HIGH);
+    let (qn_landing, qn_keeper) = gate_contact(&mut cell, &placement, "XKN2", centre(15) + QN_SHIFT, ROW_HIGH, Pad::Across);
     // clear of the qn landing in poly, and diagonally of the qn mcon's li1
     // above and the n3 strip below
     let n3_cut = placement.cuts(16, Polarity::N).iter().map(|cut| cut.x1).max().ok_or("column 16 has no n3 contact")?;
     let diagonal = 125;
     let pre_x = (qn_landing.x1.max(right(15)) + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2 + 20).max(n3_cut + diagonal + LICON / 2);
-    let pre_pad = gate_contact(&mut cell, &placement, "XMN4B", pre_x, ROW_LOW, Pad::Along);
-    let pre_landing = landing(pre_x, ROW_LOW);
+    let (pre_landing, pre_pad) = gate_contact(&mut cell, &placement, "XMN4B", pre_x, ROW_LOW, Pad::Along);
     cell.rect(Layer::Poly, Rect::new(pre_landing.x0, pre_landing.y0, right(19), pre_landing.y1));
     cell.rect(Layer::Li1, Rect::new(pre_mid - LI_WIDTH / 2, ROW_LOW - LI_WIDTH / 2, pre_pad.x1, ROW_LOW + LI_WIDTH / 2));
 
     // qn: the third stage's output, on the high row's track and over the pMOS row
-    let qn_keeper = gate_contact(&mut cell, &placement, "XKN2", centre(15) + QN_SHIFT, ROW_HIGH, Pad::Across);
     let qn_keeper_via = pad_mcon(&mut cell, qn_keeper, MCON_STEP);
     let qn_mid = through_strip(&mut cell, &placement, 18)?;
     draw::mcon(&mut cell, qn_mid, ROW_HIGH, true);
@@ -308,14 +298,14 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     let qn_right = node_strip(&mut cell, &placement, 22, Polarity::P, TRACK_QN - MCON / 2, i64::MIN)?;
     draw::mcon(&mut cell, qn_right, TRACK_QN, true);
     track(&mut cell, TRACK_QN, qn_mid, qn_right);
-    let output_gate = gate_contact(&mut cell, &placement, "XMN6", centre(27) - 120, ROW_HIGH, Pad::Along);
+    let (_, output_gate) = gate_contact(&mut cell, &placement, "XMN6", centre(27) - 120, ROW_HIGH, Pad::Along);
     let output_gate_via = pad_mcon(&mut cell, output_gate, -MCON_STEP);
     track(&mut cell, ROW_HIGH, qn_keeper_via, output_gate_via);
 
     // Q: the output strip, and the keeper gate up to the Q track
     let q_x = through_strip(&mut cell, &placement, 28)?;
     draw::mcon(&mut cell, q_x, TRACK_Q, true);
-    let q_gate = gate_contact(&mut cell, &placement, "XKN3", centre(21), ROW_HIGH, Pad::Across);
+    let (_, q_gate) = gate_contact(&mut cell, &placement, "XKN3", centre(21), ROW_HIGH, Pad::Across);
     strip(&mut cell, centre(21), q_gate.y0, TRACK_Q + MCON / 2);
     draw::mcon(&mut cell, centre(21), TRACK_Q, true);
     track(&mut cell, TRACK_Q, centre(21), q_x);
