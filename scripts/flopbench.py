@@ -450,12 +450,17 @@ def measure(waves, tag, bench, supply, cell, corner):
     return figures
 
 
-def run_corner(corner, flops, out, sweep_offsets, title):
+def run_corner(corner, flops, out, sweep_offsets, title, reuse=False):
+    """Figures of every flop and load at one corner: {(cell, load): figures}.
+    With reuse, the waveforms of the last run in the same folder are measured again."""
     corner_file, supply = corner_supply(corner)
     bench = plan(sweep_offsets)
-    text = deck(f"{title} at {corner}", corner_file, flops, bench)
     names = [name for tag, _, _ in instances(flops) for name in vectors(tag)]
-    waves = simulate(os.path.join(out, corner), text, names)
+    folder = os.path.join(out, corner)
+    if reuse:
+        waves = read_waves(os.path.join(folder, "waves.txt"), names)
+    else:
+        waves = simulate(folder, deck(f"{title} at {corner}", corner_file, flops, bench), names)
     results = {}
     for tag, flop, load in instances(flops):
         results[(flop.cell, load)] = measure(waves, tag, bench, supply, flop.cell, corner)

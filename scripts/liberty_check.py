@@ -7,7 +7,6 @@ at 10 fF the Liberty's rise and fall differ by only a few percent, too little
 to show a swapped edge.
 """
 
-import os
 import re
 
 import flopbench
@@ -271,21 +270,12 @@ def check(arguments):
     flop = flops[0]
     flop.loads = [flopbench.LOAD, HEAVY_LOAD]
     cell = read_cell(arguments.liberty, flop.cell)
-    corner_file, supply = flopbench.corner_supply(CORNER)
     sweep_offsets = flopbench.offsets(arguments.largest_setup, arguments.smallest_setup)
-    bench = flopbench.plan(sweep_offsets)
-    instances = flopbench.instances(flops)
-    names = [name for tag, _, _ in instances for name in flopbench.vectors(tag)]
-    folder = os.path.join(arguments.out, CORNER)
-    if arguments.reuse:
-        waves = flopbench.read_waves(os.path.join(folder, "waves.txt"), names)
-    else:
-        text = flopbench.deck(f"{flop.cell} against its Liberty at {CORNER}", corner_file, flops, bench)
-        waves = flopbench.simulate(folder, text, names)
+    results = flopbench.run_corner(CORNER, flops, arguments.out, sweep_offsets, f"{flop.cell} against its Liberty", arguments.reuse)
 
     passed = True
-    for tag, _, load in instances:
-        measured = flopbench.measure(waves, tag, bench, supply, flop.cell, CORNER)
+    for load in flop.loads:
+        measured = results[(flop.cell, load)]
         liberty = expected(cell, measured, load)
         if load != flopbench.LOAD:
             liberty = {key: value for key, value in liberty.items() if key.startswith("clk_q")}

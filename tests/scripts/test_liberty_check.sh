@@ -17,7 +17,7 @@ command -v ngspice >/dev/null || { echo "FAIL: ngspice not found"; exit 1; }
 make -s reference || { echo "FAIL: the extraction of $cell failed"; exit 1; }
 netlist=$root/build/reference/$cell.spice
 
-# check LOG COMMAND...: runs the second-source check
+# check [--reuse]: runs the second-source check with the scripts of the current folder
 check() {
     python3 scripts/flopbench.py check --out "$work" --liberty "$liberty" \
         --flop "$cell" "$netlist" "$lef" --largest-setup 250 --smallest-setup 0 "$@"
@@ -44,8 +44,7 @@ for patch in tests/faults/second_source_*.patch; do
         failed=1
         continue
     fi
-    output=$(cd "$copy" && python3 scripts/flopbench.py check --out "$work" --liberty "$liberty" \
-        --flop "$cell" "$netlist" "$lef" --largest-setup 250 --smallest-setup 0 --reuse 2>&1)
+    output=$(cd "$copy" && check --reuse 2>&1)
     status=$?
     if [ $status -eq 1 ] && grep -q '^FAIL' <<<"$output"; then
         echo "ok: $name is caught: $(grep -m1 '^FAIL' <<<"$output" | tr -s ' ')"
