@@ -3,29 +3,15 @@
 set -u
 cd "$(dirname "$0")/../.."
 root=$(pwd)
-work=build/tests/tspc_prelayout
+. tests/scripts/corner_run.sh
+work=$root/build/tests/tspc_prelayout
 
 command -v ngspice >/dev/null || { echo "FAIL: ngspice not found"; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "FAIL: PDK_ROOT is not set"; exit 1; }
 
-rm -rf "$work"
-mkdir -p "$work"
-cd "$work"
-
-# simulation
-if ! OMP_NUM_THREADS=1 ngspice -b "$root/benches/tspc_capture_prelayout.sp" >ngspice.log 2>&1; then
-    tail -n 20 ngspice.log
-    echo "FAIL: ngspice exited with an error, log in $work/ngspice.log"
-    exit 1
-fi
-
-# measures
-if ! python3 "$root/scripts/spice_measures.py" ngspice.log supply_volts \
-        q_after_rise1 q_after_rise2 q_after_rise3 tcq_rise1 tcq_fall2 clk_slew_rise >measures.txt; then
-    echo "FAIL: measures missing or unreadable in $work/ngspice.log"
-    exit 1
-fi
-cat measures.txt
+# The deck sets the tt_025 models itself.
+corner_run benches/tspc_capture_prelayout.sp tt_025 "$work" supply_volts \
+    q_after_rise1 q_after_rise2 q_after_rise3 tcq_rise1 tcq_fall2 clk_slew_rise || exit 1
 
 # Q within 10 % of its rail after each edge
 awk '
@@ -43,5 +29,5 @@ awk '
             }
         }
         exit failed
-    }' measures.txt || exit 1
+    }' "$work/measures.txt" || exit 1
 echo "PASS: 1, 0 and 1 captured"
