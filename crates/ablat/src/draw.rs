@@ -126,19 +126,6 @@ pub fn licon(cell: &mut Cell, x: i64, y: i64) -> Rect {
     cut
 }
 
-/// A poly contact at (x, y): the cut, its poly landing and npc, and an li1
-/// pad that reaches 80 nm past the cut to the left and right, so that the
-/// pad is no taller than the cut and fits a 170 nm contact row.
-pub fn poly_contact(cell: &mut Cell, x: i64, y: i64) -> (Rect, Rect) {
-    let cut = licon(cell, x, y);
-    let landing = cut.grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE);
-    cell.rect(Layer::Poly, landing);
-    cell.rect(Layer::Npc, cut.grown(NPC_ENCLOSE_LICON));
-    let pad = cut.grown_xy(LI_ENCLOSE_LICON_ONE, 0);
-    cell.rect(Layer::Li1, pad);
-    (landing, pad)
-}
-
 /// An mcon at (x, y) with li1 under it and a met1 landing that meets the
 /// met1 minimum area (0.083 um2).
 pub fn mcon(cell: &mut Cell, x: i64, y: i64, horizontal: bool) -> Rect {

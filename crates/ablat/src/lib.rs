@@ -7,3 +7,4 @@ pub mod cells;
 pub mod draw;
 pub mod rows;
 pub mod template;
+pub mod wire;

@@ -9,18 +9,17 @@
 //! two rows in the band, and met1 carries the long nets on tracks across the
 //! rows and the band.
 
-use geometry::{Cell, Direction, Layer, Pin, PinLayer, PinUse, Rect};
+use geometry::{Cell, Direction, Layer, Rect};
 
 use crate::cdl::Subckt;
 use crate::draw::{self, rules::*};
-use crate::rows::{node, place, wide, Align, Column, Gate, Node, Placement, Polarity, Rows};
+use crate::rows::{node, place, wide, Align, Column, Gate, Node, Polarity, Rows};
 use crate::template::Template;
+use crate::wire::*;
 
 pub const NAME: &str = "ab_dfxtp_tspc_1";
 
-/// Contact rows in the band and met1 tracks, on the platform's met1 grid.
-const ROW_LOW: i64 = 1295;
-const ROW_HIGH: i64 = 1665;
+/// met1 tracks, on the platform's met1 grid
 const TRACK_N2: i64 = 555;
 const TRACK_N3: i64 = 925;
 const TRACK_Q: i64 = 2035;
@@ -29,13 +28,6 @@ const TRACK_QN: i64 = 2775;
 const PRE_LI: i64 = 2105;
 /// The qn contact on the keepers' gate, moved right to clear the pre strip
 const QN_SHIFT: i64 = 110;
-
-/// The widest devices the band leaves room for: a ROW_LOW contact must stay
-/// 190 nm from ndiff and a ROW_HIGH contact 235 nm from pdiff.
-const N_BOTTOM: i64 = 320;
-const P_TOP: i64 = 3035;
-const N_WIDEST: i64 = 700;
-const P_WIDEST: i64 = 1050;
 
 fn columns() -> Vec<Column> {
     use Gate::{Device as G, Empty as NoGate};
@@ -71,121 +63,6 @@ fn columns() -> Vec<Column> {
         Column::Gate { n: G("XMN6"), p: G("XMP5") },
         node(C("Q"), C("Q")),
     ]
-}
-
-/// A vertical li1 strip centred at x.
-fn strip(cell: &mut Cell, x: i64, y0: i64, y1: i64) -> Rect {
-    let rect = Rect::new(x - LI_WIDTH / 2, y0, x + LI_WIDTH / 2, y1);
-    cell.rect(Layer::Li1, rect);
-    rect
-}
-
-/// A met1 track segment at `y` between two mcon centres.
-fn track(cell: &mut Cell, y: i64, x0: i64, x1: i64) {
-    let half = MCON / 2 + MET1_ENCLOSE_MCON;
-    let reach = MCON / 2 + MET1_ENCLOSE_MCON_ONE;
-    cell.rect(Layer::Met1, Rect::new(x0.min(x1) - reach, y - half, x0.max(x1) + reach, y + half));
-}
-
-/// li1 over a set of diffusion contacts, stretched to cover `low` and
-/// `high` as well; returns the strip's x.
-fn cover(cell: &mut Cell, cuts: &[Rect], low: i64, high: i64) -> i64 {
-    let x0 = cuts.iter().map(|cut| cut.x0).min().unwrap();
-    let x1 = cuts.iter().map(|cut| cut.x1).max().unwrap();
-    let bottom = cuts.iter().map(|cut| cut.y0).min().unwrap() - LI_ENCLOSE_LICON_ONE;
-    let top = cuts.iter().map(|cut| cut.y1).max().unwrap() + LI_ENCLOSE_LICON_ONE;
-    cell.rect(Layer::Li1, Rect::new(x0, bottom.min(low), x1, top.max(high)));
-    (x0 + x1) / 2
-}
-
-/// li1 over the contacts of a node in one row; returns the strip's x.
-fn node_strip(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, low: i64, high: i64) -> Result<i64, String> {
-    let cuts = placement.cuts(column, polarity);
-    if cuts.is_empty() {
-        return Err(format!("column {column} has no contact in the {polarity:?} row"));
-    }
-    Ok(cover(cell, &cuts, low, high))
-}
-
-/// One strip over a node's nMOS and pMOS contacts, across the band.
-fn through_strip(cell: &mut Cell, placement: &Placement, column: usize) -> Result<i64, String> {
-    let mut cuts = placement.cuts(column, Polarity::N);
-    cuts.extend(placement.cuts(column, Polarity::P));
-    if cuts.is_empty() {
-        return Err(format!("column {column} has no contact"));
-    }
-    Ok(cover(cell, &cuts, i64::MAX, i64::MIN))
-}
-
-/// li1 from a node's contacts to the rail of its row.
-fn to_rail(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, height: i64) -> Result<(), String> {
-    match polarity {
-        Polarity::N => node_strip(cell, placement, column, polarity, 0, i64::MIN),
-        Polarity::P => node_strip(cell, placement, column, polarity, i64::MAX, height),
-    }
-    .map(|_| ())
-}
-
-/// Whether a poly contact's li1 pad reaches past its cut across the cell
-/// (left and right) or along it (up and down). A pad along the cut keeps
-/// clear of li1 strips close beside it.
-#[derive(Clone, Copy)]
-enum Pad {
-    Across,
-    Along,
-}
-
-/// A poly contact at (x, y) joined by poly to the gate strip of `device`;
-/// returns its poly landing and its li1 pad.
-fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64, y: i64, pad: Pad) -> (Rect, Rect) {
-    let gate = placement.gate(device);
-    let cut = draw::licon(cell, x, y);
-    let landing = cut.grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE);
-    cell.rect(Layer::Poly, landing);
-    cell.rect(Layer::Poly, Rect::new(landing.x0.min(gate.x0), landing.y0, landing.x1.max(gate.x1), landing.y1));
-    cell.rect(Layer::Npc, cut.grown(NPC_ENCLOSE_LICON));
-    let rect = match pad {
-        Pad::Across => cut.grown_xy(LI_ENCLOSE_LICON_ONE, 0),
-        Pad::Along => cut.grown_xy(0, LI_ENCLOSE_LICON_ONE),
-    };
-    cell.rect(Layer::Li1, rect);
-    (landing, rect)
-}
-
-/// An mcon `offset` nm to the side of a pad, with li1 joining the two;
-/// returns the mcon's x.
-fn pad_mcon(cell: &mut Cell, pad: Rect, offset: i64) -> i64 {
-    let (x, y) = pad.centre();
-    let via_x = x + offset;
-    draw::mcon(cell, via_x, y, true);
-    cell.rect(Layer::Li1, Rect::new(pad.x0.min(via_x - MCON / 2), y - MCON / 2, pad.x1.max(via_x + MCON / 2), y + MCON / 2));
-    via_x
-}
-
-/// Centre-to-centre distance of a pad's cut and an mcon beside it.
-const MCON_STEP: i64 = (LICON + MCON) / 2 + 30;
-
-/// Poly joining the nMOS and pMOS halves of a shared gate across the band.
-fn bridge(cell: &mut Cell, placement: &Placement, n_device: &str, p_device: &str) {
-    let n = placement.gate(n_device);
-    let p = placement.gate(p_device);
-    // each half keeps its own length up to its endcap, so that a longer
-    // gate does not come near the other row's diffusion
-    cell.rect(Layer::Poly, Rect::new(n.x0, n.y1, n.x1, p.y0 - POLY_ENDCAP));
-    cell.rect(Layer::Poly, Rect::new(p.x0, n.y1 + POLY_ENDCAP, p.x1, p.y0));
-}
-
-/// Poly from a one-row gate into the band, up to (nMOS) or down to (pMOS) `y`.
-fn riser(cell: &mut Cell, placement: &Placement, device: &str, polarity: Polarity, y: i64) {
-    let gate = placement.gate(device);
-    match polarity {
-        Polarity::N => cell.rect(Layer::Poly, Rect::new(gate.x0, gate.y1, gate.x1, y)),
-        Polarity::P => cell.rect(Layer::Poly, Rect::new(gate.x0, y, gate.x1, gate.y0)),
-    }
-}
-
-fn signal_pin(name: &str, direction: Direction, shapes: Vec<Rect>) -> Pin {
-    Pin { name: name.into(), layer: PinLayer::Li1, direction, pin_use: PinUse::Signal, label: shapes[0], shapes }
 }
 
 pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
