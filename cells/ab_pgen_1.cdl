@@ -20,8 +20,8 @@ XMNGB pb s1 s0 VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMPG pb s1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 
 * output driver
-XMP2A P pb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
-XMP2B P pb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
-XMN2A P pb VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
-XMN2B P pb VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMPOA P pb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XMPOB P pb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XMNOA P pb VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMNOB P pb VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 .ends
