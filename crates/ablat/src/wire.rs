@@ -34,6 +34,12 @@ pub fn track(cell: &mut Cell, y: i64, x0: i64, x1: i64) {
     cell.rect(Layer::Met1, Rect::new(x0.min(x1) - reach, y - half, x0.max(x1) + reach, y + half));
 }
 
+/// A vertical met1 piece at x between two mcon or track centres.
+pub fn jog(cell: &mut Cell, x: i64, y0: i64, y1: i64) {
+    let half = MCON / 2 + MET1_ENCLOSE_MCON;
+    cell.rect(Layer::Met1, Rect::new(x - half, y0, x + half, y1));
+}
+
 /// li1 over a set of diffusion contacts, stretched to cover `low` and
 /// `high` as well; returns the strip's x.
 pub fn cover(cell: &mut Cell, cuts: &[Rect], low: i64, high: i64) -> i64 {
@@ -90,6 +96,21 @@ pub fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64
     let landing = cut.grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE);
     cell.rect(Layer::Poly, landing);
     cell.rect(Layer::Poly, Rect::new(landing.x0.min(gate.x0), landing.y0, landing.x1.max(gate.x1), landing.y1));
+    cell.rect(Layer::Npc, cut.grown(NPC_ENCLOSE_LICON));
+    let rect = match pad {
+        Pad::Across => cut.grown_xy(LI_ENCLOSE_LICON_ONE, 0),
+        Pad::Along => cut.grown_xy(0, LI_ENCLOSE_LICON_ONE),
+    };
+    cell.rect(Layer::Li1, rect);
+    (landing, rect)
+}
+
+/// A poly contact at (x, y) with its landing and li1 pad, for a generator
+/// that draws its own poly to it; returns the landing and the pad.
+pub fn poly_contact(cell: &mut Cell, x: i64, y: i64, pad: Pad) -> (Rect, Rect) {
+    let cut = draw::licon(cell, x, y);
+    let landing = cut.grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE);
+    cell.rect(Layer::Poly, landing);
     cell.rect(Layer::Npc, cut.grown(NPC_ENCLOSE_LICON));
     let rect = match pad {
         Pad::Across => cut.grown_xy(LI_ENCLOSE_LICON_ONE, 0),
