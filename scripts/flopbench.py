@@ -255,14 +255,15 @@ def deck(title, corner_file, flops, bench):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, vectors_wanted):
+def simulate(folder, text, vectors_wanted, environment=None):
+    """Runs the deck text as bench.sp in folder, with environment added to ngspice's, and reads waves.txt."""
     os.makedirs(folder, exist_ok=True)
     for stale in ("waves.txt", "ngspice.log"):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
     with open(os.path.join(folder, "bench.sp"), "w") as out:
         out.write(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", **(environment or {}))
     try:
         with open(os.path.join(folder, "ngspice.log"), "w") as log:
             status = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
