@@ -14,26 +14,26 @@ use crate::draw::{licon, rules::*};
 
 /// What one row holds at a node column.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Node {
+pub enum Node<'a> {
     /// Diffusion with a stack of contacts, on this net.
-    Contact(&'static str),
+    Contact(&'a str),
     /// Diffusion with one contact at the rail side, leaving the rest of the
     /// node free for an mcon.
-    One(&'static str),
+    One(&'a str),
     /// Shared diffusion between two series devices, not contacted.
     Plain,
     /// The diffusion ends with a contact on the left net, and starts again
     /// after the kit's spacing with a contact on the right net.
-    Break(&'static str, &'static str),
+    Break(&'a str, &'a str),
     /// No diffusion.
     Empty,
 }
 
 /// What one row holds at a gate column.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Gate {
+pub enum Gate<'a> {
     /// The named device of the CDL.
-    Device(&'static str),
+    Device(&'a str),
     /// The row's diffusion runs on under no poly: a wide node.
     Span,
     /// No diffusion and no poly.
@@ -49,17 +49,17 @@ pub enum Align {
 }
 
 #[derive(Clone, Copy, Debug)]
-pub enum Column {
+pub enum Column<'a> {
     /// A node, `extra` nm wider than the rules need, to leave room for wiring.
-    Node { n: Node, p: Node, extra: i64, align: Align },
-    Gate { n: Gate, p: Gate },
+    Node { n: Node<'a>, p: Node<'a>, extra: i64, align: Align },
+    Gate { n: Gate<'a>, p: Gate<'a> },
 }
 
-pub fn node(n: Node, p: Node) -> Column {
+pub fn node<'a>(n: Node<'a>, p: Node<'a>) -> Column<'a> {
     Column::Node { n, p, extra: 0, align: Align::Centre }
 }
 
-pub fn wide(n: Node, p: Node, extra: i64, align: Align) -> Column {
+pub fn wide<'a>(n: Node<'a>, p: Node<'a>, extra: i64, align: Align) -> Column<'a> {
     Column::Node { n, p, extra, align }
 }
 
@@ -86,7 +86,7 @@ pub struct Placement {
     pub columns: Vec<(i64, i64)>,
     pub width: i64,
     /// Diffusion contacts of each node column: (polarity, net, cut).
-    pub contacts: Vec<Vec<(Polarity, &'static str, Rect)>>,
+    pub contacts: Vec<Vec<(Polarity, String, Rect)>>,
     /// The drawn gate strip of every device: (device, polarity, poly over its diffusion).
     pub gates: Vec<(String, Polarity, Rect)>,
     rows: Rows,
@@ -137,7 +137,7 @@ fn device_width_range(rows: &Rows, polarity: Polarity, width: i64) -> (i64, i64)
 }
 
 /// Width a node column needs in one row, given whether gates stand on its left and right.
-fn node_width(node: Node, gate_left: bool, gate_right: bool) -> i64 {
+fn node_width(node: Node<'_>, gate_left: bool, gate_right: bool) -> i64 {
     let side = |gate: bool| if gate { LICON_GATE } else { DIFF_ENCLOSE_LICON };
     match node {
         Node::Contact(_) | Node::One(_) => side(gate_left) + LICON + side(gate_right),
@@ -147,7 +147,7 @@ fn node_width(node: Node, gate_left: bool, gate_right: bool) -> i64 {
     }
 }
 
-fn has_gate(column: Option<&Column>, polarity: Polarity) -> bool {
+fn has_gate(column: Option<&Column<'_>>, polarity: Polarity) -> bool {
     match column {
         Some(Column::Gate { n, p }) => {
             let gate = if polarity == Polarity::N { n } else { p };
@@ -158,10 +158,10 @@ fn has_gate(column: Option<&Column>, polarity: Polarity) -> bool {
 }
 
 /// Places and draws the rows. Every device of the subckt must appear exactly once.
-pub fn place(cell: &mut Cell, subckt: &Subckt, rows: Rows, columns: &[Column], site_width: i64) -> Result<Placement, String> {
+pub fn place(cell: &mut Cell, subckt: &Subckt, rows: Rows, columns: &[Column<'_>], site_width: i64) -> Result<Placement, String> {
     let mut placed: Vec<&str> = Vec::new();
     let mut widths = Vec::new();
-    let device_width = |column: Option<&Column>, polarity: Polarity| -> Option<i64> {
+    let device_width = |column: Option<&Column<'_>>, polarity: Polarity| -> Option<i64> {
         match column {
             Some(Column::Gate { n, p }) => match if polarity == Polarity::N { n } else { p } {
                 Gate::Device(name) => subckt.device(name).ok().map(|device| device.width),
@@ -241,24 +241,28 @@ pub fn place(cell: &mut Cell, subckt: &Subckt, rows: Rows, columns: &[Column], s
 
 /// Draws one row: a diffusion rectangle for each device, reaching to the
 /// middle of its neighbouring nodes, then the gates and contacts.
-fn draw_row(
+fn draw_row<'a>(
     cell: &mut Cell,
     subckt: &Subckt,
     rows: &Rows,
-    columns: &[Column],
+    columns: &[Column<'a>],
     spans: &[(i64, i64)],
     polarity: Polarity,
     placement: &mut Placement,
 ) -> Result<(), String> {
-    let node_of = |column: &Column| match (column, polarity) {
-        (Column::Node { n, .. }, Polarity::N) => Some(*n),
-        (Column::Node { p, .. }, Polarity::P) => Some(*p),
-        _ => None,
+    let node_of = |column: &Column<'a>| -> Option<Node<'a>> {
+        match (column, polarity) {
+            (Column::Node { n, .. }, Polarity::N) => Some(*n),
+            (Column::Node { p, .. }, Polarity::P) => Some(*p),
+            _ => None,
+        }
     };
-    let gate_of = |column: &Column| match (column, polarity) {
-        (Column::Gate { n, .. }, Polarity::N) => Some(*n),
-        (Column::Gate { p, .. }, Polarity::P) => Some(*p),
-        _ => None,
+    let gate_of = |column: &Column<'a>| -> Option<Gate<'a>> {
+        match (column, polarity) {
+            (Column::Gate { n, .. }, Polarity::N) => Some(*n),
+            (Column::Gate { p, .. }, Polarity::P) => Some(*p),
+            _ => None,
+        }
     };
 
     // diffusion height at each gate column
@@ -354,7 +358,7 @@ fn draw_row(
                 };
                 let centre = contact_centre(columns, spans, index, &gate_of);
                 for cut in stack(cell, centre, y0, y1, polarity, single) {
-                    placement.contacts[index].push((polarity, net, cut));
+                    placement.contacts[index].push((polarity, net.to_string(), cut));
                 }
             }
             Node::Break(left_net, right_net) => {
@@ -363,10 +367,10 @@ fn draw_row(
                 let left_centre = x0 + if left_gate { LICON_GATE } else { DIFF_ENCLOSE_LICON } + LICON / 2;
                 let right_centre = x1 - if right_gate { LICON_GATE } else { DIFF_ENCLOSE_LICON } - LICON / 2;
                 for cut in stack(cell, left_centre, ly0, ly1, polarity, true) {
-                    placement.contacts[index].push((polarity, left_net, cut));
+                    placement.contacts[index].push((polarity, left_net.to_string(), cut));
                 }
                 for cut in stack(cell, right_centre, ry0, ry1, polarity, true) {
-                    placement.contacts[index].push((polarity, right_net, cut));
+                    placement.contacts[index].push((polarity, right_net.to_string(), cut));
                 }
             }
             Node::Plain | Node::Empty => {}
@@ -378,13 +382,13 @@ fn draw_row(
 /// How far a device's diffusion reaches towards the node beside it. A node
 /// with no device beyond it in this row ends the strip just past its
 /// contacts.
-fn diffusion_reach(
-    columns: &[Column],
+fn diffusion_reach<'a>(
+    columns: &[Column<'a>],
     spans: &[(i64, i64)],
     gate: usize,
     step: isize,
-    node_of: &dyn Fn(&Column) -> Option<Node>,
-    gate_of: &dyn Fn(&Column) -> Option<Gate>,
+    node_of: &dyn Fn(&Column<'a>) -> Option<Node<'a>>,
+    gate_of: &dyn Fn(&Column<'a>) -> Option<Gate<'a>>,
 ) -> Result<i64, String> {
     let index = gate as isize + step;
     if index < 0 || index as usize >= columns.len() {
@@ -422,7 +426,7 @@ fn diffusion_reach(
 
 /// Centre line of the contacts of a node column in one row: clear of the
 /// gates beside it, and placed by the column's alignment.
-fn contact_centre(columns: &[Column], spans: &[(i64, i64)], index: usize, gate_of: &dyn Fn(&Column) -> Option<Gate>) -> i64 {
+fn contact_centre<'a>(columns: &[Column<'a>], spans: &[(i64, i64)], index: usize, gate_of: &dyn Fn(&Column<'a>) -> Option<Gate<'a>>) -> i64 {
     let (x0, x1) = spans[index];
     let is_gate = |other: Option<usize>| matches!(other.and_then(|i| columns.get(i)).and_then(gate_of), Some(Gate::Device(_)));
     let left = x0 + if is_gate(index.checked_sub(1)) { LICON_GATE } else { DIFF_ENCLOSE_LICON };

@@ -29,7 +29,7 @@ const PRE_LI: i64 = 2105;
 /// The qn contact on the keepers' gate, moved right to clear the pre strip
 const QN_SHIFT: i64 = 110;
 
-fn columns() -> Vec<Column> {
+fn columns() -> Vec<Column<'static>> {
     use Gate::{Device as G, Empty as NoGate};
     use Node::{Contact as C, Empty, Plain};
     vec![
