@@ -7,18 +7,21 @@ fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
 }
 
-/// A scratch project root with the committed template and the given CDL.
+/// A scratch project root with the committed template and CDLs, and the
+/// given text as ab_dfxtp_tspc_1's CDL.
 fn scratch(name: &str, cdl: Option<&str>) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("ablat-cli-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(folder.join("tech")).unwrap();
     std::fs::create_dir_all(folder.join("cells")).unwrap();
     std::fs::copy(root().join("tech/template.toml"), folder.join("tech/template.toml")).unwrap();
-    let text = match cdl {
-        Some(text) => text.to_string(),
-        None => std::fs::read_to_string(root().join("cells/ab_dfxtp_tspc_1.cdl")).unwrap(),
-    };
-    std::fs::write(folder.join("cells/ab_dfxtp_tspc_1.cdl"), text).unwrap();
+    for entry in std::fs::read_dir(root().join("cells")).unwrap() {
+        let path = entry.unwrap().path();
+        std::fs::copy(&path, folder.join("cells").join(path.file_name().unwrap())).unwrap();
+    }
+    if let Some(text) = cdl {
+        std::fs::write(folder.join("cells/ab_dfxtp_tspc_1.cdl"), text).unwrap();
+    }
     folder
 }
 

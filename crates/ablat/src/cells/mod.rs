@@ -7,13 +7,17 @@ use crate::cdl::Subckt;
 use crate::template::Template;
 
 pub mod dfxtp_tspc;
+pub mod pgen;
 
 pub struct Generator {
     pub name: &'static str,
     pub draw: fn(&Template, &Subckt) -> Result<Cell, String>,
 }
 
-pub const GENERATORS: &[Generator] = &[Generator { name: "ab_dfxtp_tspc_1", draw: dfxtp_tspc::draw }];
+pub const GENERATORS: &[Generator] = &[
+    Generator { name: "ab_dfxtp_tspc_1", draw: dfxtp_tspc::draw },
+    Generator { name: pgen::NAME, draw: pgen::draw },
+];
 
 pub fn find(name: &str) -> Option<&'static Generator> {
     GENERATORS.iter().find(|generator| generator.name == name)
