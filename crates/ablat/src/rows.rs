@@ -417,7 +417,8 @@ fn diffusion_reach<'a>(
             }
         }
         Some(Node::Break(_, _)) => {
-            let reach = toward_gate_side(true) + LICON + DIFF_ENCLOSE_LICON;
+            // a span beside the break has no gate, so its contact sits nearer the span
+            let reach = toward_gate_side(matches!(gate_of(&columns[gate]), Some(Gate::Device(_)))) + LICON + DIFF_ENCLOSE_LICON;
             Ok(if step < 0 { x1 - reach } else { x0 + reach })
         }
         Some(Node::Empty) => Err(format!("column {gate}: a device with no diffusion beside it")),
