@@ -75,14 +75,15 @@ fn stages() -> Vec<Stage> {
 type Nets<'a> = (Option<&'a str>, Option<&'a str>);
 
 /// Devices in one diffusion run: a gate column for each finger, the node
-/// columns between them, the nets at its two ends, and extra width for the
-/// node at its west end.
+/// columns between them, the nets at its two ends, and extra width and the
+/// contacts' place for the node at its west end.
 struct Group<'a> {
     fingers: Vec<(Gate<'a>, Gate<'a>)>,
     nodes: Vec<Column<'a>>,
     west: Nets<'a>,
     east: Nets<'a>,
     room: i64,
+    align: Align,
 }
 
 /// One finger for each device, the two lists aligned to the east end or the
@@ -121,7 +122,7 @@ fn parallel<'a>(n: &[&'a str], p: &[&'a str], east_aligned: bool, net: impl Fn(u
             Column::Node { n: contact(n), p: contact(p), extra: 0, align }
         })
         .collect();
-    Group { fingers, nodes, west: nets(0), east: nets(count), room: 0 }
+    Group { fingers, nodes, west: nets(0), east: nets(count), room: 0, align: Align::Centre }
 }
 
 /// The node between two groups: shared where the nets agree, broken where they differ.
@@ -138,11 +139,15 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
     let supply = ("VGND", "VPWR");
     let inverter_count = INVERTER_N.len().max(INVERTER_P.len());
     let mut inverter = parallel(INVERTER_N, INVERTER_P, true, |index| if (inverter_count - index) % 2 == 0 { supply } else { ("s0", "s0") });
+    // the clock contact sits west of the first s0 strip, its npc clear of the edge
+    let base = DIFF_ENCLOSE_LICON + LICON + LICON_GATE;
     if inverter_count % 2 == 0 {
-        // the clock contact sits west of the first gate, its npc clear of the edge
-        let base = DIFF_ENCLOSE_LICON + LICON + LICON_GATE;
         let needed = NPC_EDGE + NPC_ENCLOSE_LICON + LICON + LI_SPACE - LICON_GATE - inverter_length - MARGIN;
         inverter.room = (needed - base).max(0);
+    } else if inverter_count == 1 {
+        let needed = NPC_EDGE + NPC_ENCLOSE_LICON + LICON + LI_SPACE + LICON + LICON_GATE - MARGIN;
+        inverter.room = (needed - base).max(0);
+        inverter.align = Align::Right;
     }
     let driver_count = DRIVER_N.len().max(DRIVER_P.len());
     let driver = parallel(DRIVER_N, DRIVER_P, true, |index| if (driver_count - index) % 2 == 0 { supply } else { ("P", "P") });
@@ -160,6 +165,7 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
             west: (Some("VGND"), Some("VPWR")),
             east: (Some("VGND"), Some("VPWR")),
             room: INPUT_ROOM,
+            align: Align::Centre,
         });
         if let Some(trim) = &stage.trim {
             groups.push(Group {
@@ -168,6 +174,7 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
                 west: (Some("VGND"), Some("VPWR")),
                 east: (Some("VGND"), Some("VPWR")),
                 room: 0,
+                align: Align::Centre,
             });
         }
     }
@@ -178,7 +185,7 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
     let mut west: Nets = (None, None);
     for group in &groups {
         let (n, p) = join(west, group.west);
-        columns.push(Column::Node { n, p, extra: group.room, align: Align::Centre });
+        columns.push(Column::Node { n, p, extra: group.room, align: group.align });
         for (finger, (n, p)) in group.fingers.iter().enumerate() {
             columns.push(Column::Gate { n: *n, p: *p });
             columns.extend(group.nodes.get(finger).copied());
@@ -187,6 +194,39 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
     }
     let (n, p) = join(west, (None, None));
     columns.push(Column::Node { n, p, extra: 0, align: Align::Centre });
+
+    // A row with no device under a gate runs its diffusion on where both
+    // sides hold the same net, and otherwise widens the node before it to
+    // keep the kit's diffusion spacing.
+    let row = |column: &Column<'a>, polarity: Polarity| match (column, polarity) {
+        (Column::Node { n, .. }, Polarity::N) | (Column::Node { p: n, .. }, Polarity::P) => Some(*n),
+        _ => None,
+    };
+    for index in 1..columns.len() - 1 {
+        for polarity in [Polarity::N, Polarity::P] {
+            let empty = match (columns[index], polarity) {
+                (Column::Gate { n, .. }, Polarity::N) | (Column::Gate { p: n, .. }, Polarity::P) => n == Gate::Empty,
+                _ => false,
+            };
+            let west = match row(&columns[index - 1], polarity) {
+                Some(Node::Contact(net)) | Some(Node::Break(_, net)) => net,
+                _ => continue,
+            };
+            let east = match row(&columns[index + 1], polarity) {
+                Some(Node::Contact(net)) | Some(Node::Break(net, _)) => net,
+                _ => continue,
+            };
+            match (&mut columns[index], polarity) {
+                (Column::Gate { n: gate, .. }, Polarity::N) | (Column::Gate { p: gate, .. }, Polarity::P) if empty && west == east => *gate = Gate::Span,
+                _ if empty => {
+                    if let Column::Node { extra, .. } = &mut columns[index - 1] {
+                        *extra += 2 * (DIFF_SPACE - POLY_WIDTH);
+                    }
+                }
+                _ => {}
+            }
+        }
+    }
     columns
 }
 
@@ -263,34 +303,38 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
         }
     }
 
-    // CLK: a contact west of the inverting stage and a bar across its gates
-    let first = |list: &[&str]| placement.gate(list[0]);
+    // s0: the inverting stage's outputs, joined on the low row
     let inverter_gates: Vec<Rect> = INVERTER_N.iter().chain(INVERTER_P).map(|device| placement.gate(device)).collect();
     let inverter_west = inverter_gates.iter().map(|gate| gate.x0).min().unwrap();
     let inverter_east = inverter_gates.iter().map(|gate| gate.x1).max().unwrap();
-    let inverter_first = if INVERTER_N.len() >= INVERTER_P.len() { first(INVERTER_N) } else { first(INVERTER_P) };
     let s0_columns: Vec<usize> = net_columns(&placement, "s0");
     let inverter_s0: Vec<usize> = s0_columns.iter().copied().filter(|&column| placement.centre(column) < inverter_east).collect();
+    let s0_strips: Vec<i64> = inverter_s0
+        .iter()
+        .map(|&column| net_strip(&mut cell, &placement, column, "s0", ROW_LOW - LI_WIDTH / 2, ROW_HIGH + LI_WIDTH / 2))
+        .collect();
+    let (Some(&s0_first), Some(&s0_out)) = (s0_strips.first(), s0_strips.last()) else {
+        return Err("the inverting stage has no output node".into());
+    };
+    if s0_strips.len() > 1 {
+        cell.rect(Layer::Li1, Rect::new(s0_first - LI_WIDTH / 2, ROW_LOW - LI_WIDTH / 2, s0_out + LI_WIDTH / 2, ROW_LOW + LI_WIDTH / 2));
+    }
+    draw::mcon(&mut cell, s0_first, TRACK_S0, true);
+    let mut s0_vias = vec![s0_first];
+
+    // CLK: a contact on a ground node between the inverting stage's gates, or
+    // else west of its first s0 strip, and a bar across its gates
     let interior_supply = (0..columns.len()).find(|&column| {
         let x = placement.centre(column);
         x > inverter_west && x < inverter_east && !placement.cuts_of(column, Polarity::N, "VGND").is_empty()
     });
-    let clock_x = match interior_supply {
-        Some(column) => placement.centre(column),
-        None => inverter_first.x1 + LICON_GATE - LI_SPACE - LICON / 2,
+    let (clock_x, clock_pad_shape) = match interior_supply {
+        Some(column) => (placement.centre(column), Pad::Across),
+        None => (s0_first - LI_WIDTH / 2 - LI_SPACE - LICON / 2, Pad::Along),
     };
     let clock_device = if INVERTER_N.len() >= INVERTER_P.len() { INVERTER_N[0] } else { INVERTER_P[0] };
-    let (clock_landing, clock_pad) = gate_contact(&mut cell, &placement, clock_device, clock_x, ROW_HIGH, Pad::Along);
+    let (clock_landing, clock_pad) = gate_contact(&mut cell, &placement, clock_device, clock_x, ROW_HIGH, clock_pad_shape);
     bars(&mut cell, &placement, INVERTER_N, INVERTER_P, clock_landing, inverter_east);
-
-    // s0: the inverting stage's outputs, joined on the low row
-    let s0_strips: Vec<i64> = inverter_s0.iter().map(|&column| net_strip(&mut cell, &placement, column, "s0", i64::MAX, i64::MIN)).collect();
-    if s0_strips.len() > 1 {
-        cell.rect(Layer::Li1, Rect::new(s0_strips[0] - LI_WIDTH / 2, ROW_LOW - LI_WIDTH / 2, s0_strips[s0_strips.len() - 1] + LI_WIDTH / 2, ROW_LOW + LI_WIDTH / 2));
-    }
-    let s0_out = *s0_strips.last().ok_or("the inverting stage has no output node")?;
-    draw::mcon(&mut cell, s0_strips[0], TRACK_S0, true);
-    let mut s0_vias = vec![s0_strips[0]];
 
     // delay stages: the input on the high row, and the inner node's contact on
     // the low row, its bar passing under the output strip to the second gate
@@ -327,7 +371,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
 
     // P: the driver's outputs, joined on the high row
     let p_columns = net_columns(&placement, "P");
-    let p_strips: Vec<i64> = p_columns.iter().map(|&column| net_strip(&mut cell, &placement, column, "P", i64::MAX, i64::MIN)).collect();
+    let p_strips: Vec<i64> = p_columns.iter().map(|&column| net_strip(&mut cell, &placement, column, "P", ROW_HIGH - LI_WIDTH / 2, ROW_HIGH + LI_WIDTH / 2)).collect();
     let mut p_shapes: Vec<Rect> = p_columns.iter().zip(&p_strips).map(|(&column, &x)| strip_shape(&placement, column, "P", x)).collect();
     if p_strips.len() > 1 {
         let join = Rect::new(p_strips[0] - LI_WIDTH / 2, ROW_HIGH - LI_WIDTH / 2, p_strips[p_strips.len() - 1] + LI_WIDTH / 2, ROW_HIGH + LI_WIDTH / 2);
@@ -350,7 +394,10 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     track(&mut cell, TRACK_GATE, previous, pass_via);
 
     // pb: the pass pair's outputs, joined on the low row to the driver's contact
-    let pb_strips: Vec<i64> = net_columns(&placement, "pb").iter().map(|&column| net_strip(&mut cell, &placement, column, "pb", i64::MAX, i64::MIN)).collect();
+    let pb_strips: Vec<i64> = net_columns(&placement, "pb")
+        .iter()
+        .map(|&column| net_strip(&mut cell, &placement, column, "pb", ROW_LOW - LI_WIDTH / 2, ROW_LOW + LI_WIDTH / 2))
+        .collect();
     let pb_east = *pb_strips.iter().max().ok_or("the pass pair has no output node")?;
     cell.rect(Layer::Li1, Rect::new(driver_pad.x0, ROW_LOW - LI_WIDTH / 2, pb_east + LI_WIDTH / 2, ROW_LOW + LI_WIDTH / 2));
 
