@@ -3,11 +3,10 @@
 //!
 //! The rows hold, left to right, the inverting stage, the delay stages with
 //! the trim load after the last one, the output driver and the pass pair.
-//! Every group of parallel devices shares one poly bar in the band, with its
-//! contact beside the group, and its outputs leave on li1 along the band.
-//! Two nets skip groups on met1: s0 to the pass pair's sources over the nMOS
-//! row, and the last stage's output to the pass pair's gates over the pMOS
-//! row.
+//! Each group's gates share a poly bar in the band with one contact beside
+//! the group, and its outputs leave along the band on li1. The two nets that
+//! skip groups run on met1: s0 to the pass pair's sources over the nMOS row,
+//! and the last stage's output to the pass pair's gates over the pMOS row.
 
 use geometry::{Cell, Direction, Layer, Rect};
 
@@ -204,10 +203,11 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
     };
     for index in 1..columns.len() - 1 {
         for polarity in [Polarity::N, Polarity::P] {
-            let empty = match (columns[index], polarity) {
-                (Column::Gate { n, .. }, Polarity::N) | (Column::Gate { p: n, .. }, Polarity::P) => n == Gate::Empty,
-                _ => false,
-            };
+            let Column::Gate { n, p } = &mut columns[index] else { continue };
+            let gate = if polarity == Polarity::N { n } else { p };
+            if *gate != Gate::Empty {
+                continue;
+            }
             let west = match row(&columns[index - 1], polarity) {
                 Some(Node::Contact(net)) | Some(Node::Break(_, net)) => net,
                 _ => continue,
@@ -216,14 +216,12 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
                 Some(Node::Contact(net)) | Some(Node::Break(net, _)) => net,
                 _ => continue,
             };
-            match (&mut columns[index], polarity) {
-                (Column::Gate { n: gate, .. }, Polarity::N) | (Column::Gate { p: gate, .. }, Polarity::P) if empty && west == east => *gate = Gate::Span,
-                _ if empty => {
-                    if let Column::Node { extra, .. } = &mut columns[index - 1] {
-                        *extra += 2 * (DIFF_SPACE - POLY_WIDTH);
-                    }
+            if west == east {
+                if let Column::Gate { n, p } = &mut columns[index] {
+                    *(if polarity == Polarity::N { n } else { p }) = Gate::Span;
                 }
-                _ => {}
+            } else if let Column::Node { extra, .. } = &mut columns[index - 1] {
+                *extra += 2 * (DIFF_SPACE - POLY_WIDTH);
             }
         }
     }
