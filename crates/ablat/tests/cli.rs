@@ -8,7 +8,7 @@ fn root() -> PathBuf {
 }
 
 /// A scratch project root with the committed template and CDLs, and the
-/// given CDL for ab_dfxtp_tspc_1.
+/// given text as ab_dfxtp_tspc_1's CDL.
 fn scratch(name: &str, cdl: Option<&str>) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("ablat-cli-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
@@ -17,15 +17,11 @@ fn scratch(name: &str, cdl: Option<&str>) -> PathBuf {
     std::fs::copy(root().join("tech/template.toml"), folder.join("tech/template.toml")).unwrap();
     for entry in std::fs::read_dir(root().join("cells")).unwrap() {
         let path = entry.unwrap().path();
-        if path.extension().is_some_and(|extension| extension == "cdl") {
-            std::fs::copy(&path, folder.join("cells").join(path.file_name().unwrap())).unwrap();
-        }
+        std::fs::copy(&path, folder.join("cells").join(path.file_name().unwrap())).unwrap();
     }
-    let text = match cdl {
-        Some(text) => text.to_string(),
-        None => std::fs::read_to_string(root().join("cells/ab_dfxtp_tspc_1.cdl")).unwrap(),
-    };
-    std::fs::write(folder.join("cells/ab_dfxtp_tspc_1.cdl"), text).unwrap();
+    if let Some(text) = cdl {
+        std::fs::write(folder.join("cells/ab_dfxtp_tspc_1.cdl"), text).unwrap();
+    }
     folder
 }
 

@@ -27,7 +27,7 @@ const LANDING_HALF: i64 = LICON / 2 + POLY_ENCLOSE_LICON;
 /// An li1 strip's centre to the cut of a pad beside it, an li1 space apart
 const LI_PITCH: i64 = LI_WIDTH / 2 + LI_SPACE + LICON / 2;
 
-fn columns() -> Vec<Column> {
+fn columns() -> Vec<Column<'static>> {
     use Gate::{Device as G, Empty as NoGate};
     use Node::{Break, Contact as C, Plain};
     vec![

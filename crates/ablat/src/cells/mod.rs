@@ -8,6 +8,7 @@ use crate::template::Template;
 
 pub mod dfxtp_tspc;
 pub mod dlxtp_p;
+pub mod pgen;
 
 pub struct Generator {
     pub name: &'static str,
@@ -16,6 +17,7 @@ pub struct Generator {
 
 pub const GENERATORS: &[Generator] = &[
     Generator { name: "ab_dfxtp_tspc_1", draw: dfxtp_tspc::draw },
+    Generator { name: pgen::NAME, draw: pgen::draw },
     Generator { name: dlxtp_p::NAME, draw: dlxtp_p::draw },
 ];
 
