@@ -22,12 +22,12 @@ pub const NAME: &str = "ab_pgen_1";
 const STAGES: usize = 1;
 
 /// Parallel devices of each group
-const INVERTER_N: &[&str] = &["XMN0A", "XMN0B"];
+const INVERTER_N: &[&str] = &["XMN0A", "XMN0B", "XMN0C"];
 const INVERTER_P: &[&str] = &["XMP0"];
-const PASS_N: &[&str] = &["XMNGA", "XMNGB"];
-const PASS_P: &[&str] = &["XMPG"];
+const PASS_N: &[&str] = &["XMNGA", "XMNGB", "XMNGC"];
+const PASS_P: &[&str] = &["XMPGA", "XMPGB"];
 const DRIVER_N: &[&str] = &["XMNOA", "XMNOB"];
-const DRIVER_P: &[&str] = &["XMPOA", "XMPOB"];
+const DRIVER_P: &[&str] = &["XMPOA", "XMPOB", "XMPOC"];
 
 /// met1 tracks, on the platform's met1 grid
 const TRACK_S0: i64 = 925;
