@@ -3,6 +3,7 @@
 #   make test    every unit and script test
 #   make verify  signoff's layout and logic checks, and the .mag re-export check
 #   make compare ab_dfxtp_tspc_1 beside sky130_fd_sc_hs__dfxtp_1, both extracted
+#   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
 
 CARGO ?= cargo
 BUILD ?= build
@@ -13,7 +14,7 @@ PLATFORM = $(FLOW_HOME)/platforms/sky130hs
 REFERENCE := sky130_fd_sc_hs__dfxtp_1
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cells lef verify verify-mag extract signoff compare reference test clean
+.PHONY: all cells lef verify verify-mag extract signoff compare reference pair-sizing test clean
 
 all: cells
 
@@ -52,6 +53,10 @@ compare: extract reference
 	python3 scripts/flopbench.py compare --out build/compare --corner tt_025 ss_125 ff_m40 \
 		--flop ab_dfxtp_tspc_1 build/extracted/ab_dfxtp_tspc_1.spice $(BUILD)/lef/ab_dfxtp_tspc_1.lef \
 		--flop $(REFERENCE) build/reference/$(REFERENCE).spice $(PLATFORM)/lef/sky130_fd_sc_hs_merged.lef
+
+# five corners, a sharp and a 150 ps CLK edge; table in build/pair_sizing/table.md
+pair-sizing:
+	python3 scripts/pairbench.py run --out $(BUILD)/pair_sizing
 
 test: $(ABLAT)
 	$(CARGO) test --release --locked

@@ -442,7 +442,7 @@ def main(argv):
     command.add_argument("--pgen", default=os.path.join(ROOT, "cells", "ab_pgen_1.cdl"))
     command.add_argument("--latch", default=os.path.join(ROOT, "cells", "ab_dlxtp_p_1.cdl"))
     command.add_argument("--stages", type=int, default=1, help="delay stages of the generator")
-    command.add_argument("--slow-slew", type=float, default=300, help="20 %% to 80 %% slew of the slow CLK edge, ps")
+    command.add_argument("--slow-slew", type=float, default=150, help="20 %% to 80 %% slew of the slow CLK edge, the max_transition intended for CLK, ps")
     command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
     try:
