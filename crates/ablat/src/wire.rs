@@ -92,16 +92,8 @@ pub enum Pad {
 /// returns its poly landing and its li1 pad.
 pub fn gate_contact(cell: &mut Cell, placement: &Placement, device: &str, x: i64, y: i64, pad: Pad) -> (Rect, Rect) {
     let gate = placement.gate(device);
-    let cut = draw::licon(cell, x, y);
-    let landing = cut.grown_xy(POLY_ENCLOSE_LICON, POLY_ENCLOSE_LICON_ONE);
-    cell.rect(Layer::Poly, landing);
+    let (landing, rect) = poly_contact(cell, x, y, pad);
     cell.rect(Layer::Poly, Rect::new(landing.x0.min(gate.x0), landing.y0, landing.x1.max(gate.x1), landing.y1));
-    cell.rect(Layer::Npc, cut.grown(NPC_ENCLOSE_LICON));
-    let rect = match pad {
-        Pad::Across => cut.grown_xy(LI_ENCLOSE_LICON_ONE, 0),
-        Pad::Along => cut.grown_xy(0, LI_ENCLOSE_LICON_ONE),
-    };
-    cell.rect(Layer::Li1, rect);
     (landing, rect)
 }
 
