@@ -4,6 +4,7 @@
 
 use geometry::{Cell, Direction, Layer, Pin, PinLayer, PinUse, Rect};
 
+use crate::cdl::Subckt;
 use crate::draw::{self, rules::*};
 use crate::rows::{Placement, Polarity};
 
@@ -19,6 +20,21 @@ pub const N_BOTTOM: i64 = 320;
 pub const P_TOP: i64 = 3035;
 pub const N_WIDEST: i64 = 700;
 pub const P_WIDEST: i64 = 1050;
+
+/// A CDL that a generator can draw: the ports in the kit's order, and no
+/// device wider than its row takes.
+pub fn check_subckt(subckt: &Subckt, ports: &[&str]) -> Result<(), String> {
+    if subckt.ports != ports {
+        return Err(format!("ports {:?} are not {}", subckt.ports, ports.join(" ")));
+    }
+    for device in &subckt.devices {
+        let widest = if device.is_nmos() { N_WIDEST } else { P_WIDEST };
+        if device.width > widest {
+            return Err(format!("{} is {} nm wide, and this row takes {widest} nm at most", device.name, device.width));
+        }
+    }
+    Ok(())
+}
 
 /// A vertical li1 strip centred at x.
 pub fn strip(cell: &mut Cell, x: i64, y0: i64, y1: i64) -> Rect {

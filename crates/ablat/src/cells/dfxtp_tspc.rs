@@ -66,15 +66,7 @@ fn columns() -> Vec<Column<'static>> {
 }
 
 pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
-    if subckt.ports != ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"] {
-        return Err(format!("ports {:?} are not CLK D VGND VNB VPB VPWR Q", subckt.ports));
-    }
-    for device in &subckt.devices {
-        let widest = if device.is_nmos() { N_WIDEST } else { P_WIDEST };
-        if device.width > widest {
-            return Err(format!("{} is {} nm wide, and this row takes {widest} nm at most", device.name, device.width));
-        }
-    }
+    check_subckt(subckt, &["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"])?;
     let height = template.site.height;
     let rows = Rows { n_bottom: N_BOTTOM, p_top: P_TOP, margin: 140 };
     let mut cell = Cell::new(NAME, 0, height);

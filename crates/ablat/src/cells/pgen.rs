@@ -271,15 +271,7 @@ fn strip_shape(placement: &Placement, column: usize, net: &str, x: i64) -> Rect 
 }
 
 pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
-    if subckt.ports != ["CLK", "VGND", "VNB", "VPB", "VPWR", "P"] {
-        return Err(format!("ports {:?} are not CLK VGND VNB VPB VPWR P", subckt.ports));
-    }
-    for device in &subckt.devices {
-        let widest = if device.is_nmos() { N_WIDEST } else { P_WIDEST };
-        if device.width > widest {
-            return Err(format!("{} is {} nm wide, and this row takes {widest} nm at most", device.name, device.width));
-        }
-    }
+    check_subckt(subckt, &["CLK", "VGND", "VNB", "VPB", "VPWR", "P"])?;
     let stages = stages();
     let inverter_length = INVERTER_N.iter().chain(INVERTER_P).map(|name| subckt.device(name).map(|device| device.length)).collect::<Result<Vec<_>, _>>()?;
     let height = template.site.height;
