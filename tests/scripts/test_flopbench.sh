@@ -10,21 +10,7 @@ failed=0
 
 python3 -W error -m unittest tests/scripts/flopbench_test.py 2>&1 || failed=1
 
-# expect NAME TEXT COMMAND...: COMMAND exits with 1 and prints exactly one line, which holds TEXT
-expect() {
-    local name=$1 text=$2
-    shift 2
-    "$@" >"$work/$name.out" 2>&1
-    local status=$? lines
-    lines=$(wc -l <"$work/$name.out")
-    if [ $status -eq 1 ] && [ "$lines" -eq 1 ] && grep -qF -- "$text" "$work/$name.out"; then
-        echo "ok      $name"
-    else
-        echo "FAILED  $name: exit $status, $lines lines, expected exit 1 and one line with \"$text\""
-        sed 's/^/    /' "$work/$name.out"
-        failed=1
-    fi
-}
+. tests/scripts/one_line_failure.sh
 
 lef=$cases/toy.lef
 printf 'MACRO toy_dff_1\n  SIZE 4.800 BY 3.330 ;\nEND toy_dff_1\n' >"$lef"

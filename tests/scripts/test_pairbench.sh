@@ -9,21 +9,7 @@ failed=0
 
 python3 -W error -m unittest tests/scripts/pairbench_test.py 2>&1 || failed=1
 
-# expect NAME TEXT COMMAND...: COMMAND exits with 1 and prints exactly one line, which holds TEXT
-expect() {
-    local name=$1 text=$2
-    shift 2
-    "$@" >"$work/$name.out" 2>&1
-    local status=$? lines
-    lines=$(wc -l <"$work/$name.out")
-    if [ $status -eq 1 ] && [ "$lines" -eq 1 ] && grep -qF -- "$text" "$work/$name.out"; then
-        echo "ok      $name"
-    else
-        echo "FAILED  $name: exit $status, $lines lines, expected exit 1 and one line with \"$text\""
-        sed 's/^/    /' "$work/$name.out"
-        failed=1
-    fi
-}
+. tests/scripts/one_line_failure.sh
 
 expect missing_corner "no corner file" python3 scripts/pairbench.py run --out "$work/run" --corner nokit_025
 expect missing_pgen "no netlist at" python3 scripts/pairbench.py run --out "$work/run" --pgen "$work/none.cdl"
