@@ -13,7 +13,7 @@ XMP1A c1 s0 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN1A c1 s0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1B s1 c1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN1B s1 c1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMT1 VGND c1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.20
+XMT1 VGND c1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.30
 
 * pulse-forming gate: pb follows s0 down while s1 is high
 XMNGA pb s1 s0 VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
