@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan lists twelve findings, each with a failing case, a severity and a fix that the plan took. The second review of the plan adds four cases. We keep both here with the test or run that covers each one. Only ab_dfxtp_tspc_1 is drawn so far, so nearly every cover is a bench, block or characterisation step that is not built yet. Each of those has a row on the pending list, under the key given in the tables, until it runs.
+The design review of the plan lists twelve findings, each with a failing case, a severity and a fix that the plan took. The second review of the plan adds four cases. We keep both here with the test or run that covers each one. ab_dfxtp_tspc_1, ab_pgen_1 and ab_dlxtp_p_1 are drawn so far, and the pair is sized only before layout, so most covers are a bench, block or characterisation step that is not built yet. Each of those has a row on the pending list, under the key given in the tables, until it runs.
 
 Findings of the first review
 ----------------------------
@@ -29,17 +29,17 @@ Findings of the first review
      - A pulse that peaked at 1.11 V of 1.6 V passed the capture margin and never captured.
      - high
      - Capture is judged on the real pair at its block load with D at the Liberty setup time. P must peak above 90 % of VDD, and the margin must be at least 10 % of the pulse width, at all five corners.
-     - Not covered yet. Rows capture, margin and peak of the specification (``ablat:spec:capture``, ``ablat:spec:margin``, ``ablat:spec:peak``).
+     - Before layout only. The pair's sizing bench (``make pair-sizing``, scripts/pairbench.py) runs ab_pgen_1 with four ab_dlxtp_p_1 and their wire at all five corners, and judges the peak at the far GATE, capture of D applied at the latch's setup time, and the chain delay that can be lost before that capture fails. Its run of 2026-12-20 at commit 6b7422b meets all three at every corner (peak at least 96 %, margin at least 11 %). Its test (tests/scripts/test_pairbench.sh) fails a pulse below 90 % of VDD, a capture that fails and a missing measure. The rows after extraction wait for their benches (``ablat:spec:capture``, ``ablat:spec:margin``, ``ablat:spec:peak``).
    * - 4
      - No whole number of delay stages meets both the 120 ps hold and the 10 % capture margin.
      - high
      - The pulse width is set by a continuous trim of the chain's last stage. Hold at ff_m40 is the binding limit and the capture margin is the floor.
-     - Not covered yet. Rows hold, capture and margin (``ablat:spec:hold`` and the rows above).
+     - Before layout only. The chain of ab_pgen_1 is one stage with a gate-capacitor trim (XMT1) on its inner node. The case held: no trim of the sizing bench met both limits, and the chosen trim keeps the margin and misses the hold at ff_m40 (133 ps with a sharp CLK, 143 ps at 150 ps), both on the pending list (``pair:ff_m40:hold_sharp``, ``pair:ff_m40:hold_slow``). The rows after extraction wait for their benches (``ablat:spec:hold`` and the rows above).
    * - 5
      - The short-chain fault cannot fail at exactly one slow corner, and with a one-stage chain it leaves no pulse and voids the run.
      - high
      - None to the design, which is never changed to suit the fault. The fault must turn the capture row from pass to fail, a failure at both slow corners stays a listed miss with the measured widths, and the capture bench reports a miss when no pulse forms.
-     - Not covered yet. The fault pgen_short_chain and the project's test of which corners fail (``fault:pgen_short_chain``).
+     - Not covered yet. ab_pgen_1 draws its chain from a stage count, and its CDL names each stage's devices after the stage, so a patch can remove the stage from both. Its chain has one stage, so the fault leaves no delay stage at all. The fault and the project's test of which corners fail wait for the capture bench (``fault:pgen_short_chain``).
    * - 6
      - A node held only by charge loses its state within tens of nanoseconds at ff_125, far short of 1 us.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - The hold row took the latch's own hold against the GATE fall, which is far shorter than the pair's hold against CLK.
      - medium
      - For the pair, the hold is the one that OpenSTA builds from both cells' arcs against CLK. For the merged flip-flops it is their Liberty hold.
-     - Not covered yet. The OpenSTA fixture test and row hold (``char:opensta_fixture``, ``ablat:spec:hold``).
+     - Before layout only. The sizing bench measures the pair's hold against the CLK edge directly, as the earliest change of D after CLK that leaves the captured value in place. The OpenSTA fixture test and row hold after extraction are not built yet (``char:opensta_fixture``, ``ablat:spec:hold``).
    * - 10
      - OpenSTA reports flip-flop clock pins under Sequential, so its Clock group could not match a hand check of clock power.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
      - Slow clock edges at the fast corners give runt pulses and output glitches that no row judged.
      - high
      - Every clock and GATE pin has a max_transition from a clock-slew bench at all five corners, and the Liberty slew index ends there. Capture and the Q glitch are judged at that slew, and a failed measure or an unbracketed search is an error.
-     - Not covered yet. Rows slew_capture, slew_margin and glitch, and the characteriser's own tests (``char:max_transition``, ``char:self_tests``).
+     - Partly, before layout. The sizing bench runs the pair at a sharp CLK and at a 150 ps CLK edge, the max_transition we intend for CLK, and meets peak, capture and margin at both. Rows slew_capture, slew_margin and glitch after extraction, the clock-slew bench and the characteriser's own tests are not built yet (``char:max_transition``, ``char:self_tests``).
    * - 12
      - The capture margin is smaller at the skewed corners (35.9 % at fs_m40 against 39.6 % at ss_m40), which the specification does not list.
      - medium
@@ -94,7 +94,7 @@ Cases of the second review
    * - 2
      - The load on the P net was never checked. A generator that captures with one latch can fail once several latches and their wire hang on P.
      - The capture, margin and peak rows of the pair run at the P net's max_capacitance including wire, and again with one latch.
-     - Not built yet (``case:p_net_load``, ``ablat:spec:capture``, ``ablat:spec:margin``, ``ablat:spec:peak``).
+     - Before layout, the sizing bench drives four latches and an estimated 5 fF of wire, and judges the pulse at the far latch. The run at max_capacitance and with one latch is not built yet (``case:p_net_load``, ``ablat:spec:capture``, ``ablat:spec:margin``, ``ablat:spec:peak``).
    * - 3
      - Hold in the CRC block is closed at tt_025 only, where paths are slower than at the fast corners that bind the pulsed cells' hold.
      - None yet. The platform ships Liberty for its own cells at tt_025C_1v80 and tt_100C_1v80 only, so the block is timed at tt_025C_1v80.

@@ -1,6 +1,6 @@
 # ablat
 
-ablat draws pulsed and single-phase flip-flops for the SKY130 high-speed row, the sky130hs platform of OpenROAD-flow-scripts (3.33 um rows on the 0.48 um `unit` site). One Rust tool builds every view of a cell from its generator and its hand-written CDL, characterises the extracted netlist with ngspice, and writes Liberty, Verilog and a datasheet. The cells are placed and routed with OpenROAD beside the platform's sky130_fd_sc_hs cells and judged by `signoff`. Only ab_dfxtp_tspc_1 is drawn so far, and what is not built yet is listed in signoff/pending.
+ablat draws pulsed and single-phase flip-flops for the SKY130 high-speed row, the sky130hs platform of OpenROAD-flow-scripts (3.33 um rows on the 0.48 um `unit` site). One Rust tool builds every view of a cell from its generator and its hand-written CDL, characterises the extracted netlist with ngspice, and writes Liberty, Verilog and a datasheet. The cells are placed and routed with OpenROAD beside the platform's sky130_fd_sc_hs cells and judged by `signoff`. Three cells are drawn so far, ab_dfxtp_tspc_1, ab_pgen_1 and ab_dlxtp_p_1, and what is not built yet is listed in signoff/pending.
 
 ## Tools
 
@@ -25,7 +25,7 @@ make          # builds every cell into build/
 make test     # runs every test
 ```
 
-`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 beside sky130_fd_sc_hs__dfxtp_1, both extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md). The whole sign-off is run as CI runs it:
+`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 beside sky130_fd_sc_hs__dfxtp_1, both extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md). `make pair-sizing` runs the pre-layout sizing bench of ab_pgen_1 with four ab_dlxtp_p_1 at the five corners and at a sharp and a 150 ps CLK edge (build/pair_sizing/table.md; 32 minutes of one core, 6 minutes 22 seconds on this eight-core machine on 2026-12-20). It exits with 1 while any of its limits is missed, and each miss is on the pending list. The whole sign-off is run as CI runs it:
 
 ```
 signoff extract signoff/ablat.toml
