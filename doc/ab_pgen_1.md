@@ -60,6 +60,8 @@ The chain is one inverting stage followed by non-inverting stages of two inverte
 
 The survey counts 4 transistors for its pulse generator. ab_pgen_1 has 19. The survey's four are the inverting stage, one pass device and one pull device, and they become 9 here because the inverting stage's nMOS, the pass device and the pull-up are drawn as 3, 3 and 2 fingers of at most 0.70 um and 1.05 um, the widest that the row takes. The other 10 are added on SKY130: the delay stage (4), which the survey's 90 nm circuit did not need to reach a pulse that the latch can use, the trim (1), and the output driver (5), which drives four latches and their wire with edges sharp enough for the pulse to reach full height at the fast corners.
 
+With the latch's 11, one generator and one latch have 30 transistors against the survey's 15. A generator shared by four latches costs under 5 transistors a bit, so four bits take 63 transistors.
+
 ab_pgen_1 holds no state, and no node floats with CLK stopped at either level. With CLK high, MPGA and MPGB hold pb at VPWR. With CLK low, the pass devices tie pb to s0, which is high. pb can then drift down from VPWR by leakage, but no lower than an nMOS threshold below it, which is still a clean high for the driver. The chain and P are static.
 
 ## Sizing
