@@ -6,7 +6,8 @@ use geometry::{Cell, Direction, Layer, Pin, PinLayer, PinUse, Rect};
 
 use crate::cdl::Subckt;
 use crate::draw::{self, rules::*};
-use crate::rows::{Placement, Polarity};
+use crate::rows::{place, Column, Placement, Polarity, Rows};
+use crate::template::Template;
 
 /// Contact rows in the band between the nMOS and pMOS rows, on the
 /// platform's met1 grid.
@@ -21,9 +22,23 @@ pub const P_TOP: i64 = 3035;
 pub const N_WIDEST: i64 = 700;
 pub const P_WIDEST: i64 = 1050;
 
+/// Left edge of the first diffusion of a cell.
+pub const ROW_MARGIN: i64 = 140;
+
+/// A new cell with the CDL's devices placed in the rows by `columns`, as
+/// wide as the placement, once the CDL is found drawable.
+pub fn place_cell<'a>(name: &str, template: &Template, subckt: &Subckt, ports: &[&str], columns: &[Column<'a>]) -> Result<(Cell, Placement), String> {
+    check_subckt(subckt, ports)?;
+    let rows = Rows { n_bottom: N_BOTTOM, p_top: P_TOP, margin: ROW_MARGIN };
+    let mut cell = Cell::new(name, 0, template.site.height);
+    let placement = place(&mut cell, subckt, rows, columns, template.site.width)?;
+    cell.width = placement.width;
+    Ok((cell, placement))
+}
+
 /// A CDL that a generator can draw: the ports in the kit's order, and no
 /// device wider than its row takes.
-pub fn check_subckt(subckt: &Subckt, ports: &[&str]) -> Result<(), String> {
+fn check_subckt(subckt: &Subckt, ports: &[&str]) -> Result<(), String> {
     if subckt.ports != ports {
         return Err(format!("ports {:?} are not {}", subckt.ports, ports.join(" ")));
     }

@@ -12,7 +12,7 @@ use geometry::{Cell, Direction, Layer, Rect};
 
 use crate::cdl::Subckt;
 use crate::draw::{self, rules::*};
-use crate::rows::{node, place, wide, Align, Column, Gate, Node, Polarity, Rows};
+use crate::rows::{node, wide, Align, Column, Gate, Node, Polarity};
 use crate::template::Template;
 use crate::wire::*;
 
@@ -50,12 +50,8 @@ fn columns() -> Vec<Column<'static>> {
 }
 
 pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
-    check_subckt(subckt, &["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"])?;
     let height = template.site.height;
-    let rows = Rows { n_bottom: N_BOTTOM, p_top: P_TOP, margin: 140 };
-    let mut cell = Cell::new(NAME, 0, height);
-    let placement = place(&mut cell, subckt, rows, &columns(), template.site.width)?;
-    cell.width = placement.width;
+    let (mut cell, placement) = place_cell(NAME, template, subckt, &["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"], &columns())?;
     let centre = |column: usize| placement.centre(column);
 
     // gates across the band

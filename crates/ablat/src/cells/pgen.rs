@@ -12,7 +12,7 @@ use geometry::{Cell, Direction, Layer, Rect};
 
 use crate::cdl::Subckt;
 use crate::draw::{self, rules::*};
-use crate::rows::{place, Align, Column, Gate, Node, Placement, Polarity, Rows};
+use crate::rows::{Align, Column, Gate, Node, Placement, Polarity};
 use crate::template::Template;
 use crate::wire::*;
 
@@ -36,9 +36,6 @@ const TRACK_GATE: i64 = 2405;
 /// The platform's cells draw npc up to their own edge, so ours stays this far
 /// inside the cell to keep the kit's npc spacing across the abutment.
 const NPC_EDGE: i64 = 270;
-
-/// Left edge of the first diffusion
-const MARGIN: i64 = 140;
 
 /// Room in the node before each stage for the input contact, which must
 /// clear the poly of the gate before it.
@@ -141,10 +138,10 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
     // the clock contact sits west of the first s0 strip, its npc clear of the edge
     let base = DIFF_ENCLOSE_LICON + LICON + LICON_GATE;
     if inverter_count % 2 == 0 {
-        let needed = NPC_EDGE + NPC_ENCLOSE_LICON + LICON + LI_SPACE - LICON_GATE - inverter_length - MARGIN;
+        let needed = NPC_EDGE + NPC_ENCLOSE_LICON + LICON + LI_SPACE - LICON_GATE - inverter_length - ROW_MARGIN;
         inverter.room = (needed - base).max(0);
     } else if inverter_count == 1 {
-        let needed = NPC_EDGE + NPC_ENCLOSE_LICON + LICON + LI_SPACE + LICON + LICON_GATE - MARGIN;
+        let needed = NPC_EDGE + NPC_ENCLOSE_LICON + LICON + LI_SPACE + LICON + LICON_GATE - ROW_MARGIN;
         inverter.room = (needed - base).max(0);
         inverter.align = Align::Right;
     }
@@ -271,15 +268,11 @@ fn strip_shape(placement: &Placement, column: usize, net: &str, x: i64) -> Rect 
 }
 
 pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
-    check_subckt(subckt, &["CLK", "VGND", "VNB", "VPB", "VPWR", "P"])?;
     let stages = stages();
     let inverter_length = INVERTER_N.iter().chain(INVERTER_P).map(|name| subckt.device(name).map(|device| device.length)).collect::<Result<Vec<_>, _>>()?;
     let height = template.site.height;
-    let rows = Rows { n_bottom: N_BOTTOM, p_top: P_TOP, margin: MARGIN };
-    let mut cell = Cell::new(NAME, 0, height);
     let columns = columns(&stages, inverter_length.into_iter().max().unwrap_or(POLY_WIDTH));
-    let placement = place(&mut cell, subckt, rows, &columns, template.site.width)?;
-    cell.width = placement.width;
+    let (mut cell, placement) = place_cell(NAME, template, subckt, &["CLK", "VGND", "VNB", "VPB", "VPWR", "P"], &columns)?;
 
     // rails
     for column in 0..columns.len() {
