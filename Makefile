@@ -4,6 +4,8 @@
 #   make verify  signoff's layout and logic checks, and the .mag re-export check
 #   make compare ab_dfxtp_tspc_1 beside sky130_fd_sc_hs__dfxtp_1, both extracted
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
+#   make chain   the chain block, placed and routed into build/chain/
+#   make block   every block (the chain for now)
 
 CARGO ?= cargo
 BUILD ?= build
@@ -13,8 +15,10 @@ SOURCES := $(shell find crates -name '*.rs') Cargo.toml Cargo.lock
 PLATFORM = $(FLOW_HOME)/platforms/sky130hs
 REFERENCE := sky130_fd_sc_hs__dfxtp_1
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CHAIN := $(BUILD)/chain
+CHAIN_NETLIST ?= block/chain/chain.v
 
-.PHONY: all cells lef verify verify-mag extract signoff compare reference pair-sizing test clean
+.PHONY: all cells lef verify verify-mag extract signoff compare reference pair-sizing chain block test clean
 
 all: cells
 
@@ -57,6 +61,26 @@ compare: extract reference
 # five corners, a sharp and a 150 ps CLK edge; table in build/pair_sizing/table.md
 pair-sizing:
 	python3 scripts/pairbench.py run --out $(BUILD)/pair_sizing
+
+# the chain block, run in its own folder because OpenROAD and KLayout write to the working directory.
+# KLayout 0.30 ignores the keys that name the DEF layer suffixes in sky130hs.lyt, and would stream
+# the routing to unmapped layers, so we stream with sky130hd.lyt, whose SKY130 layer map is the same.
+chain: cells
+	rm -rf $(CHAIN)
+	mkdir -p $(CHAIN)
+	cd $(CHAIN) && PLATFORM_DIR=$(PLATFORM) CELL_LEF=$(abspath $(BUILD)/lef) NETLIST=$(abspath $(CHAIN_NETLIST)) \
+		openroad -exit -no_init $(abspath block/chain/chain.tcl) >openroad.log 2>&1 \
+		|| { tail -n 20 openroad.log; exit 1; }
+	python3 $(FLOW_HOME)/util/generate_klayout_tech.py --template $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt \
+		--output $(CHAIN)/klayout.lyt --reference-dir $(CHAIN) \
+		--lef-files $(PLATFORM)/lef/sky130_fd_sc_hs.tlef $(PLATFORM)/lef/sky130_fd_sc_hs_merged.lef $(BUILD)/lef/*.lef
+	cd $(CHAIN) && klayout -zz -rd design_name=chain -rd in_def=6_final.def \
+		-rd in_files="$(PLATFORM)/gds/sky130_fd_sc_hs.gds $$(echo $(abspath $(BUILD))/gds/*.gds)" \
+		-rd seal_file= -rd layer_map= -rd tech_file=klayout.lyt -rd out_file=6_final.gds \
+		-r $(FLOW_HOME)/util/def2stream.py >klayout.log 2>&1 \
+		|| { tail -n 20 klayout.log; exit 1; }
+
+block: chain
 
 test: $(ABLAT)
 	$(CARGO) test --release --locked

@@ -29,8 +29,12 @@ make test     # runs every test
 
 ```
 signoff extract signoff/ablat.toml
+make chain
 signoff run signoff/ablat.toml
 ```
+
+`make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout.
+It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs every block (the chain for now).
 
 ## Tree
 
@@ -42,6 +46,7 @@ signoff run signoff/ablat.toml
 | cells/ | hand-written CDL |
 | lef/ | committed generated LEF |
 | benches/ | ngspice decks and corner files |
+| block/ | the netlist and OpenROAD script of each block |
 | scripts/ | Magic Tcl, KLayout Python and the bench scripts |
 | signoff/ | ablat.toml, ablat.limits.toml and pending |
 | tests/ | own cases, planted faults and script tests |
