@@ -58,11 +58,13 @@ pub fn strip(cell: &mut Cell, x: i64, y0: i64, y1: i64) -> Rect {
     rect
 }
 
-/// A met1 track segment at `y` between two mcon centres.
-pub fn track(cell: &mut Cell, y: i64, x0: i64, x1: i64) {
+/// A met1 track segment at `y` between two mcon centres; returns the segment.
+pub fn track(cell: &mut Cell, y: i64, x0: i64, x1: i64) -> Rect {
     let half = MCON / 2 + MET1_ENCLOSE_MCON;
     let reach = MCON / 2 + MET1_ENCLOSE_MCON_ONE;
-    cell.rect(Layer::Met1, Rect::new(x0.min(x1) - reach, y - half, x0.max(x1) + reach, y + half));
+    let rect = Rect::new(x0.min(x1) - reach, y - half, x0.max(x1) + reach, y + half);
+    cell.rect(Layer::Met1, rect);
+    rect
 }
 
 /// A vertical met1 piece at x between two mcon or track centres.
@@ -175,7 +177,21 @@ pub fn riser(cell: &mut Cell, placement: &Placement, device: &str, polarity: Pol
     }
 }
 
+/// A signal pin on li1.
+///
+/// Every li1 pin must hold a 0.17 um square of li1 with no met1 of the cell
+/// (rails and wires of its own net included) within 0.20 um on two opposite
+/// sides and 0.17 um on the other two, because detailed_route reaches the pin
+/// only through an mcon whose met1 landing is 0.29 by 0.23 um and keeps
+/// 0.14 um from other met1.
+/// A pin that has no such square left can be given as a met1 wire that
+/// carries only its own net (`met1_pin`).
 pub fn signal_pin(name: &str, direction: Direction, shapes: Vec<Rect>) -> Pin {
     Pin { name: name.into(), layer: PinLayer::Li1, direction, pin_use: PinUse::Signal, label: shapes[0], shapes }
+}
+
+/// A signal pin on met1 wires that carry only its own net.
+pub fn met1_pin(name: &str, direction: Direction, shapes: Vec<Rect>) -> Pin {
+    Pin { name: name.into(), layer: PinLayer::Met1, direction, pin_use: PinUse::Signal, label: shapes[0], shapes }
 }
 
