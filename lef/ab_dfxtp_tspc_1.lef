@@ -12,8 +12,8 @@ MACRO ab_dfxtp_tspc_1
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
-            LAYER li1 ;
-                RECT 0.290 1.210 0.740 1.380 ;
+            LAYER met1 ;
+                RECT 0.510 1.180 7.500 1.410 ;
         END
     END CLK
     PIN D
@@ -66,6 +66,7 @@ MACRO ab_dfxtp_tspc_1
             RECT 5.980 0.300 6.150 1.010 ;
             RECT 7.070 0.300 7.240 1.010 ;
             RECT 5.155 1.130 5.325 1.210 ;
+            RECT 0.290 1.210 0.740 1.380 ;
             RECT 2.110 1.210 2.560 1.380 ;
             RECT 3.940 1.210 5.325 1.380 ;
             RECT 6.990 1.210 7.440 1.380 ;
@@ -93,7 +94,6 @@ MACRO ab_dfxtp_tspc_1
         LAYER met1 ;
             RECT 0.120 0.440 3.665 0.670 ;
             RECT 4.800 0.810 7.300 1.040 ;
-            RECT 0.510 1.180 7.500 1.410 ;
             RECT 1.220 1.550 3.625 1.780 ;
             RECT 4.665 1.550 7.750 1.780 ;
             RECT 6.235 1.920 8.290 2.150 ;

@@ -91,7 +91,6 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     let clock_x = centre(1) - 30;
     let (clock_landing, clock_pad) = gate_contact(&mut cell, &placement, "XMN3A", clock_x, ROW_LOW, Pad::Across);
     let clock_via = pad_mcon(&mut cell, clock_pad, MCON_STEP);
-    let clock_pin = clock_pad.hull(&Rect::centred(clock_via, ROW_LOW, MCON, MCON));
 
     let (stack_landing, stack_pad) = gate_contact(&mut cell, &placement, "XMP1A", centre(8), ROW_LOW, Pad::Across);
     riser(&mut cell, &placement, "XMP3", Polarity::P, stack_landing.y0);
@@ -103,7 +102,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     riser(&mut cell, &placement, "XMN5B", Polarity::N, foot_landing.y1);
     cell.rect(Layer::Poly, Rect::new(left(23), foot_landing.y0, right(25), foot_landing.y1));
     let foot_via = pad_mcon(&mut cell, foot_pad, MCON_STEP);
-    track(&mut cell, ROW_LOW, clock_via, foot_via);
+    let clock_track = track(&mut cell, ROW_LOW, clock_via, foot_via);
 
     // D: a contact clear of the CLK gate, and poly over to the second pMOS
     let data_x = clock_landing.x1.max(right(1)) + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2;
@@ -183,7 +182,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     draw::merge_npc(&mut cell);
     draw::frame(&mut cell, template);
     let mut pins = vec![
-        signal_pin("CLK", Direction::Input, vec![clock_pin]),
+        met1_pin("CLK", Direction::Input, vec![clock_track]),
         signal_pin("D", Direction::Input, vec![data]),
     ];
     pins.extend(draw::supply_pins(&cell, template));
