@@ -77,8 +77,8 @@ MACRO ab_dlxtp_p_1
             RECT 0.000 3.245 5.760 3.415 ;
         LAYER met1 ;
             RECT 2.970 0.440 4.655 0.670 ;
-            RECT 3.490 0.810 3.780 1.040 ;
-            RECT 3.520 1.040 3.750 1.550 ;
+            RECT 3.490 0.810 4.135 1.040 ;
+            RECT 3.875 1.040 4.105 1.550 ;
             RECT 1.395 1.180 1.685 1.410 ;
             RECT 1.425 1.410 1.655 1.920 ;
             RECT 4.790 1.520 5.020 1.920 ;

@@ -112,15 +112,6 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     }
     let (_, gate_pad) = poly_contact(&mut cell, gate_x, ROW_LOW, Pad::Across);
 
-    // x: the evaluate drain and the load, on the high row's track
-    let x_cuts = placement.cuts_of(6, Polarity::N, "x");
-    let x_low = cover(&mut cell, &x_cuts, i64::MAX, TRACK_X + MCON / 2);
-    draw::mcon(&mut cell, x_low, TRACK_X, true);
-    jog(&mut cell, x_low, TRACK_X, ROW_HIGH);
-    let x_high = node_strip(&mut cell, &placement, 8, Polarity::P, ROW_HIGH - MCON / 2, i64::MIN)?;
-    draw::mcon(&mut cell, x_high, ROW_HIGH, true);
-    track(&mut cell, ROW_HIGH, pull_up_via, x_high);
-
     // D: the pass device's source, on the D track to the foot's gate
     let d_cuts = placement.cuts_of(6, Polarity::N, "D");
     let d_low = cover(&mut cell, &d_cuts, i64::MAX, i64::MIN);
@@ -131,6 +122,19 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     let d_strip = strip(&mut cell, d_x, TRACK_D - MCON / 2, ROW_LOW);
     draw::mcon(&mut cell, d_x, TRACK_D, true);
     track(&mut cell, TRACK_D, d_low, d_x);
+
+    // x: the evaluate drain and the load, on the high row's track
+    // The jog up to the high row stands halfway between the GATE and D pads,
+    // so that each pad keeps room for the router's mcon and met1 landing.
+    let x_cuts = placement.cuts_of(6, Polarity::N, "x");
+    let x_low = cover(&mut cell, &x_cuts, i64::MAX, TRACK_X + MCON / 2);
+    draw::mcon(&mut cell, x_low, TRACK_X, true);
+    let x_jog = (gate_x + d_x) / 10 * 5;
+    track(&mut cell, TRACK_X, x_low, x_jog);
+    jog(&mut cell, x_jog, TRACK_X, ROW_HIGH);
+    let x_high = node_strip(&mut cell, &placement, 8, Polarity::P, ROW_HIGH - MCON / 2, i64::MIN)?;
+    draw::mcon(&mut cell, x_high, ROW_HIGH, true);
+    track(&mut cell, ROW_HIGH, pull_up_via, x_high);
 
     // qb: the output inverter's gate, up to the qb track
     let q_x = through_strip(&mut cell, &placement, 12)?;
