@@ -6,6 +6,7 @@ use geometry::Cell;
 use crate::cdl::Subckt;
 use crate::template::Template;
 
+pub mod dfxtp_sft;
 pub mod dfxtp_tspc;
 pub mod dlxtp_p;
 pub mod pgen;
@@ -19,6 +20,7 @@ pub const GENERATORS: &[Generator] = &[
     Generator { name: "ab_dfxtp_tspc_1", draw: dfxtp_tspc::draw },
     Generator { name: pgen::NAME, draw: pgen::draw },
     Generator { name: dlxtp_p::NAME, draw: dlxtp_p::draw },
+    Generator { name: dfxtp_sft::NAME, draw: dfxtp_sft::draw },
 ];
 
 pub fn find(name: &str) -> Option<&'static Generator> {
