@@ -2,7 +2,7 @@
 #   make         build every cell into build/
 #   make test    every unit and script test
 #   make verify  signoff's layout and logic checks, and the .mag re-export check
-#   make compare ab_dfxtp_tspc_1 beside sky130_fd_sc_hs__dfxtp_1, both extracted
+#   make compare ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 each beside sky130_fd_sc_hs__dfxtp_1, all extracted
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
 #   make chain   the chain block, placed and routed into build/chain/
 #   make block   every block (the chain for now)
@@ -56,6 +56,9 @@ build/reference/$(REFERENCE).spice: scripts/extract_reference.tcl
 compare: extract reference
 	python3 scripts/flopbench.py compare --out build/compare --corner tt_025 ss_125 ff_m40 \
 		--flop ab_dfxtp_tspc_1 build/extracted/ab_dfxtp_tspc_1.spice $(BUILD)/lef/ab_dfxtp_tspc_1.lef \
+		--flop $(REFERENCE) build/reference/$(REFERENCE).spice $(PLATFORM)/lef/sky130_fd_sc_hs_merged.lef
+	python3 scripts/flopbench.py compare --out build/compare_sft --corner tt_025 ss_125 ff_m40 \
+		--flop ab_dfxtp_sft_1 build/extracted/ab_dfxtp_sft_1.spice $(BUILD)/lef/ab_dfxtp_sft_1.lef \
 		--flop $(REFERENCE) build/reference/$(REFERENCE).spice $(PLATFORM)/lef/sky130_fd_sc_hs_merged.lef
 
 # five corners, a sharp and a 150 ps CLK edge; table in build/pair_sizing/table.md
