@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan lists twelve findings, each with a failing case, a severity and a fix that the plan took. The second review of the plan adds four cases. We keep both here with the test or run that covers each one. ab_dfxtp_tspc_1, ab_pgen_1 and ab_dlxtp_p_1 are drawn so far, and the pair is sized only before layout, so most covers are a bench, block or characterisation step that is not built yet. Each of those has a row on the pending list, under the key given in the tables, until it runs.
+The design review of the plan lists twelve findings, each with a failing case, a severity and a fix that the plan took. The second review of the plan adds four cases. We keep both here with the test or run that covers each one. The four central cells are drawn and routed in the chain block, but the pair is sized only before layout and ab_dfxtp_sft_1 has only scratch runs after extraction, so most covers are a bench, block or characterisation step that is not built yet. Each of those has a row on the pending list, under the key given in the tables, until it runs.
 
 Findings of the first review
 ----------------------------
@@ -34,7 +34,7 @@ Findings of the first review
      - No whole number of delay stages meets both the 120 ps hold and the 10 % capture margin.
      - high
      - The pulse width is set by a continuous trim of the chain's last stage. Hold at ff_m40 is the binding limit and the capture margin is the floor.
-     - Before layout only. The chain of ab_pgen_1 is one stage with a gate-capacitor trim (XMT1) on its inner node. The case held: no trim of the sizing bench met both limits, and the chosen trim keeps the margin and misses the hold at ff_m40 (133 ps with a sharp CLK, 143 ps at 150 ps), both on the pending list (``pair:ff_m40:hold_sharp``, ``pair:ff_m40:hold_slow``). The rows after extraction wait for their benches (``ablat:spec:hold`` and the rows above).
+     - Before layout only. The chain of ab_pgen_1 is one stage with a gate-capacitor trim (XMT1) on its inner node. The case held: no trim of the sizing bench met both limits, and the chosen trim keeps the margin and misses the hold at ff_m40 (133 ps with a sharp CLK, 143 ps at 150 ps), both on the pending list (``pair:ff_m40:hold_sharp``, ``pair:ff_m40:hold_slow``). It held for ab_dfxtp_sft_1 too, whose pulse is set by the widths of its NAND and driver: scratch runs gave a hold of 122 ps before layout and 170 ps after extraction at ff_m40 with a least margin of 16 % (``sft:ff_m40:hold``). The rows after extraction wait for their benches (``ablat:spec:hold`` and the rows above).
    * - 5
      - The short-chain fault cannot fail at exactly one slow corner, and with a one-stage chain it leaves no pulse and voids the run.
      - high
@@ -44,12 +44,12 @@ Findings of the first review
      - A node held only by charge loses its state within tens of nanoseconds at ff_125, far short of 1 us.
      - high
      - Every node that floats while the clock is stopped gets a weak keeper. Retention binds at ss_125 as well as ff_125, and capture and hold are sized again with the keepers in place.
-     - ab_dfxtp_tspc_1 has a keeper on every such node. The pre-layout retention test (tests/scripts/test_tspc_retention_prelayout.sh) holds each stored value for 1 us at ff_125 and ss_125, with the clock stopped at each level. Row retention after extraction is not covered yet (``ablat:spec:retention``).
+     - ab_dfxtp_tspc_1 has a keeper on every such node. ab_dfxtp_sft_1 has none beyond the survey's, because its only floating nodes with the clock stopped are the inner nodes of its discharge stack, which hold no state (its topology note). The pre-layout retention test (tests/scripts/test_tspc_retention_prelayout.sh) holds each stored value for 1 us at ff_125 and ss_125, with the clock stopped at each level. Row retention after extraction is not covered yet (``ablat:spec:retention``).
    * - 7
      - Routing every CRC variant in CI takes 20 to 35 minutes on two cores against a budget of 10.
      - high
      - CI routes the chain block, the CRC reference and the variants of the central cells at a committed period. The other variants run under ``make block``, and CI prints the time of each step.
-     - Not covered yet. The CI step times, which need the CI script and both blocks (``block:chain``, ``block:crc32``).
+     - Partly. CI routes the chain block in its own timed step (``make chain``, 13 s of wall time on the eight-core machine on 2026-12-20) and prints every step's time. The CRC runs are not built yet (``block:crc32``).
    * - 8
      - Characterisation overruns its budget, because every ngspice process parses the models again and the grids need long transients.
      - high

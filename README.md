@@ -1,6 +1,6 @@
 # ablat
 
-ablat draws pulsed and single-phase flip-flops for the SKY130 high-speed row, the sky130hs platform of OpenROAD-flow-scripts (3.33 um rows on the 0.48 um `unit` site). One Rust tool builds every view of a cell from its generator and its hand-written CDL, characterises the extracted netlist with ngspice, and writes Liberty, Verilog and a datasheet. The cells are placed and routed with OpenROAD beside the platform's sky130_fd_sc_hs cells and judged by `signoff`. Three cells are drawn so far, ab_dfxtp_tspc_1, ab_pgen_1 and ab_dlxtp_p_1, and what is not built yet is listed in signoff/pending.
+ablat draws pulsed and single-phase flip-flops for the SKY130 high-speed row, the sky130hs platform of OpenROAD-flow-scripts (3.33 um rows on the 0.48 um `unit` site). One Rust tool builds every view of a cell from its generator and its hand-written CDL, characterises the extracted netlist with ngspice, and writes Liberty, Verilog and a datasheet. The cells are placed and routed with OpenROAD beside the platform's sky130_fd_sc_hs cells and judged by `signoff`. Four cells are drawn so far, ab_dfxtp_tspc_1, ab_pgen_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1, and what is not built yet is listed in signoff/pending.
 
 ## Tools
 
@@ -25,7 +25,7 @@ make          # builds every cell into build/
 make test     # runs every test
 ```
 
-`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 beside sky130_fd_sc_hs__dfxtp_1, both extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md). `make pair-sizing` runs the pre-layout sizing bench of ab_pgen_1 with four ab_dlxtp_p_1 at the five corners and at a sharp and a 150 ps CLK edge (build/pair_sizing/table.md; 32 minutes of one core, 6 minutes 22 seconds on this eight-core machine on 2026-12-20). It exits with 1 while any of its limits is missed, and each miss is on the pending list. The whole sign-off is run as CI runs it:
+`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 and then ab_dfxtp_sft_1 beside sky130_fd_sc_hs__dfxtp_1, all extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md and build/compare_sft/table.md). `make pair-sizing` runs the pre-layout sizing bench of ab_pgen_1 with four ab_dlxtp_p_1 at the five corners and at a sharp and a 150 ps CLK edge (build/pair_sizing/table.md; 32 minutes of one core, 6 minutes 22 seconds on this eight-core machine on 2026-12-20). It exits with 1 while any of its limits is missed, and each miss is on the pending list. The whole sign-off is run as CI runs it:
 
 ```
 signoff extract signoff/ablat.toml
@@ -33,8 +33,7 @@ make chain
 signoff run signoff/ablat.toml
 ```
 
-`make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout.
-It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs every block (the chain for now).
+`make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout. It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs every block (the chain for now). The block has six ablat cells among 94 instances with the platform's taps and fill, and its routed GDS matches its netlist in 122 devices (`make chain` and `signoff run signoff/ablat.toml --only routed`, 13 s of wall time for `make chain` on this machine, 2026-12-20). The platform's KLayout technology file for sky130hs names its DEF layers with keys that KLayout 0.30 ignores, so the stream uses the one of sky130hd, whose SKY130 layer map is the same.
 
 ## Tree
 
@@ -60,3 +59,5 @@ It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's 
 - lef21 3.0.0-pre.2 writes the macro line as `MACRO name ;`, and ablat corrects that line after writing the LEF (crates/geometry/src/lef.rs). We draw no PATH shapes, which lef21 refuses to write. OpenROAD's `read_lef` and signoff's lef check both accept the corrected LEF.
 - VPB and VNB are labels on the nwell and the substrate in the GDS, as in the kit's cells, and have no PORT in the LEF. The platform's technology LEF has no well layers, and the met1 squares that the platform's own LEFs give these pins lie on the rails' metal, which signoff's lef check refuses.
 - ab_dfxtp_tspc_1 is 18 sites wide (8.64 um), one site wider than sky130_fd_sc_hs__dfxtp_1 (8.16 um). It is no slower than that flop at tt_025 and ss_125 because six of its devices are doubled, and its CLK pin loads the clock tree with 9.9 fF against the platform flop's 3.0 fF (`make compare` at tt_025, doc/ab_dfxtp_tspc_1.md).
+- ab_dfxtp_sft_1 is 27 sites wide (12.96 um), 1.59 times the area of sky130_fd_sc_hs__dfxtp_1, because every stage starts after a diffusion break so that its gate contact can sit over a supply contact (doc/ab_dfxtp_sft_1.md). Its hold at ff_m40 and its clock-to-Q are on the pending list.
+- The pin of CLK in ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 is the met1 track that joins the clock gates, because an li1 pad beside that track leaves no room for the router's contact. Every other signal pin is on li1, and crates/ablat/tests/pin_access.rs holds each of them to the room that detailed_route needs.

@@ -98,3 +98,35 @@ benches/sft_capture_prelayout.sp captures 1, 0 and 1 on the same driver and load
 | clock-to-Q, Q falling | 240 ps | 367 ps |
 
 A peak above 100 % is overshoot of pc above VPWR. Clock-to-Q runs from 50 % of CLK to 50 % of Q. It is about twice that of ab_dfxtp_tspc_1 in its own pre-layout deck with the same driver and load (101 ps and 127 ps at tt_025), because each edge of Q passes through the NAND and the pulse driver, and then through qi and qb, ahead of the output inverter.
+
+## Layout
+
+The cell is 27 sites wide (12.96 um), against 17 sites for sky130_fd_sc_hs__dfxtp_1. Each inverter of the chain, and each of the keeper's and output's inverters, starts after a diffusion break from the previous output to the supply. Every gate contact then sits in the band between the rows over a supply contact, whose li1 runs out to the rail, and the output strip before it reaches the contact straight along its row of the band. That costs a break of about 0.8 um for each stage, where a denser cell would stagger its contacts on both rows of the band. The two devices gated by pc hang from one poly bar at the bottom of the band, which is contacted beside the driver's pc strip. qi crosses to the keeper on a met1 track over the pMOS row, and qb comes back to the foot device and the keeper on the low row's track. CLK is a met1 pin on the low row's track, because its two contacts are 4 um apart.
+
+## After extraction
+
+The CDL carries no diffusion areas, so the runs before layout left out the junction capacitance of every drain. The extracted netlist has it, and the chain is markedly slower: CLK to clkbd fall is 87 ps at ff_m40 against 49 ps before layout. Scratch runs of the same scripts on build/extracted/ab_dfxtp_sft_1.spice (2026-12-20, commit ade7b18) gave these figures.
+
+| Figure | ss_m40 | ss_125 | tt_025 | ff_m40 | ff_125 |
+|---|---|---|---|---|---|
+| pulse width at pc | 240 ps | 208 ps | 134 ps | 94 ps | 91 ps |
+| CLK to pc fall | 361 ps | 326 ps | 212 ps | 151 ps | 151 ps |
+| capture margin | 24 % | 20 % | not run | 20 % | 16 % |
+
+The hold at ff_m40 is 170 ps after extraction (5 ps steps), against at most 120 ps, and it is on the pending list. It follows the end of the pulse, as in the pair. The capture margin at ff_125 is 16 % of a 91 ps pulse, so only about 6 ps of the pulse could be given up before the margin reaches 10 %, and the hold would still be near 165 ps.
+
+`make compare` runs the cell beside sky130_fd_sc_hs__dfxtp_1, both extracted by Magic, with the same driver and 10 fF on Q. The figures below are its second table, from the same script run at commit ade7b18 on 2026-12-20.
+
+| Figure | tt_025 | ss_125 | ff_m40 |
+|---|---|---|---|
+| clock-to-Q, Q rising | 363 ps (215 ps) | 546 ps (310 ps) | 278 ps (167 ps) |
+| clock-to-Q, Q falling | 353 ps (227 ps) | 538 ps (341 ps) | 256 ps (171 ps) |
+| least D-to-Q, Q rising | 303 ps (294 ps) | 456 ps (446 ps) | 240 ps (221 ps) |
+| setup at that point, Q rising | -70 ps (56 ps) | -107 ps (103 ps) | -45 ps (31 ps) |
+| least D-to-Q, Q falling | 284 ps (346 ps) | 432 ps (544 ps) | 204 ps (246 ps) |
+| setup at that point, Q falling | -84 ps (108 ps) | -126 ps (187 ps) | -67 ps (71 ps) |
+| energy a cycle, D held at 0 | 61.9 fJ (52.5 fJ) | 50.2 fJ (42.2 fJ) | 71.3 fJ (60.9 fJ) |
+| CLK capacitance | 3.63 fF (2.98 fF) | 3.60 fF (2.97 fF) | 3.67 fF (3.01 fF) |
+| D capacitance | 1.98 fF (1.81 fF) | 2.03 fF (1.78 fF) | 1.93 fF (1.83 fF) |
+
+The platform's flop is in parentheses. Its area is 27.17 um2 against 43.16 um2. The pulsed cell takes D up to 126 ps after the CLK edge, so its least D-to-Q, which is what a path ending in a flip-flop sees, is 18 % shorter for Q falling and 2 to 9 % longer for Q rising, while its clock-to-Q is 50 to 76 % longer. The slower delays are on the pending list.

@@ -200,7 +200,7 @@ The largest deviations come from D switching at 20 ns, which couples into Q, and
 
 ## Layout
 
-The generator (crates/ablat/src/cells/dfxtp_tspc.rs) reads both rows left to right as the first stage, the second stage, the third stage and the output inverter. Under the first stage's pMOS the nMOS row holds XMN3A and XMN1, then XMN3B alone, and it runs on unbroken from XKN1 to the output inverter. The pMOS row stops over XKN1 and XMN2, whose gates rise into the gap, and again over XMN5A and XMN5B. Eight gates are shared by an nMOS and a pMOS. Gate contacts sit on two rows in the band between the diffusion rows, and met1 carries n2, n3, CLK, dn, qn and Q on tracks of the platform's met1 grid. The pins are on li1: CLK and D on their poly contacts in the band, Q on the strip that joins the output inverter's drains.
+The generator (crates/ablat/src/cells/dfxtp_tspc.rs) reads both rows left to right as the first stage, the second stage, the third stage and the output inverter. Under the first stage's pMOS the nMOS row holds XMN3A and XMN1, then XMN3B alone, and it runs on unbroken from XKN1 to the output inverter. The pMOS row stops over XKN1 and XMN2, whose gates rise into the gap, and again over XMN5A and XMN5B. Eight gates are shared by an nMOS and a pMOS. Gate contacts sit on two rows in the band between the diffusion rows, and met1 carries n2, n3, CLK, dn, qn and Q on tracks of the platform's met1 grid. D is an li1 pin on its poly contact in the band, and Q on the strip that joins the output inverter's drains. CLK is the met1 track that joins its three contacts, because an li1 pad beside that track leaves the router no room for its own contact.
 
 | Figure | Value |
 |---|---|
