@@ -103,6 +103,14 @@ pub fn through_strip(cell: &mut Cell, placement: &Placement, column: usize) -> R
     Ok(cover(cell, &cuts, i64::MAX, i64::MIN))
 }
 
+/// An output pin on the strip at `x` over a node's contacts in both rows:
+/// the strip from its lowest nMOS contact to its highest pMOS contact.
+pub fn output_shape(placement: &Placement, column: usize, x: i64) -> Result<Rect, String> {
+    let bottom = placement.cuts(column, Polarity::N).iter().map(|cut| cut.y0).min().ok_or(format!("column {column} has no nMOS contact"))?;
+    let top = placement.cuts(column, Polarity::P).iter().map(|cut| cut.y1).max().ok_or(format!("column {column} has no pMOS contact"))?;
+    Ok(Rect::new(x - LI_WIDTH / 2, bottom - LI_ENCLOSE_LICON_ONE, x + LI_WIDTH / 2, top + LI_ENCLOSE_LICON_ONE))
+}
+
 /// li1 from a node's contacts to the rail of its row.
 pub fn to_rail(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, height: i64) -> Result<(), String> {
     match polarity {

@@ -197,13 +197,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
 
     // Q
     let q_x = through_strip(&mut cell, &placement, 26)?;
-    let q_shape = {
-        let n = placement.cuts(26, Polarity::N);
-        let p = placement.cuts(26, Polarity::P);
-        let bottom = n.iter().map(|cut| cut.y0).min().ok_or("column 26 has no nMOS contact")?;
-        let top = p.iter().map(|cut| cut.y1).max().ok_or("column 26 has no pMOS contact")?;
-        Rect::new(q_x - LI_WIDTH / 2, bottom - LI_ENCLOSE_LICON_ONE, q_x + LI_WIDTH / 2, top + LI_ENCLOSE_LICON_ONE)
-    };
+    let q_shape = output_shape(&placement, 26, q_x)?;
 
     draw::merge_npc(&mut cell);
     draw::frame(&mut cell, template);

@@ -173,11 +173,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     strip(&mut cell, centre(21), q_gate.y0, TRACK_Q + MCON / 2);
     draw::mcon(&mut cell, centre(21), TRACK_Q, true);
     track(&mut cell, TRACK_Q, centre(21), q_x);
-    let q_shape = {
-        let n = placement.cuts(28, Polarity::N);
-        let p = placement.cuts(28, Polarity::P);
-        Rect::new(q_x - LI_WIDTH / 2, n[0].y0 - LI_ENCLOSE_LICON_ONE, q_x + LI_WIDTH / 2, p.iter().map(|cut| cut.y1).max().unwrap() + LI_ENCLOSE_LICON_ONE)
-    };
+    let q_shape = output_shape(&placement, 28, q_x)?;
 
     draw::merge_npc(&mut cell);
     draw::frame(&mut cell, template);

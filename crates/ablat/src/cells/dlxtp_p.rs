@@ -152,13 +152,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     track(&mut cell, TRACK_QB, qb_x, output_via);
 
     // pins
-    let q_shape = {
-        let n = placement.cuts(12, Polarity::N);
-        let p = placement.cuts(12, Polarity::P);
-        let bottom = n.iter().map(|cut| cut.y0).min().ok_or("column 12 has no nMOS contact")?;
-        let top = p.iter().map(|cut| cut.y1).max().ok_or("column 12 has no pMOS contact")?;
-        Rect::new(q_x - LI_WIDTH / 2, bottom - LI_ENCLOSE_LICON_ONE, q_x + LI_WIDTH / 2, top + LI_ENCLOSE_LICON_ONE)
-    };
+    let q_shape = output_shape(&placement, 12, q_x)?;
 
     draw::merge_npc(&mut cell);
     draw::frame(&mut cell, template);
