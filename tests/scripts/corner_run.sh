@@ -1,4 +1,10 @@
 # Sourced by the pre-layout corner tests.
+# corner_tools: fails unless ngspice and the PDK are there.
+corner_tools() {
+    command -v ngspice >/dev/null || { echo "FAIL: ngspice not found"; return 1; }
+    [ -n "${PDK_ROOT:-}" ] || { echo "FAIL: PDK_ROOT is not set"; return 1; }
+}
+
 # corner_run DECK CORNER WORK NAME...: runs DECK at CORNER in WORK and writes
 # WORK/measures.txt with the named measures; returns 1 on any failure.
 corner_run() {

@@ -5,8 +5,7 @@ cd "$(dirname "$0")/../.."
 root=$(pwd)
 . tests/scripts/corner_run.sh
 
-command -v ngspice >/dev/null || { echo "FAIL: ngspice not found"; exit 1; }
-[ -n "${PDK_ROOT:-}" ] || { echo "FAIL: PDK_ROOT is not set"; exit 1; }
+corner_tools || exit 1
 
 names="supply_volts q_after_rise1 q_after_rise2 q_after_rise3 tcq_rise1 tcq_fall2 tcq_rise3"
 names="$names pulse_width pulse_peak clk_to_pc_rise clk_to_pc_fall"

@@ -5,8 +5,7 @@ cd "$(dirname "$0")/../.."
 root=$(pwd)
 . tests/scripts/corner_run.sh
 
-command -v ngspice >/dev/null || { echo "FAIL: ngspice not found"; exit 1; }
-[ -n "${PDK_ROOT:-}" ] || { echo "FAIL: PDK_ROOT is not set"; exit 1; }
+corner_tools || exit 1
 
 names="supply_volts"
 for edge in sharp slow; do

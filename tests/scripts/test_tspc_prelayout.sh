@@ -6,8 +6,7 @@ root=$(pwd)
 . tests/scripts/corner_run.sh
 work=$root/build/tests/tspc_prelayout
 
-command -v ngspice >/dev/null || { echo "FAIL: ngspice not found"; exit 1; }
-[ -n "${PDK_ROOT:-}" ] || { echo "FAIL: PDK_ROOT is not set"; exit 1; }
+corner_tools || exit 1
 
 # The deck sets the tt_025 models itself.
 corner_run benches/tspc_capture_prelayout.sp tt_025 "$work" supply_volts \
