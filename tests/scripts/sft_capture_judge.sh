@@ -6,8 +6,13 @@ corner=$2
 [ -r "$measures" ] || { echo "FAIL: $corner: cannot read $measures"; exit 1; }
 
 awk -v corner="$corner" -v measures="$measures" '
+    $3 !~ /^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/ {
+        printf "FAIL: %s: %s is not a number in %s\n", corner, $1, measures
+        garbled = 1
+    }
     { value[$1] = $3 }
     END {
+        if (garbled) exit 1
         count = split("supply_volts q_after_rise1 q_after_rise2 q_after_rise3 pulse_peak", names, " ")
         failed = 0
         for (i = 1; i <= count; i++) {

@@ -20,6 +20,7 @@ fi
 expect q_off_rail "edge 2 should capture 0, Q is 0.181 V" bash tests/scripts/sft_capture_judge.sh "$cases/q_off_rail.txt" case
 expect peak_low "pulse peak at pc is 1.619 V" bash tests/scripts/sft_capture_judge.sh "$cases/peak_low.txt" case
 expect missing "no q_after_rise2 in" bash tests/scripts/sft_capture_judge.sh "$cases/missing.txt" case
+expect garbled "q_after_rise2 is not a number" bash tests/scripts/sft_capture_judge.sh "$cases/garbled.txt" case
 
 [ "$failed" -eq 0 ] || exit 1
 echo "PASS: the capture judge accepts the limits and rejects a step past them"
