@@ -6,7 +6,7 @@
 //! band over a supply contact, whose li1 runs out to the rail, and the
 //! output strip before it reaches the contact straight along its lane. The
 //! latch follows: the two devices gated by pc hang from one poly bar at the
-//! bottom of the band, contacted under the driver's pc strip, and qi and qb
+//! bottom of the band, contacted beside the driver's pc strip, and qi and qb
 //! cross to the keeper and the output inverter on met1.
 
 use geometry::{Cell, Direction, Layer, Rect};
@@ -124,7 +124,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     bridge(&mut cell, &placement, "XMNC", "XMPC");
     cell.rect(Layer::Li1, Rect::new(pb_high - LI_WIDTH / 2, ROW_HIGH - LI_WIDTH / 2, driver_pad.x1.max(pb_low + LI_WIDTH / 2), ROW_HIGH + LI_WIDTH / 2));
 
-    // pc: the driver's strip, and a bar under the low row to both pc gates
+    // pc: the driver's strip, and a bar at the bottom of the band to both pc gates
     let pc_x = contact_x(&placement, 12, "pc")?;
     through_strip_of(&mut cell, &placement, 12, "pc")?;
     let evaluate = placement.gate("XMN1");
