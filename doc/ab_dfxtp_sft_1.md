@@ -101,7 +101,7 @@ A peak above 100 % is overshoot of pc above VPWR. Clock-to-Q runs from 50 % of C
 
 ## Layout
 
-The cell is 27 sites wide (12.96 um), against 17 sites for sky130_fd_sc_hs__dfxtp_1. Each inverter of the chain, and each of the keeper's and output's inverters, starts after a diffusion break from the previous output to the supply. Every gate contact then sits in the band between the rows over a supply contact, whose li1 runs out to the rail, and the output strip before it reaches the contact straight along its row of the band. That costs a break of about 0.8 um for each stage, where a denser cell would stagger its contacts on both rows of the band. The two devices gated by pc hang from one poly bar at the bottom of the band, which is contacted beside the driver's pc strip. qi crosses to the keeper on a met1 track over the pMOS row, and qb comes back to the foot device and the keeper on the low row's track. CLK is a met1 pin on the low row's track, because its two contacts are 4 um apart.
+The cell is 27 sites wide (12.96 um), against 17 sites for sky130_fd_sc_hs__dfxtp_1. Each inverter of the chain, and each of the keeper's and output's inverters, starts after a diffusion break from the previous output to the supply. Every gate contact then sits in the band between the rows over a supply contact, whose li1 runs out to the rail, and the output strip before it reaches the contact straight along its row of the band. That costs a break of about 0.8 um for each stage, where a denser cell would stagger its contacts on both rows of the band. The two devices gated by pc hang from one poly bar at the bottom of the band, which is contacted beside the driver's pc strip. qi crosses to the keeper on a met1 track over the pMOS row, and qb comes back to the foot device and the keeper on the low row's track. CLK is a met1 pin, the low row's track that joins its two contacts, because li1 pads beside that track leave the router no room for its own contact.
 
 ## After extraction
 
