@@ -5,7 +5,8 @@
 #   make compare ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 each beside sky130_fd_sc_hs__dfxtp_1, all extracted
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
 #   make chain   the chain block, placed and routed into build/chain/
-#   make block   every block (the chain for now)
+#   make pinaccess  every row cell in four orientations beside its neighbours, routed into build/pinaccess/
+#   make block   every block
 
 CARGO ?= cargo
 BUILD ?= build
@@ -17,8 +18,11 @@ REFERENCE := sky130_fd_sc_hs__dfxtp_1
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CHAIN := $(BUILD)/chain
 CHAIN_NETLIST ?= block/chain/chain.v
+PINACCESS ?= $(BUILD)/pinaccess
+PINACCESS_LEF ?= $(BUILD)/lef
+LIBRARY = python3 -c 'import sys, tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"][sys.argv[1]])'
 
-.PHONY: all cells lef verify verify-mag extract signoff compare reference pair-sizing chain block test clean
+.PHONY: all cells lef verify verify-mag extract signoff compare reference pair-sizing chain pinaccess block test clean
 
 all: cells
 
@@ -83,7 +87,17 @@ chain: cells
 		-r $(FLOW_HOME)/util/def2stream.py >klayout.log 2>&1 \
 		|| { tail -n 20 klayout.log; exit 1; }
 
-block: chain
+# the pin access block, whose failure lines name the cell, pin and orientation
+pinaccess: cells
+	rm -rf $(PINACCESS)
+	mkdir -p $(PINACCESS)
+	cd $(PINACCESS) && PLATFORM_DIR=$(PLATFORM) CELL_LEF=$(abspath $(PINACCESS_LEF)) \
+		CELLS="$(shell $(LIBRARY) cells)" NEIGHBOURS="$(shell $(LIBRARY) abuts)" \
+		openroad -exit -no_init $(abspath block/pinaccess/pinaccess.tcl) >openroad.log 2>&1 \
+		|| { grep '^pinaccess:' openroad.log || tail -n 20 openroad.log; exit 1; }
+	grep '^pinaccess:' $(PINACCESS)/openroad.log
+
+block: chain pinaccess
 
 test: $(ABLAT)
 	$(CARGO) test --release --locked
