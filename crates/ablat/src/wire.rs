@@ -191,7 +191,12 @@ pub fn riser(cell: &mut Cell, placement: &Placement, device: &str, polarity: Pol
 /// (rails and wires of its own net included) within 0.20 um on two opposite
 /// sides and 0.17 um on the other two, because detailed_route reaches the pin
 /// only through an mcon whose met1 landing is 0.29 by 0.23 um and keeps
-/// 0.14 um from other met1.
+/// 0.14 um from other met1. The router also wants a way out of that landing,
+/// a 0.14 um met1 wire running 0.49 um straight from the mcon's centre on at
+/// least one side with the same space.
+/// These rules, held by tests/pin_access.rs, are necessary only, because the
+/// router tries only some coordinates on a pin. The pin access block
+/// (`make pinaccess`) is the judge.
 /// A pin that has no such square left can be given as a met1 wire that
 /// carries only its own net (`met1_pin`).
 pub fn signal_pin(name: &str, direction: Direction, shapes: Vec<Rect>) -> Pin {
@@ -199,6 +204,10 @@ pub fn signal_pin(name: &str, direction: Direction, shapes: Vec<Rect>) -> Pin {
 }
 
 /// A signal pin on met1 wires that carry only its own net.
+///
+/// The middle of the wires must leave room for M1M2_PR's met1 (0.32 by
+/// 0.26 um) 0.14 um from other met1 in two places at least, so that a small
+/// move of a neighbouring wire does not take the last one away.
 pub fn met1_pin(name: &str, direction: Direction, shapes: Vec<Rect>) -> Pin {
     Pin { name: name.into(), layer: PinLayer::Met1, direction, pin_use: PinUse::Signal, label: shapes[0], shapes }
 }

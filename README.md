@@ -62,4 +62,4 @@ signoff run signoff/ablat.toml
 - VPB and VNB are labels on the nwell and the substrate in the GDS, as in the kit's cells, and have no PORT in the LEF. The platform's technology LEF has no well layers, and the met1 squares that the platform's own LEFs give these pins lie on the rails' metal, which signoff's lef check refuses.
 - ab_dfxtp_tspc_1 is 18 sites wide (8.64 um), one site wider than sky130_fd_sc_hs__dfxtp_1 (8.16 um). It is no slower than that flop at tt_025 and ss_125 because six of its devices are doubled, and its CLK pin loads the clock tree with 9.9 fF against the platform flop's 3.0 fF (`make compare` at tt_025, doc/ab_dfxtp_tspc_1.md).
 - ab_dfxtp_sft_1 is 27 sites wide (12.96 um), 1.59 times the area of sky130_fd_sc_hs__dfxtp_1, because every stage starts after a diffusion break so that its gate contact can sit over a supply contact (doc/ab_dfxtp_sft_1.md). Its hold at ff_m40 and its clock-to-Q are on the pending list.
-- The pin of CLK in ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 is the met1 track that joins the clock gates, because an li1 pad beside that track leaves no room for the router's contact. Every other signal pin is on li1, and crates/ablat/tests/pin_access.rs holds each of them to the room that detailed_route needs.
+- The pin of CLK in ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 is the met1 track that joins the clock gates, because an li1 pad beside that track leaves no room for the router's contact. Every other signal pin is on li1. crates/ablat/tests/pin_access.rs checks that each li1 pin has a place for an mcon whose met1 landing keeps the met1 space and leaves a straight way out, and that each met1 pin has two places for M1M2_PR. These rules are necessary only, and the router in `make pinaccess` is the judge of pin access.
