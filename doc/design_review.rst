@@ -103,3 +103,53 @@ Cases of the second review
      - No row is run at the skewed process corners.
      - The capture, margin, hold, retention and glitch rows are also to be run at sf and fs, at 1.60 V and 1.95 V and at -40 C and 125 C. The rule is in the about text of each of those rows. The corners are not in the specification yet.
      - Not built yet (``case:skewed_corners``).
+
+Review of the met1 clock pin
+----------------------------
+
+The plan's row template puts every signal pin on li1. The chain block found two pins that detailed_route could not reach (DRT-0073): CLK of ab_dfxtp_tspc_1, whose li1 pad sat beside the met1 track that joins its clock gates, and GATE of ab_dlxtp_p_1, which a met1 jog of another net crossed. GATE was moved and stays on li1. CLK of ab_dfxtp_tspc_1, and of ab_dfxtp_sft_1 after it, is now the met1 track itself. One reviewer who had no part in the change reviewed it at commit 300d8f6, with scratch blocks of 48 to 96 flops in all four orientations, abutting each other and sky130_fd_sc_hs__dfxtp_1. Every run with the current LEFs routed with no violation, and the LEF of commit 325ca87 gave DRT-0073 again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pin access test passes pins that detailed_route refuses. A pad walled by met1 at 0.14 um on four sides, or on three with the fourth 0.20 to 0.50 um away, has one place in the test and none for the router, and the test had no case at or past its limit.
+     - medium
+     - The test is a necessary condition only. The router is the judge, in a block that places every row cell in all four orientations beside itself and the abutment cells.
+     - ``make pinaccess`` in CI (block/pinaccess/pinaccess.tcl, every row cell in four orientations beside itself and each ``abuts`` cell, 176 instances), whose test (tests/scripts/test_pinaccess.sh) fails it on the LEF of ab_dfxtp_tspc_1 of commit 325ca87 with DRT-0073 on CLK in all four orientations. The unit cases of crates/ablat/tests/pin_access.rs sit at and just past each limit of the necessary rule.
+   * - 2
+     - The chain block places our cells in two orientations and abuts none of them, while the CRC flow flips and abuts flops.
+     - medium
+     - As finding 1.
+     - ``make pinaccess``, as finding 1.
+   * - 3
+     - Nothing checks a met1 pin. ab_dfxtp_tspc_1's CLK has room for an M1M2_PR via in two windows only, and a small move of the n3 track would close one unseen.
+     - low
+     - Every met1 signal pin must have room for at least two M1M2_PR vias.
+     - crates/ablat/tests/pin_access.rs, with synthetic met1 pins of no, one and two places. The two places are a margin: the router reached a scratch met1 pin with one.
+   * - 4
+     - The template's rule is stated too narrowly. 44 of the 1,605 signal pins of the platform's merged LEF are met1, RESET_B of sky130_fd_sc_hs__dfrtp_1 among them as a wire joining three gate contacts, and several pins of ours and of the platform have more than one shape.
+     - low
+     - We read the rule as: signal pins on li1, on the 5 nm grid, except an input whose gates the cell joins with a met1 wire, which may be given as that wire, and every pin must give detailed_route an access point in every orientation. ``pins.layer`` in tech/template.toml stays li1 as the default, and no generator reads it.
+     - The template test as it is, and finding 1.
+   * - 5
+     - The topology note of ab_dfxtp_sft_1 gave a wrong reason for its met1 CLK.
+     - low
+     - Reworded: the li1 pads beside the track leave the router no room.
+     - None needed.
+   * - 6
+     - No signal pin of our LEFs gives ANTENNAGATEAREA or ANTENNADIFFAREA, so antenna repair in a block cannot see the gates behind them (the platform's dfxtp_1 gives CLK 0.279 um2).
+     - low
+     - The LEF writer is to give the gate area from the CDL and the diffusion area from the layout.
+     - Not covered yet (``lef:antenna``).
+   * - 7
+     - Our flops use much of the met1 over them. The global router found 419 met1 units of capacity over 48 ab_dfxtp_tspc_1 against 678 over 48 sky130_fd_sc_hs__dfxtp_1. The met1 pin itself costs nothing (419 against 417 with the old LEF).
+     - note
+     - None yet. Congestion is to be measured in the CRC block.
+     - Not covered yet (``block:crc32``).
