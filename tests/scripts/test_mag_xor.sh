@@ -13,22 +13,7 @@ mkdir -p "$work"
 passed=0
 failed=0
 
-# expect NAME STATUS PATTERN COMMAND...
-# Passes when COMMAND exits with STATUS and, unless PATTERN is empty, prints a matching line.
-expect() {
-    local name=$1 expected=$2 pattern=$3
-    shift 3
-    "$@" >"$work/$name.out" 2>&1
-    local status=$?
-    if [ $status -eq "$expected" ] && { [ -z "$pattern" ] || grep -Eq -- "$pattern" "$work/$name.out"; }; then
-        echo "ok      $name"
-        passed=$((passed + 1))
-    else
-        echo "FAILED  $name: exit $status, expected $expected${pattern:+ and a line matching '$pattern'}"
-        sed 's/^/    /' "$work/$name.out"
-        failed=$((failed + 1))
-    fi
-}
+. tests/scripts/expect_exit.sh
 
 # layout NAME: an empty build folder with mag/ and gds/
 layout() {
@@ -43,15 +28,15 @@ mag2gds() {
 
 # reference GDS of the probe cell
 reference=$work/xor_probe.gds
-expect reference 0 '' mag2gds "$cases/xor_probe.mag" "$reference"
+expect_exit reference 0 '' mag2gds "$cases/xor_probe.mag" "$reference"
 
 # clean cell
 folder=$(layout clean)
 cp "$cases/xor_probe.mag" "$folder/mag/"
 cp "$reference" "$folder/gds/"
-expect clean 0 '^ok +xor_probe +0 of 13 layers differ, 3 texts in A$' \
+expect_exit clean 0 '^ok +xor_probe +0 of 13 layers differ, 3 texts in A$' \
     bash scripts/verify_mag.sh "$folder"
-expect clean_summary 0 '^verify-mag: 1 passed, 0 failed$' cat "$work/clean.out"
+expect_exit clean_summary 0 '^verify-mag: 1 passed, 0 failed$' cat "$work/clean.out"
 
 # met1 rectangle moved by 5 nm
 folder=$(layout moved)
@@ -68,9 +53,9 @@ shape = next(iter(met1.each()))
 shape.box = shape.box.moved(5, 0)
 layout.write(sys.argv[2])
 EOF
-expect moved 1 '^ +68/20 +area 0\.002300 um2 in \(0, 1\.27; 1\.445, 1\.5\) um$' \
+expect_exit moved 1 '^ +68/20 +area 0\.002300 um2 in \(0, 1\.27; 1\.445, 1\.5\) um$' \
     bash scripts/verify_mag.sh "$folder"
-expect moved_xor 1 '^xor_gds: xor_probe: 1 of 13 layers differ, 3 texts in A$' \
+expect_exit moved_xor 1 '^xor_gds: xor_probe: 1 of 13 layers differ, 3 texts in A$' \
     "$python" scripts/xor_gds.py "$reference" "$folder/gds/xor_probe.gds" xor_probe
 
 # moved label
@@ -85,7 +70,7 @@ shape = next(iter(labels.each()))
 shape.text = shape.text.moved(db.Vector(0, 5))
 layout.write(sys.argv[2])
 EOF
-expect moved_label 1 "^68/5 +texts only in A: 'Y' at \(0\.2, 1\.385\); only in B: 'Y' at \(0\.2, 1\.39\)$" \
+expect_exit moved_label 1 "^68/5 +texts only in A: 'Y' at \(0\.2, 1\.385\); only in B: 'Y' at \(0\.2, 1\.39\)$" \
     "$python" scripts/xor_gds.py "$reference" "$work/moved_label.gds" xor_probe
 
 # missing .mag
@@ -93,14 +78,14 @@ folder=$(layout missing_mag)
 cp "$cases/xor_probe.mag" "$folder/mag/"
 cp "$reference" "$folder/gds/"
 cp "$reference" "$folder/gds/lost.gds"
-expect missing_mag 1 '^FAIL +lost +no .*/mag/lost\.mag$' bash scripts/verify_mag.sh "$folder"
-expect missing_mag_magic 1 '^mag2gds: cannot read .*/absent\.mag$' \
+expect_exit missing_mag 1 '^FAIL +lost +no .*/mag/lost\.mag$' bash scripts/verify_mag.sh "$folder"
+expect_exit missing_mag_magic 1 '^mag2gds: cannot read .*/absent\.mag$' \
     mag2gds "$work/absent.mag" "$work/absent.gds"
-expect missing_mag_output 0 '' test ! -e "$work/absent.gds"
+expect_exit missing_mag_output 0 '' test ! -e "$work/absent.gds"
 
 # no .mag at all
 folder=$(layout no_mag)
-expect no_mag 1 '^verify-mag: FAIL, no \.mag files in ' bash scripts/verify_mag.sh "$folder"
+expect_exit no_mag 1 '^verify-mag: FAIL, no \.mag files in ' bash scripts/verify_mag.sh "$folder"
 
 # garbled .mag, a broken rect line and gzip data
 folder=$(layout garbled_mag)
@@ -108,29 +93,29 @@ sed 's/^rect 0 254 288 300$/rect 0 254 2#8 300/' "$cases/xor_probe.mag" >"$folde
 gzip -c -n "$cases/xor_probe.mag" >"$folder/mag/packed.mag"
 cp "$reference" "$folder/gds/xor_probe.gds"
 cp "$reference" "$folder/gds/packed.gds"
-expect garbled_mag 1 '^FAIL +xor_probe +magic exit 1, mag2gds: load of .* printed: File xor_probe contained format error' \
+expect_exit garbled_mag 1 '^FAIL +xor_probe +magic exit 1, mag2gds: load of .* printed: File xor_probe contained format error' \
     bash scripts/verify_mag.sh "$folder"
-expect garbled_mag_binary 0 '^FAIL +packed +magic exit 1, mag2gds: .*packed\.mag does not start with the line magic' \
+expect_exit garbled_mag_binary 0 '^FAIL +packed +magic exit 1, mag2gds: .*packed\.mag does not start with the line magic' \
     cat "$work/garbled_mag.out"
 mkdir -p "$work/hints"
 sed 's/^string MASKHINTS_NSDM .*/& 40/' "$cases/xor_probe.mag" >"$work/hints/xor_probe.mag"
-expect garbled_hints 1 '^mag2gds: MASKHINTS_NSDM loaded as \{0 0 288 200\}, file has \{0 0 288 200 40\}$' \
+expect_exit garbled_hints 1 '^mag2gds: MASKHINTS_NSDM loaded as \{0 0 288 200\}, file has \{0 0 288 200 40\}$' \
     mag2gds "$work/hints/xor_probe.mag" "$work/hints/xor_probe.gds"
 
 # missing GDS
 folder=$(layout missing_gds)
 cp "$cases/xor_probe.mag" "$folder/mag/"
-expect missing_gds 1 '^FAIL +xor_probe +no .*/gds/xor_probe\.gds$' bash scripts/verify_mag.sh "$folder"
-expect missing_gds_xor 2 '^xor_gds: cannot read ' \
+expect_exit missing_gds 1 '^FAIL +xor_probe +no .*/gds/xor_probe\.gds$' bash scripts/verify_mag.sh "$folder"
+expect_exit missing_gds_xor 2 '^xor_gds: cannot read ' \
     "$python" scripts/xor_gds.py "$reference" "$folder/gds/xor_probe.gds" xor_probe
-expect missing_cell_xor 2 '^xor_gds: .* has no cell other$' \
+expect_exit missing_cell_xor 2 '^xor_gds: .* has no cell other$' \
     "$python" scripts/xor_gds.py "$reference" "$reference" other
 
 # ablat cell
 folder=$work/ablat
-expect ablat_cargo 0 '' cargo build --release -p ablat
-expect ablat_build 0 '' target/release/ablat build ab_dfxtp_tspc_1 --out "$folder"
-expect ablat_verify 0 '^ok +ab_dfxtp_tspc_1 ' bash scripts/verify_mag.sh "$folder"
+expect_exit ablat_cargo 0 '' cargo build --release -p ablat
+expect_exit ablat_build 0 '' target/release/ablat build ab_dfxtp_tspc_1 --out "$folder"
+expect_exit ablat_verify 0 '^ok +ab_dfxtp_tspc_1 ' bash scripts/verify_mag.sh "$folder"
 
 echo "test_mag_xor: $passed passed, $failed failed"
 [ $failed -eq 0 ]

@@ -12,34 +12,19 @@ mkdir -p "$work/old_lef"
 passed=0
 failed=0
 
-# expect NAME STATUS PATTERN COMMAND...
-# Passes when COMMAND exits with STATUS and, unless PATTERN is empty, prints a matching line.
-expect() {
-    local name=$1 expected=$2 pattern=$3
-    shift 3
-    "$@" >"$work/$name.out" 2>&1
-    local status=$?
-    if [ $status -eq "$expected" ] && { [ -z "$pattern" ] || grep -Eq -- "$pattern" "$work/$name.out"; }; then
-        echo "ok      $name"
-        passed=$((passed + 1))
-    else
-        echo "FAILED  $name: exit $status, expected $expected${pattern:+ and a line matching '$pattern'}"
-        sed 's/^/    /' "$work/$name.out"
-        failed=$((failed + 1))
-    fi
-}
+. tests/scripts/expect_exit.sh
 
-expect cells 0 '' make -s cells
+expect_exit cells 0 '' make -s cells
 
 # old LEF of ab_dfxtp_tspc_1 among the others as built
 cp build/lef/*.lef "$work/old_lef/"
 cp "$cases/ab_dfxtp_tspc_1_old.lef" "$work/old_lef/ab_dfxtp_tspc_1.lef"
-expect old 2 '^pinaccess: ab_dfxtp_tspc_1 CLK in (N|FS|FN|S) has no access point \(DRT-0073\)$' \
+expect_exit old 2 '^pinaccess: ab_dfxtp_tspc_1 CLK in (N|FS|FN|S) has no access point \(DRT-0073\)$' \
     make -s pinaccess PINACCESS="$work/old" PINACCESS_LEF="$work/old_lef"
 grep '^pinaccess:' "$work/old.out"
 
 # every LEF as built
-expect built 0 '^pinaccess: [0-9]+ instances in [0-9]+ rows routed with no violation$' \
+expect_exit built 0 '^pinaccess: [0-9]+ instances in [0-9]+ rows routed with no violation$' \
     make -s pinaccess PINACCESS="$work/built"
 grep '^pinaccess:' "$work/built.out"
 
