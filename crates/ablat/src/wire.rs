@@ -103,11 +103,34 @@ pub fn through_strip(cell: &mut Cell, placement: &Placement, column: usize) -> R
     Ok(cover(cell, &cuts, i64::MAX, i64::MIN))
 }
 
-/// An output pin on the strip at `x` over a node's contacts in both rows:
-/// the strip from its lowest nMOS contact to its highest pMOS contact.
-pub fn output_shape(placement: &Placement, column: usize, x: i64) -> Result<Rect, String> {
-    let bottom = placement.cuts(column, Polarity::N).iter().map(|cut| cut.y0).min().ok_or(format!("column {column} has no nMOS contact"))?;
-    let top = placement.cuts(column, Polarity::P).iter().map(|cut| cut.y1).max().ok_or(format!("column {column} has no pMOS contact"))?;
+/// li1 over the contacts of `net` in one row of a node column, stretched to
+/// cover `low` and `high`; returns the strip's x.
+pub fn row_strip(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, net: &str, low: i64, high: i64) -> Result<i64, String> {
+    let cuts = placement.cuts_of(column, polarity, net);
+    if cuts.is_empty() {
+        return Err(format!("column {column} has no {net} contact in the {polarity:?} row"));
+    }
+    Ok(cover(cell, &cuts, low, high))
+}
+
+/// li1 over the contacts of `net` in both rows of a node column, stretched
+/// to cover `low` and `high`; returns the strip's x.
+pub fn net_strip(cell: &mut Cell, placement: &Placement, column: usize, net: &str, low: i64, high: i64) -> Result<i64, String> {
+    let mut cuts = placement.cuts_of(column, Polarity::N, net);
+    cuts.extend(placement.cuts_of(column, Polarity::P, net));
+    if cuts.is_empty() {
+        return Err(format!("column {column} has no {net} contact"));
+    }
+    Ok(cover(cell, &cuts, low, high))
+}
+
+/// A pin shape on the strip at `x` over the contacts of `net` in a node
+/// column, from the lowest contact to the highest.
+pub fn strip_shape(placement: &Placement, column: usize, net: &str, x: i64) -> Result<Rect, String> {
+    let mut cuts = placement.cuts_of(column, Polarity::N, net);
+    cuts.extend(placement.cuts_of(column, Polarity::P, net));
+    let bottom = cuts.iter().map(|cut| cut.y0).min().ok_or(format!("column {column} has no {net} contact"))?;
+    let top = cuts.iter().map(|cut| cut.y1).max().ok_or(format!("column {column} has no {net} contact"))?;
     Ok(Rect::new(x - LI_WIDTH / 2, bottom - LI_ENCLOSE_LICON_ONE, x + LI_WIDTH / 2, top + LI_ENCLOSE_LICON_ONE))
 }
 

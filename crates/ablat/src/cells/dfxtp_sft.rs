@@ -73,7 +73,7 @@ fn contact_x(placement: &Placement, column: usize, net: &str) -> Result<i64, Str
 /// One output of the chain: its strip across the band, and li1 along `lane`
 /// to a contact over the supply beside the next gate.
 fn stage(cell: &mut Cell, placement: &Placement, column: usize, net: &str, next: (&str, &str), lane: i64) -> Result<Rect, String> {
-    let out = through_strip_of(cell, placement, column, net)?;
+    let out = net_strip(cell, placement, column, net, i64::MAX, i64::MIN)?;
     let supply = contact_x(placement, column, "VGND")?;
     let (n, p) = next;
     let (_, pad) = gate_contact(cell, placement, n, supply, lane, Pad::Along);
@@ -91,10 +91,10 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
 
     // rails
     for column in [0, 2, 4, 6, 10, 20, 22, 24] {
-        strip_of(&mut cell, &placement, column, Polarity::N, "VGND", 0, i64::MIN)?;
+        row_strip(&mut cell, &placement, column, Polarity::N, "VGND", 0, i64::MIN)?;
     }
     for column in [0, 2, 4, 6, 10, 14, 20, 22, 24] {
-        strip_of(&mut cell, &placement, column, Polarity::P, "VPWR", i64::MAX, height)?;
+        row_strip(&mut cell, &placement, column, Polarity::P, "VPWR", i64::MAX, height)?;
     }
 
     // CLK: the first inverter and the NAND, joined on the low row's track
@@ -118,7 +118,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     // pb: the NAND's pMOS drain and nMOS drain, and the driver's gate
     let pb_high = node_strip(&mut cell, &placement, 8, Polarity::P, ROW_HIGH - LI_WIDTH / 2, i64::MIN)?;
     let pb_low = contact_x(&placement, 10, "pb")?;
-    strip_of(&mut cell, &placement, 10, Polarity::N, "pb", i64::MAX, ROW_HIGH + LI_WIDTH / 2)?;
+    row_strip(&mut cell, &placement, 10, Polarity::N, "pb", i64::MAX, ROW_HIGH + LI_WIDTH / 2)?;
     let driver_x = contact_x(&placement, 10, "VGND")?;
     let (_, driver_pad) = gate_contact(&mut cell, &placement, "XMNC", driver_x, ROW_HIGH, Pad::Along);
     bridge(&mut cell, &placement, "XMNC", "XMPC");
@@ -126,7 +126,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
 
     // pc: the driver's strip, and a bar at the bottom of the band to both pc gates
     let pc_x = contact_x(&placement, 12, "pc")?;
-    through_strip_of(&mut cell, &placement, 12, "pc")?;
+    net_strip(&mut cell, &placement, 12, "pc", i64::MAX, i64::MIN)?;
     let evaluate = placement.gate("XMN1");
     let bar_bottom = ROW_LOW - LICON / 2 - POLY_ENCLOSE_LICON_ONE;
     let bar_top = bar_bottom + POLY_WIDTH;
@@ -140,14 +140,14 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     // qi: the pass device's drain and the pull-up's drain, joined on the high row
     let qi_high = contact_x(&placement, 12, "qi")?;
     let qi_low = contact_x(&placement, 14, "qi")?;
-    let qi_top = strip_of(&mut cell, &placement, 12, Polarity::P, "qi", ROW_HIGH - LI_WIDTH / 2, i64::MIN)?;
-    strip_of(&mut cell, &placement, 14, Polarity::N, "qi", i64::MAX, ROW_HIGH + LI_WIDTH / 2)?;
+    let qi_top = row_strip(&mut cell, &placement, 12, Polarity::P, "qi", ROW_HIGH - LI_WIDTH / 2, i64::MIN)?;
+    row_strip(&mut cell, &placement, 14, Polarity::N, "qi", i64::MAX, ROW_HIGH + LI_WIDTH / 2)?;
     cell.rect(Layer::Li1, Rect::new(qi_high - LI_WIDTH / 2, ROW_HIGH - LI_WIDTH / 2, qi_low + LI_WIDTH / 2, ROW_HIGH + LI_WIDTH / 2));
     draw::mcon(&mut cell, qi_top, TRACK_QI, true);
 
     // x: the evaluate drain, the load's drain and the pull-up's gate, on the high row's track
     let x_low = contact_x(&placement, 14, "x")?;
-    strip_of(&mut cell, &placement, 14, Polarity::N, "x", i64::MAX, ROW_HIGH + MCON / 2)?;
+    row_strip(&mut cell, &placement, 14, Polarity::N, "x", i64::MAX, ROW_HIGH + MCON / 2)?;
     let x_high = node_strip(&mut cell, &placement, 16, Polarity::P, ROW_HIGH - MCON / 2, i64::MIN)?;
     draw::mcon(&mut cell, x_low, ROW_HIGH, true);
     draw::mcon(&mut cell, x_high, ROW_HIGH, true);
@@ -166,7 +166,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     strip(&mut cell, load_x, 0, load_landing.y0);
 
     // D: the pass device's source, on the D track to the data gate
-    let d_x = strip_of(&mut cell, &placement, 12, Polarity::N, "D", i64::MAX, TRACK_D + MCON / 2)?;
+    let d_x = row_strip(&mut cell, &placement, 12, Polarity::N, "D", i64::MAX, TRACK_D + MCON / 2)?;
     draw::mcon(&mut cell, d_x, TRACK_D, true);
     let data_x = centre(17);
     let (data_landing, data_pad) = gate_contact(&mut cell, &placement, "XMN2", data_x, ROW_LOW, Pad::Across);
@@ -197,7 +197,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
 
     // Q
     let q_x = through_strip(&mut cell, &placement, 26)?;
-    let q_shape = output_shape(&placement, 26, q_x)?;
+    let q_shape = strip_shape(&placement, 26, "Q", q_x)?;
 
     draw::merge_npc(&mut cell);
     draw::frame(&mut cell, template);
@@ -209,24 +209,4 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     pins.push(signal_pin("Q", Direction::Output, vec![q_shape]));
     cell.pins = pins;
     Ok(cell)
-}
-
-/// One strip over the contacts of `net` in a Break column, across the band.
-fn through_strip_of(cell: &mut Cell, placement: &Placement, column: usize, net: &str) -> Result<i64, String> {
-    let mut cuts = placement.cuts_of(column, Polarity::N, net);
-    cuts.extend(placement.cuts_of(column, Polarity::P, net));
-    if cuts.is_empty() {
-        return Err(format!("column {column} has no {net} contact"));
-    }
-    Ok(cover(cell, &cuts, i64::MAX, i64::MIN))
-}
-
-/// li1 over the contacts of `net` in one row of a node column, stretched to
-/// cover `low` and `high`; returns the strip's x.
-fn strip_of(cell: &mut Cell, placement: &Placement, column: usize, polarity: Polarity, net: &str, low: i64, high: i64) -> Result<i64, String> {
-    let cuts = placement.cuts_of(column, polarity, net);
-    if cuts.is_empty() {
-        return Err(format!("column {column} has no {net} contact in the {polarity:?} row"));
-    }
-    Ok(cover(cell, &cuts, low, high))
 }

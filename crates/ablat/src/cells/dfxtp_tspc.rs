@@ -173,7 +173,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     strip(&mut cell, centre(21), q_gate.y0, TRACK_Q + MCON / 2);
     draw::mcon(&mut cell, centre(21), TRACK_Q, true);
     track(&mut cell, TRACK_Q, centre(21), q_x);
-    let q_shape = output_shape(&placement, 28, q_x)?;
+    let q_shape = strip_shape(&placement, 28, "Q", q_x)?;
 
     draw::merge_npc(&mut cell);
     draw::frame(&mut cell, template);

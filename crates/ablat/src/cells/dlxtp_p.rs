@@ -113,8 +113,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     let (_, gate_pad) = poly_contact(&mut cell, gate_x, ROW_LOW, Pad::Across);
 
     // D: the pass device's source, on the D track to the foot's gate
-    let d_cuts = placement.cuts_of(6, Polarity::N, "D");
-    let d_low = cover(&mut cell, &d_cuts, i64::MAX, i64::MIN);
+    let d_low = row_strip(&mut cell, &placement, 6, Polarity::N, "D", i64::MAX, i64::MIN)?;
     draw::mcon(&mut cell, d_low, TRACK_D, true);
     let d_x = load_landing.x1.max(evaluate.x1) + POLY_SPACE + LANDING_HALF;
     let (d_landing, d_pad) = gate_contact(&mut cell, &placement, "XMN2", d_x, ROW_LOW, Pad::Across);
@@ -124,10 +123,9 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     track(&mut cell, TRACK_D, d_low, d_x);
 
     // x: the evaluate drain and the load, on the high row's track
-    // The jog up to the high row stands halfway between the GATE and D pads,
+    // The jog up to the high row stands halfway between the GATE and D pads, on the 5 nm grid,
     // so that each pad keeps room for the router's mcon and met1 landing.
-    let x_cuts = placement.cuts_of(6, Polarity::N, "x");
-    let x_low = cover(&mut cell, &x_cuts, i64::MAX, TRACK_X + MCON / 2);
+    let x_low = row_strip(&mut cell, &placement, 6, Polarity::N, "x", i64::MAX, TRACK_X + MCON / 2)?;
     draw::mcon(&mut cell, x_low, TRACK_X, true);
     let x_jog = (gate_x + d_x) / 10 * 5;
     track(&mut cell, TRACK_X, x_low, x_jog);
@@ -152,7 +150,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     track(&mut cell, TRACK_QB, qb_x, output_via);
 
     // pins
-    let q_shape = output_shape(&placement, 12, q_x)?;
+    let q_shape = strip_shape(&placement, 12, "Q", q_x)?;
 
     draw::merge_npc(&mut cell);
     draw::frame(&mut cell, template);

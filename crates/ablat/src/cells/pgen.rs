@@ -225,14 +225,6 @@ fn columns<'a>(stages: &'a [Stage], inverter_length: i64) -> Vec<Column<'a>> {
     columns
 }
 
-/// li1 over every contact of `net` in a column, both rows, stretched to
-/// cover `low` and `high`; returns the strip's x.
-fn net_strip(cell: &mut Cell, placement: &Placement, column: usize, net: &str, low: i64, high: i64) -> i64 {
-    let mut cuts = placement.cuts_of(column, Polarity::N, net);
-    cuts.extend(placement.cuts_of(column, Polarity::P, net));
-    cover(cell, &cuts, low, high)
-}
-
 /// Node columns that hold a contact of `net`.
 fn net_columns(placement: &Placement, net: &str) -> Vec<usize> {
     (0..placement.contacts.len()).filter(|&column| placement.contacts[column].iter().any(|(_, name, _)| name == net)).collect()
@@ -256,15 +248,6 @@ fn bars<'a>(cell: &mut Cell, placement: &Placement, n: &[&'a str], p: &[&'a str]
         }
     }
     cell.rect(Layer::Poly, Rect::new(west, landing.y0, east, landing.y1));
-}
-
-/// The strip's li1 over a node's contacts, as a pin shape.
-fn strip_shape(placement: &Placement, column: usize, net: &str, x: i64) -> Rect {
-    let mut cuts = placement.cuts_of(column, Polarity::N, net);
-    cuts.extend(placement.cuts_of(column, Polarity::P, net));
-    let bottom = cuts.iter().map(|cut| cut.y0).min().unwrap_or(0);
-    let top = cuts.iter().map(|cut| cut.y1).max().unwrap_or(0);
-    Rect::new(x - LI_WIDTH / 2, bottom - LI_ENCLOSE_LICON_ONE, x + LI_WIDTH / 2, top + LI_ENCLOSE_LICON_ONE)
 }
 
 pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
@@ -295,7 +278,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     let s0_strips: Vec<i64> = inverter_s0
         .iter()
         .map(|&column| net_strip(&mut cell, &placement, column, "s0", ROW_LOW - LI_WIDTH / 2, ROW_HIGH + LI_WIDTH / 2))
-        .collect();
+        .collect::<Result<_, _>>()?;
     let (Some(&s0_first), Some(&s0_out)) = (s0_strips.first(), s0_strips.last()) else {
         return Err("the inverting stage has no output node".into());
     };
@@ -331,8 +314,8 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
         cell.rect(Layer::Li1, Rect::new(previous - LI_WIDTH / 2, ROW_HIGH - LI_WIDTH / 2, input_pad.x1, ROW_HIGH + LI_WIDTH / 2));
 
         let column = net_columns(&placement, &stage.inner)[0];
-        let inner_strip = net_strip(&mut cell, &placement, column, &stage.inner, i64::MAX, i64::MIN);
-        let output_strip = net_strip(&mut cell, &placement, column, &stage.output, i64::MAX, i64::MIN);
+        let inner_strip = net_strip(&mut cell, &placement, column, &stage.inner, i64::MAX, i64::MIN)?;
+        let output_strip = net_strip(&mut cell, &placement, column, &stage.output, i64::MAX, i64::MIN)?;
         let inner_x = first_gate.x1 + POLY_SPACE + POLY_ENCLOSE_LICON + LICON / 2;
         let (inner_landing, inner_pad) = gate_contact(&mut cell, &placement, &stage.second_n, inner_x, ROW_LOW, Pad::Along);
         cell.rect(Layer::Li1, Rect::new(inner_strip - LI_WIDTH / 2, inner_pad.y0, inner_pad.x1, inner_pad.y1));
@@ -354,8 +337,8 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
 
     // P: the driver's outputs, joined on the high row
     let p_columns = net_columns(&placement, "P");
-    let p_strips: Vec<i64> = p_columns.iter().map(|&column| net_strip(&mut cell, &placement, column, "P", ROW_HIGH - LI_WIDTH / 2, ROW_HIGH + LI_WIDTH / 2)).collect();
-    let mut p_shapes: Vec<Rect> = p_columns.iter().zip(&p_strips).map(|(&column, &x)| strip_shape(&placement, column, "P", x)).collect();
+    let p_strips: Vec<i64> = p_columns.iter().map(|&column| net_strip(&mut cell, &placement, column, "P", ROW_HIGH - LI_WIDTH / 2, ROW_HIGH + LI_WIDTH / 2)).collect::<Result<_, _>>()?;
+    let mut p_shapes: Vec<Rect> = p_columns.iter().zip(&p_strips).map(|(&column, &x)| strip_shape(&placement, column, "P", x)).collect::<Result<_, _>>()?;
     if p_strips.len() > 1 {
         let join = Rect::new(p_strips[0] - LI_WIDTH / 2, ROW_HIGH - LI_WIDTH / 2, p_strips[p_strips.len() - 1] + LI_WIDTH / 2, ROW_HIGH + LI_WIDTH / 2);
         cell.rect(Layer::Li1, join);
@@ -380,7 +363,7 @@ pub fn draw(template: &Template, subckt: &Subckt) -> Result<Cell, String> {
     let pb_strips: Vec<i64> = net_columns(&placement, "pb")
         .iter()
         .map(|&column| net_strip(&mut cell, &placement, column, "pb", ROW_LOW - LI_WIDTH / 2, ROW_LOW + LI_WIDTH / 2))
-        .collect();
+        .collect::<Result<_, _>>()?;
     let pb_east = *pb_strips.iter().max().ok_or("the pass pair has no output node")?;
     cell.rect(Layer::Li1, Rect::new(driver_pad.x0, ROW_LOW - LI_WIDTH / 2, pb_east + LI_WIDTH / 2, ROW_LOW + LI_WIDTH / 2));
 
