@@ -35,7 +35,7 @@ signoff run signoff/ablat.toml
 
 `make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout. It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs the chain and the pin access block. The block has six ablat cells among 94 instances with the platform's taps and fill, and its routed GDS matches its netlist in 122 devices (`make chain` and `signoff run signoff/ablat.toml --only routed`, 13 s of wall time for `make chain` on this machine, 2026-12-20). The platform's KLayout technology file for sky130hs names its DEF layers with keys that KLayout 0.30 ignores, so the stream uses the one of sky130hd, whose SKY130 layer map is the same.
 
-`make pinaccess` is the judge of pin access. It places every row cell of the library in all four orientations (N, FS, FN and S), each beside a copy of itself and beside each platform cell of `abuts` in signoff/ablat.toml, in rows that share their rails, and routes every signal pin with detailed_route (block/pinaccess/pinaccess.tcl, 176 instances in 16 rows). A pin that the router cannot reach fails it with one line that names the cell, pin and orientation, and each violation left after routing fails it with one line. It takes 20 s of wall time on this eight-core machine, 31 s on two of its cores and 40 s on one (2026-12-20).
+`make pinaccess` is the judge of pin access. It places every row cell of the library in all four orientations (N, FS, FN and S), each beside a copy of itself and beside each platform cell of `abuts` in signoff/ablat.toml, in rows that share their rails, and routes every signal pin with detailed_route (block/pinaccess/pinaccess.tcl, 176 instances in 16 rows). A pin that the router cannot reach fails it with one line that names the cell, pin and orientation, and each violation left after routing fails it with one line. `make pinaccess` took 20 s of wall time on this eight-core machine, 31 s on two of its cores and 40 s on one (2026-12-20, commit ec52126).
 
 ## Tree
 
