@@ -4,6 +4,7 @@
 pub mod build;
 pub mod cdl;
 pub mod cells;
+pub mod char;
 pub mod draw;
 pub mod rows;
 pub mod template;

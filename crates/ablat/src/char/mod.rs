@@ -1,0 +1,3 @@
+//! The characteriser: ngspice sessions on the extracted netlists, tables and views.
+
+pub mod model;

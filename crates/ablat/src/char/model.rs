@@ -1,0 +1,134 @@
+//! What the characteriser measured for one corner, in Liberty's units: ns, pF,
+//! pJ (internal energy per transition) and nW (leakage).
+
+/// One operating point of the library, named as in the specification.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+/// The role of each signal pin, which fixes the stimulus, the arcs and the function.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Kind {
+    /// Edge-triggered on the rise of `clock`: `output` takes `data`.
+    Flop { clock: String, data: String, output: String },
+    /// Transparent while `enable` is high.
+    Latch { enable: String, data: String, output: String },
+    /// A pulse on `output` after each rise of `clock`, with no static function.
+    Pulse { clock: String, output: String },
+    /// `output` follows `input`.
+    Buffer { input: String, output: String },
+}
+
+/// A table indexed by input transition (rows) and output load (columns).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum TimingType {
+    RisingEdge,
+    Combinational,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Sense {
+    PositiveUnate,
+    NonUnate,
+}
+
+/// One timing arc into an output pin, with its internal energy.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Arc {
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    pub sense: Sense,
+    pub when: Option<String>,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    pub rise_energy: Table,
+    pub fall_energy: Table,
+}
+
+/// Internal energy of an input edge that moves no output, by input transition.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinEnergy {
+    pub slews_ns: Vec<f64>,
+    pub rise: Vec<f64>,
+    pub fall: Vec<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    pub clock: bool,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    pub max_transition: f64,
+    pub energy: PinEnergy,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct OutputPin {
+    pub name: String,
+    pub max_capacitance: f64,
+    pub arcs: Vec<Arc>,
+}
+
+/// Leakage of one input and stored state, as a Liberty `when` over pin names.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Leakage {
+    pub when: String,
+    pub power_nw: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub kind: Kind,
+    pub area_um2: f64,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+    pub leakage: Vec<Leakage>,
+    /// Width of a pulse cell's output pulse at 50 %, sharp clock and least load.
+    pub pulse_width_ns: Option<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Library {
+    pub name: String,
+    pub corner: Corner,
+    pub cells: Vec<Cell>,
+}
+
+impl InputPin {
+    /// The pin's `capacitance`: the greater of the rise and fall figures.
+    pub fn capacitance(&self) -> f64 {
+        self.rise_capacitance.max(self.fall_capacitance)
+    }
+}
+
+impl Cell {
+    /// The cell's `cell_leakage_power`: the greatest of its states.
+    pub fn leakage_nw(&self) -> f64 {
+        self.leakage.iter().map(|state| state.power_nw).fold(f64::NEG_INFINITY, f64::max)
+    }
+}
+
+impl Corner {
+    /// Liberty file stem as the platform names its own: tt_025C_1v80, ss_n40C_1v60.
+    pub fn liberty_stem(&self) -> String {
+        let temp = self.temp.round() as i64;
+        let temp = if temp < 0 { format!("n{:02}", -temp) } else { format!("{temp:03}") };
+        let millivolts = (self.vdd * 100.0).round() as i64;
+        format!("{}_{}C_{}v{:02}", self.process, temp, millivolts / 100, millivolts % 100)
+    }
+}
