@@ -1,3 +1,468 @@
-//! The characteriser: ngspice sessions on the extracted netlists, tables and views.
+//! The characteriser. Each ngspice session takes a share of the cells, loads
+//! a corner's models once, and runs one transient per input transition, in
+//! which every cell of the share runs its sequence into every load at once.
+//! The waveforms come back as binary raw files and are measured here, and the
+//! tables of every session are then written as one Liberty file a corner.
 
+pub mod liberty;
+pub mod measure;
 pub mod model;
+pub mod plan;
+pub mod raw;
+pub mod session;
+pub mod setup;
+pub mod verilog;
+
+use std::path::{Path, PathBuf};
+
+use model::{Arc, Cell, Corner, InputPin, Kind, Leakage, Library, OutputPin, PinEnergy, Sense, Table, TimingType};
+use plan::{Expect, Plan};
+use session::Session;
+use setup::{CellSetup, Grid, Setup};
+
+pub struct Options {
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub setup: PathBuf,
+    pub root: PathBuf,
+    pub out: PathBuf,
+    pub jobs: Option<usize>,
+}
+
+const NS: f64 = 1e-9;
+const PF: f64 = 1e-12;
+/// Share of the swing between the 20 % and 80 % points of a straight ramp.
+const SLEW_SHARE: f64 = 0.6;
+
+/// Library name and the files written, one line each.
+pub fn run(options: &Options) -> Result<Vec<String>, String> {
+    let setup = Setup::read(&options.setup, &options.root)?;
+    if options.cells.is_empty() || options.corners.is_empty() {
+        return Err("ablat char needs at least one cell and one --corner".into());
+    }
+    let cells: Vec<CellSetup> = options.cells.iter().map(|name| setup.cell(name).cloned()).collect::<Result<_, _>>()?;
+    let corners: Vec<Corner> = options.corners.iter().map(|name| setup.corner(name).cloned()).collect::<Result<_, _>>()?;
+
+    let jobs = options
+        .jobs
+        .unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1))
+        .clamp(1, cells.len());
+    std::fs::create_dir_all(&options.out).map_err(|error| format!("{}: {error}", options.out.display()))?;
+    let work = options.out.canonicalize().map_err(|error| format!("{}: {error}", options.out.display()))?.join("work");
+    let results: Vec<Result<Vec<(usize, usize, Cell)>, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..jobs)
+            .map(|job| {
+                let share: Vec<(usize, &CellSetup)> = cells.iter().enumerate().filter(|(index, _)| index % jobs == job).collect();
+                let (setup, corners, folder) = (&setup, &corners, work.join(format!("session{job}")));
+                scope.spawn(move || characterise(setup, &share, corners, &folder))
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a session thread panicked".into()))).collect()
+    });
+
+    let mut measured: Vec<(usize, usize, Cell)> = Vec::new();
+    let mut errors = Vec::new();
+    for result in results {
+        match result {
+            Ok(cells) => measured.extend(cells),
+            Err(error) => errors.push(error),
+        }
+    }
+    if !errors.is_empty() {
+        return Err(errors.join("\nablat: "));
+    }
+    measured.sort_by_key(|(cell, corner, _)| (*corner, *cell));
+
+    let mut written = Vec::new();
+    let lib_folder = options.out.join("lib");
+    std::fs::create_dir_all(&lib_folder).map_err(|error| format!("{}: {error}", lib_folder.display()))?;
+    let mut typical = None;
+    for (index, corner) in corners.iter().enumerate() {
+        let library = Library {
+            name: "ablat".into(),
+            corner: corner.clone(),
+            cells: measured.iter().filter(|(_, at, _)| *at == index).map(|(_, _, cell)| cell.clone()).collect(),
+        };
+        let path = lib_folder.join(format!("ablat__{}.lib", corner.liberty_stem()));
+        write_file(&path, &liberty::write(&library)?)?;
+        written.push(path.display().to_string());
+        if corner.name == setup.typical {
+            typical = Some((library, format!("lib/ablat__{}.lib", corner.liberty_stem())));
+        }
+    }
+
+    if let Some((library, source)) = typical {
+        let folder = options.out.join("verilog");
+        std::fs::create_dir_all(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+        for cell in &library.cells {
+            let path = folder.join(format!("{}.v", cell.name));
+            write_file(&path, &verilog::write(cell, &source, setup.verilog.slew_ns, setup.verilog.load_pf)?)?;
+            written.push(path.display().to_string());
+        }
+    }
+    Ok(written)
+}
+
+fn write_file(path: &Path, text: &str) -> Result<(), String> {
+    std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+/// One session: every corner of the share, in the order given.
+fn characterise(setup: &Setup, share: &[(usize, &CellSetup)], corners: &[Corner], folder: &Path) -> Result<Vec<(usize, usize, Cell)>, String> {
+    let mut session = Session::start(folder)?;
+    let mut result = Vec::new();
+    for (corner_index, corner) in corners.iter().enumerate() {
+        let bench = Bench::new(setup, share, corner, folder)?;
+        let deck = folder.join(format!("{}.cir", corner.name));
+        write_file(&deck, &bench.deck(&setup.models)?)?;
+        session.command(&format!("source {}", deck.display()))?;
+        session.select(&bench.title)?;
+
+        let mut tallies: Vec<Tally> = share.iter().map(|(_, cell)| Tally::new(cell, bench.grid)).collect();
+        for (slew_index, &slew_ns) in bench.grid.slews_ns.iter().enumerate() {
+            let timing = bench.timing(slew_ns);
+            for (cell_index, (_, cell)) in share.iter().enumerate() {
+                for (pin, points) in bench.sources(cell_index, &timing) {
+                    for load_index in 0..bench.grid.loads_pf.len() {
+                        let source = format!("v{}_{}", pin, tag(cell_index, load_index));
+                        session.command(&format!("alter @{source}[pwl] = [ {points} ]"))?;
+                    }
+                }
+                let _ = cell;
+            }
+            session.command(&format!("tran {:e} {:e} 0 {:e}", timing.max_step, timing.stop, timing.max_step))?;
+            let raw = folder.join(format!("{}_{slew_index}.raw", corner.name));
+            session.command(&format!("write {} {}", raw.display(), bench.vectors().join(" ")))?;
+            let bytes = std::fs::read(&raw).map_err(|error| format!("{}: {error}", raw.display()))?;
+            let waves = raw::read(&bytes).map_err(|error| format!("{}: {error}", raw.display()))?;
+            std::fs::remove_file(&raw).map_err(|error| format!("{}: {error}", raw.display()))?;
+            for (cell_index, tally) in tallies.iter_mut().enumerate() {
+                tally.measure(&bench, cell_index, slew_index, &timing, &waves)?;
+            }
+        }
+        session.command("destroy all")?;
+        for ((order, cell), tally) in share.iter().zip(tallies) {
+            result.push((*order, corner_index, tally.finish(cell, bench.grid)?));
+        }
+    }
+    session.finish()?;
+    Ok(result)
+}
+
+fn tag(cell: usize, load: usize) -> String {
+    format!("c{cell}l{load}")
+}
+
+/// Step times of one transient, in seconds.
+pub struct Timing {
+    pub ramp: f64,
+    pub slot: f64,
+    pub stop: f64,
+    pub max_step: f64,
+}
+
+impl Timing {
+    fn step_start(&self, step: usize) -> f64 {
+        (step + 1) as f64 * self.slot
+    }
+}
+
+/// One corner's circuit for a share of cells.
+struct Bench<'a> {
+    title: String,
+    corner: &'a Corner,
+    grid: &'a Grid,
+    cells: Vec<(&'a CellSetup, Plan, Vec<String>)>,
+}
+
+impl<'a> Bench<'a> {
+    fn new(setup: &'a Setup, share: &[(usize, &'a CellSetup)], corner: &'a Corner, folder: &Path) -> Result<Bench<'a>, String> {
+        let session = folder.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
+        let mut cells = Vec::new();
+        for (_, cell) in share {
+            let ports = setup::subckt_ports(&cell.netlist, &cell.name)?;
+            cells.push((*cell, Plan::new(&cell.kind), ports));
+        }
+        Ok(Bench { title: format!("ablat char {} {session}", corner.name), corner, grid: setup.grid(&corner.name), cells })
+    }
+
+    fn timing(&self, slew_ns: f64) -> Timing {
+        let ramp = slew_ns * NS / SLEW_SHARE;
+        let slot = ramp + self.grid.settle_ns * NS;
+        let steps = self.cells.iter().map(|(_, plan, _)| plan.steps.len()).max().unwrap_or(0);
+        Timing { ramp, slot, stop: (steps as f64 + 1.05) * slot, max_step: (ramp / 4.0).clamp(5e-12, 50e-12) }
+    }
+
+    /// PWL points of every input of one cell, as "t v t v ...".
+    fn sources(&self, cell: usize, timing: &Timing) -> Vec<(String, String)> {
+        let (_, plan, _) = &self.cells[cell];
+        let vdd = self.corner.vdd;
+        let mut result = Vec::new();
+        for (pin_index, pin) in plan.inputs.iter().enumerate() {
+            let mut level = plan.start_levels()[pin_index];
+            let mut points = vec![(0.0, if level { vdd } else { 0.0 })];
+            for (step_index, step) in plan.steps.iter().enumerate() {
+                if &step.pin != pin {
+                    continue;
+                }
+                let start = timing.step_start(step_index);
+                points.push((start, if level { vdd } else { 0.0 }));
+                level = step.rising;
+                points.push((start + timing.ramp, if level { vdd } else { 0.0 }));
+            }
+            points.push((timing.stop, if level { vdd } else { 0.0 }));
+            let text: Vec<String> = points.iter().map(|(time, value)| format!("{time:e} {value}")).collect();
+            result.push((pin.to_lowercase(), text.join(" ")));
+        }
+        result
+    }
+
+    fn deck(&self, models: &Path) -> Result<String, String> {
+        let corner = self.corner;
+        let mut lines = vec![
+            self.title.clone(),
+            "* written by ablat char".to_string(),
+            format!(".lib {} {}", models.display(), corner.process),
+            format!(".temp {}", corner.temp),
+        ];
+        for netlist in self.cells.iter().map(|(cell, _, _)| &cell.netlist).collect::<std::collections::BTreeSet<_>>() {
+            lines.push(format!(".include {}", netlist.display()));
+        }
+        let timing = self.timing(self.grid.slews_ns[0]);
+        for (cell_index, (cell, plan, ports)) in self.cells.iter().enumerate() {
+            let sources = self.sources(cell_index, &timing);
+            for (load_index, load) in self.grid.loads_pf.iter().enumerate() {
+                let tag = tag(cell_index, load_index);
+                lines.push(String::new());
+                lines.push(format!("* {}, {load} pF", cell.name));
+                lines.push(format!("Vpwr_{tag} pwr_{tag} 0 {}", corner.vdd));
+                for (pin, points) in &sources {
+                    lines.push(format!("V{pin}_{tag} {pin}_{tag} 0 pwl({points})"));
+                }
+                let mut nets = Vec::new();
+                for port in ports {
+                    let net = match port.as_str() {
+                        "VPWR" | "VPB" => format!("pwr_{tag}"),
+                        "VGND" | "VNB" => "0".to_string(),
+                        name if plan.inputs.iter().any(|pin| pin == name) || *name == plan.output => {
+                            format!("{}_{tag}", name.to_lowercase())
+                        }
+                        other => return Err(format!("{}: port {other} is neither a supply nor a pin of its kind", cell.name)),
+                    };
+                    nets.push(net);
+                }
+                lines.push(format!("X{tag} {} {}", nets.join(" "), cell.name));
+                if *load > 0.0 {
+                    lines.push(format!("Cload_{tag} {}_{tag} 0 {:e}", plan.output.to_lowercase(), load * PF));
+                }
+            }
+        }
+        lines.push(".end".into());
+        Ok(lines.join("\n") + "\n")
+    }
+
+    fn vectors(&self) -> Vec<String> {
+        let mut names = Vec::new();
+        for (cell_index, (_, plan, _)) in self.cells.iter().enumerate() {
+            for load_index in 0..self.grid.loads_pf.len() {
+                let tag = tag(cell_index, load_index);
+                for pin in &plan.inputs {
+                    let pin = pin.to_lowercase();
+                    names.push(format!("v({pin}_{tag})"));
+                    names.push(format!("i(v{pin}_{tag})"));
+                }
+                names.push(format!("v({}_{tag})", plan.output.to_lowercase()));
+                names.push(format!("i(vpwr_{tag})"));
+            }
+        }
+        names
+    }
+}
+
+/// Figures of one cell gathered over the transients of one corner.
+struct Tally {
+    /// [arc][fall, rise][slew][load]
+    delay: Vec<[Vec<Vec<f64>>; 2]>,
+    transition: Vec<[Vec<Vec<f64>>; 2]>,
+    energy: Vec<[Vec<Vec<f64>>; 2]>,
+    /// [pin][fall, rise][slew]
+    pin_energy: Vec<[Vec<f64>; 2]>,
+    /// [pin][fall, rise]
+    capacitance: Vec<[Option<f64>; 2]>,
+    leakage: Vec<Leakage>,
+    pulse_width: Option<f64>,
+    plan: Plan,
+    name: String,
+}
+
+fn grid_of(grid: &Grid) -> Vec<Vec<f64>> {
+    vec![vec![f64::NAN; grid.loads_pf.len()]; grid.slews_ns.len()]
+}
+
+impl Tally {
+    fn new(cell: &CellSetup, grid: &Grid) -> Tally {
+        let plan = Plan::new(&cell.kind);
+        let arcs = plan.arcs.len();
+        let pins = plan.inputs.len();
+        let both = || [grid_of(grid), grid_of(grid)];
+        Tally {
+            delay: (0..arcs).map(|_| both()).collect(),
+            transition: (0..arcs).map(|_| both()).collect(),
+            energy: (0..arcs).map(|_| both()).collect(),
+            pin_energy: (0..pins).map(|_| [vec![f64::NAN; grid.slews_ns.len()], vec![f64::NAN; grid.slews_ns.len()]]).collect(),
+            capacitance: vec![[None, None]; pins],
+            leakage: Vec::new(),
+            pulse_width: None,
+            plan,
+            name: cell.name.clone(),
+        }
+    }
+
+    fn measure(&mut self, bench: &Bench, cell: usize, slew_index: usize, timing: &Timing, waves: &raw::Waves) -> Result<(), String> {
+        let grid = bench.grid;
+        let vdd = bench.corner.vdd;
+        let middle = grid.slews_ns.len() / 2;
+        for (load_index, &load_pf) in grid.loads_pf.iter().enumerate() {
+            let tag = tag(cell, load_index);
+            let point = |step: usize, message: String| {
+                let at = &self.plan.steps[step];
+                format!(
+                    "{} {}: slew {} ns, load {} pF, step {step} ({} {}): {message}",
+                    self.name,
+                    bench.corner.name,
+                    grid.slews_ns[slew_index],
+                    load_pf,
+                    at.pin,
+                    if at.rising { "rise" } else { "fall" }
+                )
+            };
+            let output = waves.get(&format!("v({}_{tag})", self.plan.output.to_lowercase())).map_err(|error| format!("{}: {error}", self.name))?;
+            let supply = waves.get(&format!("i(vpwr_{tag})")).map_err(|error| format!("{}: {error}", self.name))?;
+            let time = &waves.time;
+
+            for (step_index, step) in self.plan.steps.clone().iter().enumerate() {
+                let start = timing.step_start(step_index);
+                let end = start + timing.slot;
+                let pin_index = self.plan.inputs.iter().position(|pin| pin == &step.pin).expect("a pin of the plan");
+                let pin = step.pin.to_lowercase();
+                let input = waves.get(&format!("v({pin}_{tag})")).map_err(|error| format!("{}: {error}", self.name))?;
+                let input_current = waves.get(&format!("i(v{pin}_{tag})")).map_err(|error| format!("{}: {error}", self.name))?;
+                let input_at = measure::single_crossing(time, input, vdd, 0.5, step.rising, start, end).map_err(|error| point(step_index, format!("{} {error}", step.pin)))?;
+
+                let tail = end - 0.1 * timing.slot;
+                let leakage_w = -vdd * measure::mean(time, supply, tail, end).map_err(|error| point(step_index, error))?;
+                let charge = -measure::integral(time, supply, start, end).map_err(|error| point(step_index, error))?;
+                let rises = step.output && !self.plan.output_before(step_index);
+                let energy = measure::internal_energy(charge, vdd, leakage_w, timing.slot, load_pf * PF, rises);
+
+                match step.expect {
+                    Expect::Init => {}
+                    Expect::Quiet => {
+                        let moves = measure::crossings(time, output, 0.5 * vdd, start, end);
+                        if let Some((at, _)) = moves.first() {
+                            return Err(point(step_index, format!("{} crosses 50 % at {:.4} ns and must hold", self.plan.output, at / NS)));
+                        }
+                    }
+                    Expect::Arc(arc) => {
+                        let edge = measure::output_edge(time, output, vdd, step.output, start, end)
+                            .map_err(|error| point(step_index, format!("{} {error}", self.plan.output)))?;
+                        let side = step.output as usize;
+                        self.delay[arc][side][slew_index][load_index] = (edge.at - input_at) / NS;
+                        self.transition[arc][side][slew_index][load_index] = edge.slew / NS;
+                        self.energy[arc][side][slew_index][load_index] = energy / PF;
+                    }
+                    Expect::Pulse => {
+                        let moves = measure::crossings(time, output, 0.5 * vdd, start, end);
+                        match moves.as_slice() {
+                            [(up, true), (down, false)] => {
+                                if slew_index == 0 && load_index == 0 && self.pulse_width.is_none() {
+                                    self.pulse_width = Some((down - up) / NS);
+                                }
+                            }
+                            _ => return Err(point(step_index, format!("{} crosses 50 % {} times, expected a pulse", self.plan.output, moves.len()))),
+                        }
+                    }
+                }
+                measure::settled(time, output, vdd, step.output, end - 1e-15)
+                    .map_err(|error| point(step_index, format!("{} {error}", self.plan.output)))?;
+
+                if load_index == 0 && step.pin_energy {
+                    self.pin_energy[pin_index][step.rising as usize][slew_index] = energy / PF;
+                }
+                let first_of_its_edge = self.capacitance[pin_index][step.rising as usize].is_none();
+                if load_index == 0 && slew_index == middle && step.pin_energy && first_of_its_edge {
+                    let flowed = measure::integral(time, input_current, start, end).map_err(|error| point(step_index, error))?;
+                    let charge = if step.rising { -flowed } else { flowed };
+                    if charge <= 0.0 {
+                        return Err(point(step_index, format!("{} draws {charge:e} C on its edge", step.pin)));
+                    }
+                    self.capacitance[pin_index][step.rising as usize] = Some(charge / vdd / PF);
+                }
+                if load_index == 0 && slew_index == 0 {
+                    let when = self.plan.state(step_index);
+                    if !self.leakage.iter().any(|state| state.when == when) {
+                        self.leakage.push(Leakage { when, power_nw: leakage_w / 1e-9 });
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    fn finish(self, cell: &CellSetup, grid: &Grid) -> Result<Cell, String> {
+        let table = |values: &Vec<Vec<f64>>, what: &str| -> Result<Table, String> {
+            if values.iter().flatten().any(|value| !value.is_finite()) {
+                return Err(format!("{}: {what} has a point that no step measured", cell.name));
+            }
+            Ok(Table { slews_ns: grid.slews_ns.clone(), loads_pf: grid.loads_pf.clone(), values: values.clone() })
+        };
+        let mut arcs = Vec::new();
+        for (index, arc) in self.plan.arcs.iter().enumerate() {
+            let edge = arc.edge_triggered;
+            arcs.push(Arc {
+                related_pin: arc.related.clone(),
+                timing_type: if edge { TimingType::RisingEdge } else { TimingType::Combinational },
+                sense: if edge { Sense::NonUnate } else { Sense::PositiveUnate },
+                when: None,
+                cell_rise: table(&self.delay[index][1], "cell_rise")?,
+                cell_fall: table(&self.delay[index][0], "cell_fall")?,
+                rise_transition: table(&self.transition[index][1], "rise_transition")?,
+                fall_transition: table(&self.transition[index][0], "fall_transition")?,
+                rise_energy: table(&self.energy[index][1], "rise_power")?,
+                fall_energy: table(&self.energy[index][0], "fall_power")?,
+            });
+        }
+        let max_transition = *grid.slews_ns.last().expect("a checked grid");
+        let mut inputs = Vec::new();
+        for (index, name) in self.plan.inputs.iter().enumerate() {
+            let [fall, rise] = &self.pin_energy[index];
+            if rise.iter().chain(fall).any(|value| !value.is_finite()) {
+                return Err(format!("{}: pin {name} has a slew with no energy measured", cell.name));
+            }
+            let [fall_capacitance, rise_capacitance] = self.capacitance[index];
+            let missing = || format!("{}: pin {name} has no capacitance measured", cell.name);
+            inputs.push(InputPin {
+                name: name.clone(),
+                clock: matches!(&cell.kind, Kind::Flop { clock, .. } | Kind::Pulse { clock, .. } if clock == name)
+                    || matches!(&cell.kind, Kind::Latch { enable, .. } if enable == name),
+                rise_capacitance: rise_capacitance.ok_or_else(missing)?,
+                fall_capacitance: fall_capacitance.ok_or_else(missing)?,
+                max_transition,
+                energy: PinEnergy { slews_ns: grid.slews_ns.clone(), rise: rise.clone(), fall: fall.clone() },
+            });
+        }
+        let area_um2 = setup::lef_area(&cell.lef, &cell.name)?;
+        if matches!(cell.kind, Kind::Pulse { .. }) && self.pulse_width.is_none() {
+            return Err(format!("{}: no pulse width measured", cell.name));
+        }
+        Ok(Cell {
+            name: cell.name.clone(),
+            kind: cell.kind.clone(),
+            area_um2,
+            inputs,
+            outputs: vec![OutputPin { name: self.plan.output.clone(), max_capacitance: *grid.loads_pf.last().expect("a checked grid"), arcs }],
+            leakage: self.leakage,
+            pulse_width_ns: self.pulse_width,
+        })
+    }
+}
