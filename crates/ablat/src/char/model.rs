@@ -109,6 +109,27 @@ pub struct Library {
     pub cells: Vec<Cell>,
 }
 
+impl Kind {
+    /// The input pins that the kind names, clock or enable first.
+    pub fn inputs(&self) -> Vec<&str> {
+        match self {
+            Kind::Flop { clock, data, .. } => vec![clock, data],
+            Kind::Latch { enable, data, .. } => vec![enable, data],
+            Kind::Pulse { clock, .. } => vec![clock],
+            Kind::Buffer { input, .. } => vec![input],
+        }
+    }
+
+    pub fn output(&self) -> &str {
+        match self {
+            Kind::Flop { output, .. }
+            | Kind::Latch { output, .. }
+            | Kind::Pulse { output, .. }
+            | Kind::Buffer { output, .. } => output,
+        }
+    }
+}
+
 impl InputPin {
     /// The pin's `capacitance`: the greater of the rise and fall figures.
     pub fn capacitance(&self) -> f64 {
@@ -120,6 +141,22 @@ impl Cell {
     /// The cell's `cell_leakage_power`: the greatest of its states.
     pub fn leakage_nw(&self) -> f64 {
         self.leakage.iter().map(|state| state.power_nw).fold(f64::NEG_INFINITY, f64::max)
+    }
+
+    /// Err unless the cell has every input that its kind names and the kind's
+    /// output as its one output.
+    pub fn check_pins(&self) -> Result<(), String> {
+        for name in self.kind.inputs() {
+            if !self.inputs.iter().any(|pin| pin.name == name) {
+                return Err(format!("cell {}: its kind names input {name}, which it lacks", self.name));
+            }
+        }
+        let output = self.kind.output();
+        if self.outputs.len() != 1 || self.outputs[0].name != output {
+            let names: Vec<&str> = self.outputs.iter().map(|pin| pin.name.as_str()).collect();
+            return Err(format!("cell {}: outputs [{}] where its kind names {output}", self.name, names.join(", ")));
+        }
+        Ok(())
     }
 }
 
