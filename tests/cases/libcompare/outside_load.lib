@@ -1,0 +1,24 @@
+/* A load just past the greatest of theirs.lib (0.02). */
+library ("outside_load") {
+    time_unit : "1ns";
+    capacitive_load_unit(1.0000000000, "pf");
+    lu_table_template ("delay_template2x2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
+    cell ("toy_dff_1") {
+        pin ("Q") {
+            direction : "output";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("delay_template2x2") {
+                    index_1("0.01, 0.10");
+                    index_2("0.0, 0.021");
+                    values("0.100, 0.310", \
+                        "0.150, 0.400");
+                }
+            }
+        }
+    }
+}

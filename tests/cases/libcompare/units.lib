@@ -1,0 +1,24 @@
+/* The same tables as interpolated.lib in a time unit of 1ps. */
+library ("units") {
+    time_unit : "1ps";
+    capacitive_load_unit(1.0000000000, "pf");
+    lu_table_template ("delay_template2x2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
+    cell ("toy_dff_1") {
+        pin ("Q") {
+            direction : "output";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("delay_template2x2") {
+                    index_1("0.01, 0.0325");
+                    index_2("0.0, 0.016");
+                    values("0.100, 0.260", \
+                        "0.1125, 0.30855");
+                }
+            }
+        }
+    }
+}
