@@ -2,6 +2,10 @@
 #   make         build every cell into build/
 #   make test    every unit and script test
 #   make verify  signoff's layout and logic checks, and the .mag re-export check
+#   make char    Liberty at tt_025 and ss_125 and Verilog of every cell into build/char/
+#   make lib     refresh the committed Liberty and Verilog from build/char/
+#   make char-reference  sky130_fd_sc_hs__dfxtp_1 characterised and compared with the platform's Liberty
+#   make char-bench  seconds of one core for one flop at one corner and for every cell at both corners
 #   make compare ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 each beside sky130_fd_sc_hs__dfxtp_1, all extracted
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
 #   make chain   the chain block, placed and routed into build/chain/
@@ -20,9 +24,11 @@ CHAIN := $(BUILD)/chain
 CHAIN_NETLIST ?= block/chain/chain.v
 PINACCESS ?= $(BUILD)/pinaccess
 PINACCESS_LEF ?= $(BUILD)/lef
+CORNERS ?= tt_025 ss_125
+PLATFORM_LIB = $(PLATFORM)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 LIBRARY = python3 -c 'import sys, tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"][sys.argv[1]])'
 
-.PHONY: all cells lef verify verify-mag extract signoff compare reference pair-sizing chain pinaccess block test clean
+.PHONY: all cells lef char lib char-reference char-bench verify verify-mag extract signoff compare reference pair-sizing chain pinaccess block test clean
 
 all: cells
 
@@ -35,6 +41,26 @@ cells: $(ABLAT)
 # refresh the committed LEF from the build
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
+
+# every cell at every corner of CORNERS, from the netlists that signoff extract writes
+char: extract
+	rm -rf $(BUILD)/char
+	$(ABLAT) char $(shell $(LIBRARY) cells) --corner $(CORNERS) --out $(BUILD)/char
+
+# refresh the committed Liberty and Verilog from the build
+lib: char
+	mkdir -p lib verilog
+	cp $(BUILD)/char/lib/*.lib lib/
+	cp $(BUILD)/char/verilog/*.v verilog/
+
+char-reference: reference $(ABLAT)
+	rm -rf $(BUILD)/reference/char
+	$(ABLAT) char $(REFERENCE) --corner tt_025 --out $(BUILD)/reference/char
+	python3 scripts/libcompare.py --ours $(BUILD)/reference/char/lib/ablat__tt_025C_1v80.lib \
+		--theirs $(PLATFORM_LIB) --cell $(REFERENCE) --table $(BUILD)/reference/compare.md
+
+char-bench: extract reference
+	bash scripts/char_bench.sh $(BUILD)/char_bench
 
 verify-mag: cells
 	bash scripts/verify_mag.sh $(BUILD)

@@ -33,6 +33,11 @@ const NS: f64 = 1e-9;
 const PF: f64 = 1e-12;
 /// Share of the swing between the 20 % and 80 % points of a straight ramp.
 const SLEW_SHARE: f64 = 0.6;
+/// Largest time step of every transient. An unloaded output moves in about
+/// 15 ps, and a coarser step made its 20 % to 80 % time up to twice too long.
+const MAX_STEP: f64 = 5e-12;
+/// Time each state is held before its leakage is read.
+const LEAKAGE_HOLD: f64 = 10e-6;
 
 /// Library name and the files written, one line each.
 pub fn run(options: &Options) -> Result<Vec<String>, String> {
@@ -118,35 +123,48 @@ fn characterise(setup: &Setup, share: &[(usize, &CellSetup)], corners: &[Corner]
         session.command(&format!("source {}", deck.display()))?;
         session.select(&bench.title)?;
 
-        let mut tallies: Vec<Tally> = share.iter().map(|(_, cell)| Tally::new(cell, bench.grid)).collect();
-        for (slew_index, &slew_ns) in bench.grid.slews_ns.iter().enumerate() {
-            let timing = bench.timing(slew_ns);
-            for (cell_index, (_, cell)) in share.iter().enumerate() {
-                for (pin, points) in bench.sources(cell_index, &timing) {
-                    for load_index in 0..bench.grid.loads_pf.len() {
-                        let source = format!("v{}_{}", pin, tag(cell_index, load_index));
-                        session.command(&format!("alter @{source}[pwl] = [ {points} ]"))?;
-                    }
-                }
-                let _ = cell;
-            }
-            session.command(&format!("tran {:e} {:e} 0 {:e}", timing.max_step, timing.stop, timing.max_step))?;
-            let raw = folder.join(format!("{}_{slew_index}.raw", corner.name));
-            session.command(&format!("write {} {}", raw.display(), bench.vectors().join(" ")))?;
-            let bytes = std::fs::read(&raw).map_err(|error| format!("{}: {error}", raw.display()))?;
-            let waves = raw::read(&bytes).map_err(|error| format!("{}: {error}", raw.display()))?;
-            std::fs::remove_file(&raw).map_err(|error| format!("{}: {error}", raw.display()))?;
+        let mut tallies: Vec<Tally> = bench.cells.iter().map(|bench_cell| Tally::new(bench_cell.setup, bench_cell.grid)).collect();
+        for slew_index in 0..bench.slews() {
+            let timing = bench.timing(slew_index);
+            let waves = transient(&mut session, &bench, &timing, &folder.join(format!("{}_{slew_index}.raw", corner.name)))?;
             for (cell_index, tally) in tallies.iter_mut().enumerate() {
                 tally.measure(&bench, cell_index, slew_index, &timing, &waves)?;
             }
         }
+
+        // Trapezoidal steps of 20 ns ring by a few hundred pA, so the holds run with Gear.
+        let timing = bench.leakage_timing();
+        session.command("option method=gear")?;
+        let waves = transient(&mut session, &bench, &timing, &folder.join(format!("{}_leakage.raw", corner.name)))?;
+        session.command("option method=trap")?;
+        for (cell_index, tally) in tallies.iter_mut().enumerate() {
+            tally.measure_leakage(&bench, cell_index, &timing, &waves)?;
+        }
         session.command("destroy all")?;
-        for ((order, cell), tally) in share.iter().zip(tallies) {
-            result.push((*order, corner_index, tally.finish(cell, bench.grid)?));
+        for ((order, bench_cell), tally) in share.iter().map(|(order, _)| order).zip(&bench.cells).zip(tallies) {
+            result.push((*order, corner_index, tally.finish(bench_cell.setup, bench_cell.grid)?));
         }
     }
     session.finish()?;
     Ok(result)
+}
+
+/// Sets every input source to the timing's sequence, runs one transient and reads its waveforms.
+fn transient(session: &mut Session, bench: &Bench, timing: &Timing, raw: &Path) -> Result<raw::Waves, String> {
+    for (cell_index, bench_cell) in bench.cells.iter().enumerate() {
+        for (pin, points) in bench.sources(cell_index, timing) {
+            for load_index in 0..bench_cell.grid.loads_pf.len() {
+                let source = format!("v{}_{}", pin, tag(cell_index, load_index));
+                session.command(&format!("alter @{source}[pwl] = [ {points} ]"))?;
+            }
+        }
+    }
+    session.command(&format!("tran {:e} {:e} 0 {:e}", timing.max_step, timing.stop, timing.max_step))?;
+    session.command(&format!("write {} {}", raw.display(), bench.vectors().join(" ")))?;
+    let bytes = std::fs::read(raw).map_err(|error| format!("{}: {error}", raw.display()))?;
+    let waves = raw::read(&bytes).map_err(|error| format!("{}: {error}", raw.display()))?;
+    std::fs::remove_file(raw).map_err(|error| format!("{}: {error}", raw.display()))?;
+    Ok(waves)
 }
 
 fn tag(cell: usize, load: usize) -> String {
@@ -155,7 +173,8 @@ fn tag(cell: usize, load: usize) -> String {
 
 /// Step times of one transient, in seconds.
 pub struct Timing {
-    pub ramp: f64,
+    /// Full input ramp of each cell of the bench.
+    pub ramps: Vec<f64>,
     pub slot: f64,
     pub stop: f64,
     pub max_step: f64,
@@ -167,12 +186,18 @@ impl Timing {
     }
 }
 
+struct BenchCell<'a> {
+    setup: &'a CellSetup,
+    plan: Plan,
+    ports: Vec<String>,
+    grid: &'a Grid,
+}
+
 /// One corner's circuit for a share of cells.
 struct Bench<'a> {
     title: String,
     corner: &'a Corner,
-    grid: &'a Grid,
-    cells: Vec<(&'a CellSetup, Plan, Vec<String>)>,
+    cells: Vec<BenchCell<'a>>,
 }
 
 impl<'a> Bench<'a> {
@@ -181,21 +206,42 @@ impl<'a> Bench<'a> {
         let mut cells = Vec::new();
         for (_, cell) in share {
             let ports = setup::subckt_ports(&cell.netlist, &cell.name)?;
-            cells.push((*cell, Plan::new(&cell.kind), ports));
+            let grid = setup.grid(cell, &corner.name)?;
+            cells.push(BenchCell { setup: cell, plan: Plan::new(&cell.kind), ports, grid });
         }
-        Ok(Bench { title: format!("ablat char {} {session}", corner.name), corner, grid: setup.grid(&corner.name), cells })
+        let counts: std::collections::BTreeSet<usize> = cells.iter().map(|cell| cell.grid.slews_ns.len()).collect();
+        if counts.len() > 1 {
+            return Err(format!("{}: the cells of one session have grids of {counts:?} input transitions", corner.name));
+        }
+        Ok(Bench { title: format!("ablat char {} {session}", corner.name), corner, cells })
     }
 
-    fn timing(&self, slew_ns: f64) -> Timing {
-        let ramp = slew_ns * NS / SLEW_SHARE;
-        let slot = ramp + self.grid.settle_ns * NS;
-        let steps = self.cells.iter().map(|(_, plan, _)| plan.steps.len()).max().unwrap_or(0);
-        Timing { ramp, slot, stop: (steps as f64 + 1.05) * slot, max_step: (ramp / 4.0).clamp(5e-12, 50e-12) }
+    fn slews(&self) -> usize {
+        self.cells.first().map(|cell| cell.grid.slews_ns.len()).unwrap_or(0)
+    }
+
+    /// One slot fits the longest ramp and settling time of the cells at this point.
+    fn timing(&self, slew_index: usize) -> Timing {
+        let ramps: Vec<f64> = self.cells.iter().map(|cell| cell.grid.slews_ns[slew_index] * NS / SLEW_SHARE).collect();
+        let settle = self.cells.iter().map(|cell| cell.grid.settle_ns * NS).fold(0.0, f64::max);
+        let slot = ramps.iter().cloned().fold(0.0, f64::max) + settle;
+        let steps = self.cells.iter().map(|cell| cell.plan.steps.len()).max().unwrap_or(0);
+        Timing { ramps, slot, stop: (steps as f64 + 1.05) * slot, max_step: MAX_STEP }
+    }
+
+    /// The sequence at the sharpest input transition, each state held for
+    /// LEAKAGE_HOLD. A stored node can take far longer than a step of the
+    /// other transients to settle, so leakage comes from this one only.
+    fn leakage_timing(&self) -> Timing {
+        let ramps: Vec<f64> = self.cells.iter().map(|cell| cell.grid.slews_ns[0] * NS / SLEW_SHARE).collect();
+        let steps = self.cells.iter().map(|cell| cell.plan.steps.len()).max().unwrap_or(0);
+        Timing { ramps, slot: LEAKAGE_HOLD, stop: (steps as f64 + 1.05) * LEAKAGE_HOLD, max_step: LEAKAGE_HOLD / 50.0 }
     }
 
     /// PWL points of every input of one cell, as "t v t v ...".
     fn sources(&self, cell: usize, timing: &Timing) -> Vec<(String, String)> {
-        let (_, plan, _) = &self.cells[cell];
+        let plan = &self.cells[cell].plan;
+        let ramp = timing.ramps[cell];
         let vdd = self.corner.vdd;
         let mut result = Vec::new();
         for (pin_index, pin) in plan.inputs.iter().enumerate() {
@@ -208,7 +254,7 @@ impl<'a> Bench<'a> {
                 let start = timing.step_start(step_index);
                 points.push((start, if level { vdd } else { 0.0 }));
                 level = step.rising;
-                points.push((start + timing.ramp, if level { vdd } else { 0.0 }));
+                points.push((start + ramp, if level { vdd } else { 0.0 }));
             }
             points.push((timing.stop, if level { vdd } else { 0.0 }));
             let text: Vec<String> = points.iter().map(|(time, value)| format!("{time:e} {value}")).collect();
@@ -224,14 +270,15 @@ impl<'a> Bench<'a> {
             "* written by ablat char".to_string(),
             format!(".lib {} {}", models.display(), corner.process),
             format!(".temp {}", corner.temp),
+            ".options trtol=1".to_string(),
         ];
-        for netlist in self.cells.iter().map(|(cell, _, _)| &cell.netlist).collect::<std::collections::BTreeSet<_>>() {
+        for netlist in self.cells.iter().map(|cell| &cell.setup.netlist).collect::<std::collections::BTreeSet<_>>() {
             lines.push(format!(".include {}", netlist.display()));
         }
-        let timing = self.timing(self.grid.slews_ns[0]);
-        for (cell_index, (cell, plan, ports)) in self.cells.iter().enumerate() {
+        let timing = self.timing(0);
+        for (cell_index, BenchCell { setup: cell, plan, ports, grid }) in self.cells.iter().enumerate() {
             let sources = self.sources(cell_index, &timing);
-            for (load_index, load) in self.grid.loads_pf.iter().enumerate() {
+            for (load_index, load) in grid.loads_pf.iter().enumerate() {
                 let tag = tag(cell_index, load_index);
                 lines.push(String::new());
                 lines.push(format!("* {}, {load} pF", cell.name));
@@ -263,8 +310,8 @@ impl<'a> Bench<'a> {
 
     fn vectors(&self) -> Vec<String> {
         let mut names = Vec::new();
-        for (cell_index, (_, plan, _)) in self.cells.iter().enumerate() {
-            for load_index in 0..self.grid.loads_pf.len() {
+        for (cell_index, BenchCell { plan, grid, .. }) in self.cells.iter().enumerate() {
+            for load_index in 0..grid.loads_pf.len() {
                 let tag = tag(cell_index, load_index);
                 for pin in &plan.inputs {
                     let pin = pin.to_lowercase();
@@ -319,7 +366,7 @@ impl Tally {
     }
 
     fn measure(&mut self, bench: &Bench, cell: usize, slew_index: usize, timing: &Timing, waves: &raw::Waves) -> Result<(), String> {
-        let grid = bench.grid;
+        let grid = bench.cells[cell].grid;
         let vdd = bench.corner.vdd;
         let middle = grid.slews_ns.len() / 2;
         for (load_index, &load_pf) in grid.loads_pf.iter().enumerate() {
@@ -398,12 +445,34 @@ impl Tally {
                     }
                     self.capacitance[pin_index][step.rising as usize] = Some(charge / vdd / PF);
                 }
-                if load_index == 0 && slew_index == 0 {
-                    let when = self.plan.state(step_index);
-                    if !self.leakage.iter().any(|state| state.when == when) {
-                        self.leakage.push(Leakage { when, power_nw: leakage_w / 1e-9 });
-                    }
+            }
+        }
+        Ok(())
+    }
+
+    /// Leakage of each state: the power of every source, the supply and the
+    /// inputs held high, over the last tenth of its hold.
+    fn measure_leakage(&mut self, bench: &Bench, cell: usize, timing: &Timing, waves: &raw::Waves) -> Result<(), String> {
+        let vdd = bench.corner.vdd;
+        let tag = tag(cell, 0);
+        let vector = |name: String| waves.get(&name).map_err(|error| format!("{} {}: {error}", self.name, bench.corner.name));
+        let output = vector(format!("v({}_{tag})", self.plan.output.to_lowercase()))?;
+        let supply = vector(format!("i(vpwr_{tag})"))?;
+        for (step_index, step) in self.plan.steps.iter().enumerate() {
+            let end = timing.step_start(step_index) + timing.slot;
+            let tail = end - 0.1 * timing.slot;
+            let when = self.plan.state(step_index);
+            let point = |message: String| format!("{} {}: leakage of {when}, held {:.1} us: {message}", self.name, bench.corner.name, timing.slot / 1e-6);
+            measure::settled(&waves.time, output, vdd, step.output, end - 1e-15).map_err(|error| point(format!("{} {error}", self.plan.output)))?;
+            let mut power = -vdd * measure::mean(&waves.time, supply, tail, end).map_err(point)?;
+            for (pin, &high) in self.plan.inputs.iter().zip(&step.levels) {
+                if high {
+                    let current = vector(format!("i(v{}_{tag})", pin.to_lowercase()))?;
+                    power -= vdd * measure::mean(&waves.time, current, tail, end).map_err(point)?;
                 }
+            }
+            if !self.leakage.iter().any(|state| state.when == when) {
+                self.leakage.push(Leakage { when, power_nw: power / 1e-9 });
             }
         }
         Ok(())

@@ -47,6 +47,7 @@ struct CellEntry {
     enable: Option<String>,
     input: Option<String>,
     output: String,
+    grid: Option<String>,
     netlist: Option<String>,
     lef: Option<String>,
 }
@@ -55,6 +56,8 @@ struct CellEntry {
 pub struct CellSetup {
     pub name: String,
     pub kind: Kind,
+    /// Prefix of the cell's own grids, as in [grid.pulse_tt_025]; empty for the library's.
+    pub grid: String,
     pub netlist: PathBuf,
     pub lef: PathBuf,
 }
@@ -135,10 +138,11 @@ impl Setup {
             };
             let netlist = root.join(expand(entry.netlist.as_deref().unwrap_or(&file.netlist), &entry.name)?);
             let lef = root.join(expand(entry.lef.as_deref().unwrap_or(&file.lef), &entry.name)?);
-            cells.push(CellSetup { name: entry.name, kind, netlist, lef });
-        }
-        if !file.grid.contains_key("default") {
-            return Err(format!("{}: no [grid.default]", path.display()));
+            let grid = entry.grid.map(|prefix| format!("{prefix}_")).unwrap_or_default();
+            if !file.grid.contains_key(&format!("{grid}default")) {
+                return Err(format!("cell {}: no [grid.{grid}default]", entry.name));
+            }
+            cells.push(CellSetup { name: entry.name, kind, grid, netlist, lef });
         }
         Ok(Setup {
             models: expand(&file.models, "")?,
@@ -158,8 +162,10 @@ impl Setup {
         self.corners.iter().find(|corner| corner.name == name).ok_or(format!("{name} is not a corner of the specification"))
     }
 
-    pub fn grid(&self, corner: &str) -> &Grid {
-        self.grids.get(corner).unwrap_or(&self.grids["default"])
+    pub fn grid(&self, cell: &CellSetup, corner: &str) -> Result<&Grid, String> {
+        let own = format!("{}{corner}", cell.grid);
+        let default = format!("{}default", cell.grid);
+        self.grids.get(&own).or(self.grids.get(&default)).ok_or(format!("cell {}: no [grid.{default}]", cell.name))
     }
 }
 

@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# Seconds of one core (user and system time of ablat char and its ngspice sessions)
+# for one flop at one corner and for the central cells at tt_025 and ss_125.
+# usage: scripts/char_bench.sh OUT
+set -eu
+out=${1:?usage: char_bench.sh OUT}
+ablat=target/release/ablat
+cells=$(python3 -c 'import tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"]["cells"])')
+count=$(echo $cells | wc -w)
+rm -rf "$out"
+mkdir -p "$out"
+
+# bench LABEL CELL_CORNERS ARGUMENTS...
+bench() {
+    local label=$1 units=$2
+    shift 2
+    local start end
+    start=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+    "$ablat" char "$@" --out "$out/$label" >"$out/$label.log" 2>&1 || { tail -n 3 "$out/$label.log"; exit 1; }
+    end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+    local ticks=$(getconf CLK_TCK)
+    awk -v label="$label" -v used=$((end - start)) -v ticks="$ticks" -v units="$units" \
+        'BEGIN { printf "%-32s %8.1f s of one core, %6.1f s per cell and corner\n", label, used / ticks, used / ticks / units }'
+}
+
+bench "ab_dfxtp_sft_1 tt_025" 1 ab_dfxtp_sft_1 --corner tt_025 --jobs 1
+bench "ab_dfxtp_sft_1 ss_m40" 1 ab_dfxtp_sft_1 --corner ss_m40 --jobs 1
+bench "central cells tt_025 ss_125" $((count * 2)) $cells --corner tt_025 ss_125

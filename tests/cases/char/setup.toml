@@ -1,0 +1,40 @@
+# Characterisation set-up of the characteriser's own test cells, run by tests/scripts/test_char.sh
+
+corners = "signoff/ablat.limits.toml"
+models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+netlist = "tests/cases/char/{cell}.spice"
+lef = "tests/cases/char/cells.lef"
+typical = "tt_025"
+
+[verilog]
+slew_ns = 0.0585
+load_pf = 0.0209
+
+[grid.default]
+slews_ns = [0.0585]
+loads_pf = [0.0, 0.0209]
+settle_ns = 1.0
+
+[[cell]]
+name = "ab_test_buffer"
+kind = "buffer"
+input = "A"
+output = "Y"
+
+[[cell]]
+name = "ab_test_stuck"
+kind = "buffer"
+input = "A"
+output = "Y"
+
+[[cell]]
+name = "ab_test_garbled"
+kind = "buffer"
+input = "A"
+output = "Y"
+
+[[cell]]
+name = "ab_test_missing"
+kind = "buffer"
+input = "A"
+output = "Y"
