@@ -25,6 +25,7 @@ CHAIN_NETLIST ?= block/chain/chain.v
 PINACCESS ?= $(BUILD)/pinaccess
 PINACCESS_LEF ?= $(BUILD)/lef
 CORNERS ?= tt_025 ss_125
+CHAR_JOBS ?= 4
 PLATFORM_LIB = $(PLATFORM)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 LIBRARY = python3 -c 'import sys, tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"][sys.argv[1]])'
 
@@ -42,10 +43,12 @@ cells: $(ABLAT)
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
 
-# every cell at every corner of CORNERS, from the netlists that signoff extract writes
+# every cell at every corner of CORNERS, from the netlists that signoff extract writes.
+# The cells that share a session share its time steps, so the count of sessions is
+# fixed here rather than taken from the machine, to write the same bytes everywhere.
 char: extract
 	rm -rf $(BUILD)/char
-	$(ABLAT) char $(shell $(LIBRARY) cells) --corner $(CORNERS) --out $(BUILD)/char
+	$(ABLAT) char $(shell $(LIBRARY) cells) --corner $(CORNERS) --jobs $(CHAR_JOBS) --out $(BUILD)/char
 
 # refresh the committed Liberty and Verilog from the build
 lib: char

@@ -16,7 +16,8 @@ bench() {
     shift 2
     local start end
     start=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
-    "$ablat" char "$@" --out "$out/$label" >"$out/$label.log" 2>&1 || { tail -n 3 "$out/$label.log"; exit 1; }
+    local folder=$out/$(echo "$label" | tr ' ' '_')
+    "$ablat" char "$@" --out "$folder" >"$folder.log" 2>&1 || { tail -n 3 "$folder.log"; exit 1; }
     end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
     local ticks=$(getconf CLK_TCK)
     awk -v label="$label" -v used=$((end - start)) -v ticks="$ticks" -v units="$units" \

@@ -52,6 +52,10 @@ pub fn run(options: &Options) -> Result<Vec<String>, String> {
         .jobs
         .unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1))
         .clamp(1, cells.len());
+    // ngspice's source and write commands split a path at white space.
+    if options.out.to_string_lossy().contains(char::is_whitespace) {
+        return Err(format!("{:?}: the output folder must have no white space in its path", options.out.display().to_string()));
+    }
     std::fs::create_dir_all(&options.out).map_err(|error| format!("{}: {error}", options.out.display()))?;
     let work = options.out.canonicalize().map_err(|error| format!("{}: {error}", options.out.display()))?.join("work");
     let results: Vec<Result<Vec<(usize, usize, Cell)>, String>> = std::thread::scope(|scope| {
@@ -140,7 +144,9 @@ fn characterise(setup: &Setup, share: &[(usize, &CellSetup)], corners: &[Corner]
         for (cell_index, tally) in tallies.iter_mut().enumerate() {
             tally.measure_leakage(&bench, cell_index, &timing, &waves)?;
         }
+        // A circuit holds its own copy of the models, so each corner's is removed once run.
         session.command("destroy all")?;
+        session.command("remcirc")?;
         for ((order, bench_cell), tally) in share.iter().map(|(order, _)| order).zip(&bench.cells).zip(tallies) {
             result.push((*order, corner_index, tally.finish(bench_cell.setup, bench_cell.grid)?));
         }

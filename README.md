@@ -11,6 +11,7 @@ ablat draws pulsed and single-phase flip-flops for the SKY130 high-speed row, th
 | netgen | LVS |
 | KLayout with its Python module | the kit's DRC deck and the GDS XOR |
 | ngspice 45 | characterisation and the benches |
+| OpenSTA (`sta`), Yosys and Icarus Verilog | the tests of the Liberty and Verilog writers |
 | Python 3 | the bench scripts and their tests |
 | OpenROAD and the ORFS sky130hs platform (`$FLOW_HOME`) | the two blocks |
 | SKY130 PDK under `$PDK_ROOT` | device models, rules and the kit's cells |
@@ -29,9 +30,12 @@ make test     # runs every test
 
 ```
 signoff extract signoff/ablat.toml
+make char
 make chain
 signoff run signoff/ablat.toml
 ```
+
+`make char` characterises every cell at tt_025 and ss_125 with `ablat char` into build/char/lib and build/char/verilog, and `make lib` copies those files to lib/ and verilog/, which signoff's rebuilt check holds to a fresh build. `make char-reference` runs the same characterisation on sky130_fd_sc_hs__dfxtp_1, extracted from the platform's GDS, and compares its tables with the platform's Liberty. doc/characterisation.md gives the method, that comparison and the run time.
 
 `make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout. It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs the chain and the pin access block. The block has six ablat cells among 94 instances with the platform's taps and fill, and its routed GDS matches its netlist in 122 devices (`make chain` and `signoff run signoff/ablat.toml --only routed`, 13 s of wall time for `make chain` on this machine, 2026-12-20). The platform's KLayout technology file for sky130hs names its DEF layers with keys that KLayout 0.30 ignores, so the stream uses the one of sky130hd, whose SKY130 layer map is the same.
 
@@ -44,14 +48,15 @@ signoff run signoff/ablat.toml
 | crates/geometry | the geometry core (GDS, .mag and LEF writers) |
 | crates/ablat | the command-line tool, generators and characteriser |
 | tech/template.toml | the row template |
+| tech/char.toml | the characterisation set-up: each cell's kind and pins, and the grids |
 | cells/ | hand-written CDL |
-| lef/ | committed generated LEF |
+| lef/, lib/, verilog/ | committed generated LEF, Liberty and Verilog |
 | benches/ | ngspice decks and corner files |
 | block/ | the netlist and OpenROAD script of each block |
 | scripts/ | Magic Tcl, KLayout Python and the bench scripts |
 | signoff/ | ablat.toml, ablat.limits.toml and pending |
 | tests/ | own cases, planted faults and script tests |
-| doc/ | the topology note of each cell and the design review |
+| doc/ | the topology note of each cell, the characterisation and the design review |
 | build/ | everything built, never committed |
 
 `ablat build --all` draws and writes every cell in about 8 ms a cell (ten runs of `target/release/ablat build --all --out build/bench` took 0.08 s on 2026-12-19). CI sets its own `CARGO_HOME` under build/, so it fetches the crates from crates.io and needs nothing in HOME.

@@ -1,0 +1,92 @@
+# Characterisation
+
+`ablat char` writes the Liberty and Verilog views of the library from the netlists that `signoff extract` writes, with the kit's combined models. It is driven by tech/char.toml, which names each cell's kind and pins, the grids of input transition and load, and where the netlists and LEF are found. The corners come from the specification, signoff/ablat.limits.toml.
+
+```
+make char        # every cell at tt_025 and ss_125 into build/char/lib and build/char/verilog
+make lib         # copies them to lib/ and verilog/, which signoff's rebuilt check compares
+make char-reference   # the platform flop, characterised and compared with the platform's Liberty
+make char-bench  # seconds of one core
+```
+
+## How a corner is run
+
+Each ngspice session runs in pipe mode with one thread and takes a share of the cells. For each corner it writes one deck that holds every cell of its share once for each load of the grid, each copy with its own supply source and input sources, and sources that deck once, so the models are parsed once a corner. The circuit is then selected by the title that `setcirc` lists beside its number. For each input transition of the grid, the input sources are set with `alter` and one transient runs every copy through its cell's sequence at once. The waveforms come back as a binary raw file and are measured in Rust. A last transient holds every state of the sequence for 10 us, and the leakage is read at the end of each hold.
+
+`make char` runs four sessions whatever the machine. The cells that share a transient share its time steps, so a different split moves the figures by a little, and a fixed split gives the same bytes on every machine.
+
+The sequence depends on the kind of cell. A step changes one input, waits one slot (the full input ramp plus 3 ns at tt_025, 6 ns elsewhere) and says what the output must do.
+
+| Kind | Cells | Sequence |
+|---|---|---|
+| flop | ab_dfxtp_tspc_1, ab_dfxtp_sft_1 | 14 steps: captures of 0, 1 and 0 on the CLK rise, D moved while CLK is low and while it is high, and a CLK rise and fall that move nothing; all eight states of CLK, D and Q |
+| latch | ab_dlxtp_p_1 | 12 steps: D to Q through the open latch in both directions, GATE to Q in both directions, D moved while GATE is low, and a GATE rise and fall that move nothing |
+| pulse | ab_pgen_1 | 4 steps: two CLK rises, each of which must give one pulse on P, and two falls |
+
+The output must move through exactly one edge of the expected direction in an arc step, cross 50 % neither way in any other step, and end every step within 10 % of its rail. Anything else is an error that names the cell, corner, transition, load and step, and no table is written.
+
+## Figures
+
+| Figure | Method |
+|---|---|
+| Delay | input 50 % to output 50 %, both read from the waveforms |
+| Output transition | output 20 % to 80 % around the 50 % point |
+| Input ramp | straight, with its 20 % to 80 % time equal to the index value |
+| Internal energy of an arc | charge from VPWR over the step times VDD, less the step's own leakage and, where the output rises, the load's C V^2 |
+| Internal energy of an input pin | the same, in the steps that move no output, with no load |
+| Pin capacitance | charge through the input source over the step divided by VDD, at the middle transition of the grid; `capacitance` is the greater of rise and fall |
+| Leakage | power of every source (VPWR and the inputs held high) over the last microsecond of a 10 us hold of each state; `cell_leakage_power` is the greatest state |
+| Pulse width | P at 50 %, at the sharpest CLK and no load, for the Verilog model of ab_pgen_1 |
+
+Every transient limits its time step to 5 ps. An unloaded output moves in about 15 ps, and in scratch runs on the platform flop, whose results are not kept, a limit of 50 ps made its 20 % to 80 % time up to four times the platform's, 20 ps up to 1.7 times and 10 ps up to 1.2 times. A limit of 5 ps costs about three times the simulation time of 50 ps. The leakage transient uses steps of up to 200 ns with Gear integration, because trapezoidal steps that long ring by a few hundred picoamps. Its first run with holds of 1 us gave 0.79 nW for ab_dfxtp_tspc_1 with CLK, D and Q low, where signoff's operating point gives 0.56 nW, because the node n3 still charges through the nFET from qn. With 10 us holds it gives 0.58 nW.
+
+The grids of input transition and load are points of the platform's own index, so that the platform flop can be compared without interpolation. The pulse generator has its own grids, which end at a sharper CLK and a smaller load, because a slow CLK edge or a heavy P net gives no pulse at all.
+
+| Grid | Input transition (ns) | Load (pF) |
+|---|---|---|
+| tt_025 | 0.01 to 1.5, 7 points | 0 to 0.15525, 7 points |
+| other corners | 0.01 to 1.5, 5 points | 0 to 0.15525, 5 points |
+| ab_pgen_1 at tt_025 | 0.01 to 0.13172, 7 points | 0 to 0.02508, 7 points |
+| ab_pgen_1 elsewhere | 0.01 to 0.13172, 5 points | 0 to 0.02508, 5 points |
+
+The Verilog specify delays are the typical Liberty's cell_rise and cell_fall at 0.05855 ns and 0.0209 pF, and each file says so in its second line.
+
+Setup, hold, minimum pulse width, the two CLK to P arcs of ab_pgen_1 and the max_transition of the clock pins are not characterised yet, and neither are ss_m40, ff_m40 and ff_125. Each has a row on the pending list.
+
+## Checks of the measures
+
+tests/scripts/test_char.sh runs `ablat char` on a buffer made of two ideal switches and fixed capacitors, whose figures can be worked out by hand. Y charges through 1 kohm and discharges through 2 kohm into 10 fF inside the cell and 20.9 fF of load, so the delay is ln 2 times RC and the transition ln 4 times RC. The supply delivers (10 fF + 20.9 fF) V^2 as Y rises, of which 10 fF V^2 is internal, and nothing as Y falls. A swapped edge or a factor of two would fail each line.
+
+| Figure at 0.0585 ns, 0.0209 pF | By hand | ablat char |
+|---|---|---|
+| cell_rise | 21.42 ps | 21.56 ps |
+| cell_fall | 42.84 ps | 42.12 ps |
+| rise_transition | 42.84 ps | 42.75 ps |
+| fall_transition | 85.67 ps | 85.63 ps |
+| rise_power | 0.03240 pJ | 0.03240 pJ |
+| fall_power | 0 | below 1e-9 pJ |
+
+The figures are from the test's run of 2026-12-20 at commit 2388168. The same test fails a buffer whose output never rises, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
+
+signoff's arcs check simulates our tables again at its own grid points. At commit 7d607ca every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items.
+
+## The platform flop
+
+`make char-reference` extracts sky130_fd_sc_hs__dfxtp_1 from the platform's GDS with the options that signoff extract uses, characterises it at tt_025 and compares its tables point by point with the platform's own sky130_fd_sc_hs__tt_025C_1v80.lib (scripts/libcompare.py). Its run of 2026-12-20 at commit 2388168 gave:
+
+| Table | Points | Median of the absolute error | Worst error | Worst at (ns, pF) |
+|---|---|---|---|---|
+| cell_rise | 49 | 4.43 % | -16.38 % | (1.5, 0) |
+| cell_fall | 49 | 2.86 % | -11.84 % | (1.5, 0) |
+| rise_transition | 49 | 8.94 % | +9.13 % | (0.05855, 0.03611) |
+| fall_transition | 49 | 7.84 % | -8.87 % | (0.02602, 0.15525) |
+| clock-to-Q delay | 98 | 3.54 % | -16.38 % | cell_rise (1.5, 0) |
+| output transition | 98 | 8.73 % | +9.13 % | rise_transition (0.05855, 0.03611) |
+
+Both medians miss the goal of 3 % (row char:reference on the pending list). The transitions differ by nearly the same share at every point, about 9 % slower as Q rises and 8 % faster as it falls, whatever the CLK transition. That pattern is in the output stage's drive, which we read as a difference between the devices we simulate and those behind the platform's tables, and not in the measure, which meets the hand calculation above; we have not traced it further. The delays agree within 5 % up to a CLK transition of 0.3 ns. Past it ours are up to 16 % shorter at light loads, which a CLK edge of another shape than our straight ramp would explain.
+
+## Run time
+
+`make char-bench` gives the user and system time of `ablat char` and its ngspice sessions.
+
+BENCHMARK
