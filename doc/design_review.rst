@@ -54,7 +54,7 @@ Findings of the first review
      - Characterisation overruns its budget, because every ngspice process parses the models again and the grids need long transients.
      - high
      - One ngspice session loads each corner's models once and runs several cells in one transient with its own maximum step. Delay grids are 7 by 7 at tt_025 and 5 by 5 elsewhere.
-     - Not covered yet. The benchmark of one pulsed flip-flop at ss_m40 (``char:benchmark``).
+     - Partly. ``ablat char`` loads each corner's models once a session and runs every load of the cells of its share in one transient for each input transition (doc/characterisation.md). ``make char-bench`` of 2026-12-20 at commit d6bb7c3 gave 110 s of one core for ab_dfxtp_sft_1 at tt_025 and 99 s at ss_m40, against a target of 30 s, and 552 s for the four central cells at tt_025 and ss_125. The miss and the constraint grids that wait for it are on the pending list (``char:benchmark``).
    * - 9
      - The hold row took the latch's own hold against the GATE fall, which is far shorter than the pair's hold against CLK.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
      - Slow clock edges at the fast corners give runt pulses and output glitches that no row judged.
      - high
      - Every clock and GATE pin has a max_transition from a clock-slew bench at all five corners, and the Liberty slew index ends there. Capture and the Q glitch are judged at that slew, and a failed measure or an unbracketed search is an error.
-     - Partly, before layout. The sizing bench runs the pair at a sharp CLK and at a 150 ps CLK edge, the max_transition we intend for CLK, and meets peak, capture and margin at both. Rows slew_capture, slew_margin and glitch after extraction, the clock-slew bench and the characteriser's own tests are not built yet (``char:max_transition``, ``char:self_tests``).
+     - Partly, before layout. The sizing bench runs the pair at a sharp CLK and at a 150 ps CLK edge, the max_transition we intend for CLK, and meets peak, capture and margin at both. Rows slew_capture, slew_margin and glitch after extraction and the clock-slew bench are not built yet (``char:max_transition``). ``ablat char`` fails a measure whose output does not cross, crosses more than once or ends its edge past the step (tests/scripts/test_char.sh and the unit tests of crates/ablat/src/char). It has no search yet, so no test of one that does not bracket (``char:self_tests``).
    * - 12
      - The capture margin is smaller at the skewed corners (35.9 % at fs_m40 against 39.6 % at ss_m40), which the specification does not list.
      - medium

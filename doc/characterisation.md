@@ -87,6 +87,14 @@ Both medians miss the goal of 3 % (row char:reference on the pending list). The 
 
 ## Run time
 
-`make char-bench` gives the user and system time of `ablat char` and its ngspice sessions.
+`make char-bench` gives the user and system time of `ablat char` and its ngspice sessions. Its run of 2026-12-20 at commit d6bb7c3 on this machine gave:
 
-BENCHMARK
+| Run | Seconds of one core | Per cell and corner |
+|---|---|---|
+| ab_dfxtp_sft_1 at tt_025, one session | 109.9 | 109.9 |
+| ab_dfxtp_sft_1 at ss_m40, one session | 98.7 | 98.7 |
+| the four central cells at tt_025 and ss_125, four sessions | 552.1 | 69.0 |
+
+Every figure misses the target of 30 s of one core per flop and corner (row char:benchmark on the pending list). Most of the time goes to the 5 ps time step, which the slots hold through their quiet second half as well. Loading a corner's models takes 5 to 7 s in a fresh ngspice, but each later deck that a process sources takes longer, even after `remcirc`. Three corners of the buffer of the test took 5.6 s, 15.5 s and 27.6 s in one process. That is a few percent of a run at two corners, and more at five.
+
+Both runs of the central cells, by `make char` and by the benchmark, wrote byte-identical Liberty and Verilog.
