@@ -66,9 +66,9 @@ tests/scripts/test_char.sh runs `ablat char` on a buffer made of two ideal switc
 | rise_power | 0.03240 pJ | 0.03240 pJ |
 | fall_power | 0 | below 1e-9 pJ |
 
-The figures are from the test's run of 2026-12-20 at commit 2388168. The same test fails a buffer whose output never rises, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
+The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at commit 6b2dc70. The same test fails a buffer whose output never rises, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
 
-signoff's arcs check simulates our tables again at its own grid points. At commit 7d607ca every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items.
+signoff's arcs check simulates our tables again at its own grid points. In its run of 2026-12-20 at commit 6b2dc70, every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items.
 
 ## The platform flop
 
