@@ -11,6 +11,6 @@ module ab_dfxtp_sft_1 (CLK, D, Q);
         Q <= D;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.416111, 0.368217);
+        (posedge CLK => (Q +: D)) = (0.416121, 0.368196);
     endspecify
 endmodule

@@ -11,6 +11,6 @@ module ab_dfxtp_tspc_1 (CLK, D, Q);
         Q <= D;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.222034, 0.218166);
+        (posedge CLK => (Q +: D)) = (0.222159, 0.218078);
     endspecify
 endmodule

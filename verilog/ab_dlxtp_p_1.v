@@ -12,7 +12,7 @@ module ab_dlxtp_p_1 (GATE, D, Q);
             Q <= D;
 
     specify
-        (D => Q) = (0.313216, 0.442008);
-        (posedge GATE => (Q +: D)) = (0.317747, 0.413554);
+        (D => Q) = (0.313395, 0.441998);
+        (posedge GATE => (Q +: D)) = (0.317890, 0.413460);
     endspecify
 endmodule

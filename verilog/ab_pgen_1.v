@@ -11,6 +11,6 @@ module ab_pgen_1 (CLK, P);
 
     always @(posedge CLK) begin
         P <= 1'b1;
-        P <= #0.183148 1'b0;
+        P <= #0.183278 1'b0;
     end
 endmodule

@@ -33,9 +33,6 @@ const NS: f64 = 1e-9;
 const PF: f64 = 1e-12;
 /// Share of the swing between the 20 % and 80 % points of a straight ramp.
 const SLEW_SHARE: f64 = 0.6;
-/// Largest time step of every transient. An unloaded output moves in about
-/// 15 ps, and a coarser step made its 20 % to 80 % time up to twice too long.
-const MAX_STEP: f64 = 5e-12;
 /// Time each state is held before its leakage is read.
 const LEAKAGE_HOLD: f64 = 10e-6;
 
@@ -232,7 +229,8 @@ impl<'a> Bench<'a> {
         let settle = self.cells.iter().map(|cell| cell.grid.settle_ns * NS).fold(0.0, f64::max);
         let slot = ramps.iter().cloned().fold(0.0, f64::max) + settle;
         let steps = self.cells.iter().map(|cell| cell.plan.steps.len()).max().unwrap_or(0);
-        Timing { ramps, slot, stop: (steps as f64 + 1.05) * slot, max_step: MAX_STEP }
+        let longest = ramps.iter().cloned().fold(0.0, f64::max);
+        Timing { ramps, slot, stop: (steps as f64 + 1.05) * slot, max_step: (longest / 4.0).clamp(5e-12, 50e-12) }
     }
 
     /// The sequence at the sharpest input transition, each state held for
@@ -276,7 +274,9 @@ impl<'a> Bench<'a> {
             "* written by ablat char".to_string(),
             format!(".lib {} {}", models.display(), corner.process),
             format!(".temp {}", corner.temp),
-            ".options trtol=1".to_string(),
+            // An unloaded output holds a few femtocoulombs, below the default chgtol of 10 fC,
+            // and with it the time step ran over its 15 ps edge.
+            ".options trtol=1 chgtol=1e-16".to_string(),
         ];
         for netlist in self.cells.iter().map(|cell| &cell.setup.netlist).collect::<std::collections::BTreeSet<_>>() {
             lines.push(format!(".include {}", netlist.display()));
