@@ -54,7 +54,7 @@ Findings of the first review
      - Characterisation overruns its budget, because every ngspice process parses the models again and the grids need long transients.
      - high
      - One ngspice session loads each corner's models once and runs several cells in one transient with its own maximum step. Delay grids are 7 by 7 at tt_025 and 5 by 5 elsewhere.
-     - Partly. ``ablat char`` loads each corner's models once a session and runs every load of the cells of its share in one transient for each input transition (doc/characterisation.md). ``make char-bench`` of 2026-12-20 at commit d6bb7c3 gave 110 s of one core for ab_dfxtp_sft_1 at tt_025 and 99 s at ss_m40, against a target of 30 s, and 552 s for the four central cells at tt_025 and ss_125. The miss and the constraint grids that wait for it are on the pending list (``char:benchmark``).
+     - Partly. ``ablat char`` loads each corner's models once a session and runs every load of the cells of its share in one transient for each input transition (doc/characterisation.md). ``make char-bench`` of 2026-12-20 at commit e1b2696 gave 42.9 s of one core for ab_dfxtp_sft_1 at tt_025 and 31.6 s at ss_m40, against a target of 30 s, and 288.5 s for the four central cells at tt_025 and ss_125. The miss and the constraint grids that wait for it are on the pending list (``char:benchmark``).
    * - 9
      - The hold row took the latch's own hold against the GATE fall, which is far shorter than the pair's hold against CLK.
      - medium

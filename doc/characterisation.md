@@ -38,7 +38,7 @@ The output must move through exactly one edge of the expected direction in an ar
 | Leakage | power of every source (VPWR and the inputs held high) over the last microsecond of a 10 us hold of each state; `cell_leakage_power` is the greatest state |
 | Pulse width | P at 50 %, at the sharpest CLK and no load, for the Verilog model of ab_pgen_1 |
 
-Every transient limits its time step to 5 ps. An unloaded output moves in about 15 ps, and in scratch runs on the platform flop, whose results are not kept, a limit of 50 ps made its 20 % to 80 % time up to four times the platform's, 20 ps up to 1.7 times and 10 ps up to 1.2 times. A limit of 5 ps costs about three times the simulation time of 50 ps. The leakage transient uses steps of up to 200 ns with Gear integration, because trapezoidal steps that long ring by a few hundred picoamps. Its first run with holds of 1 us gave 0.79 nW for ab_dfxtp_tspc_1 with CLK, D and Q low, where signoff's operating point gives 0.56 nW, because the node n3 still charges through the nFET from qn. With 10 us holds it gives 0.58 nW.
+Each transient limits its time step to a quarter of its full input ramp, but to no less than 5 ps and no more than 50 ps. An unloaded output moves in about 15 ps while holding only a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the step control ran over its edge. In scratch runs on the platform flop, whose results are not kept, that made its unloaded 20 % to 80 % time up to four times the platform's, and a fixed step of 5 ps mended it at three times the run time. The decks set chgtol to 0.1 fC (and trtol to 1) instead. Against the fixed 5 ps step this moved every delay of the platform flop by at most 0.15 ps, every transition by at most 1.2 ps and every energy by at most 2.1 %, in half the time. The leakage transient uses steps of up to 200 ns with Gear integration, because trapezoidal steps that long ring by a few hundred picoamps. Its first run with holds of 1 us gave 0.79 nW for ab_dfxtp_tspc_1 with CLK, D and Q low, where signoff's operating point gives 0.56 nW, because the node n3 still charges through the nFET from qn. With 10 us holds it gives 0.58 nW.
 
 The grids of input transition and load are points of the platform's own index, so that the platform flop can be compared without interpolation. The pulse generator has its own grids, which end at a sharper CLK and a smaller load, because a slow CLK edge or a heavy P net gives no pulse at all.
 
@@ -59,42 +59,42 @@ tests/scripts/test_char.sh runs `ablat char` on a buffer made of two ideal switc
 
 | Figure at 0.0585 ns, 0.0209 pF | By hand | ablat char |
 |---|---|---|
-| cell_rise | 21.42 ps | 21.56 ps |
-| cell_fall | 42.84 ps | 42.12 ps |
-| rise_transition | 42.84 ps | 42.75 ps |
-| fall_transition | 85.67 ps | 85.63 ps |
-| rise_power | 0.03240 pJ | 0.03240 pJ |
+| cell_rise | 21.42 ps | 21.50 ps |
+| cell_fall | 42.84 ps | 43.37 ps |
+| rise_transition | 42.84 ps | 42.58 ps |
+| fall_transition | 85.67 ps | 85.60 ps |
+| rise_power | 0.03240 pJ | 0.03241 pJ |
 | fall_power | 0 | below 1e-9 pJ |
 
-The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at commit 6b2dc70. The same test fails a buffer whose output never rises, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
+The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at commit e1b2696. The same test fails a buffer whose output never rises, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
 
-signoff's arcs check simulates our tables again at its own grid points. In its run of 2026-12-20 at commit 6b2dc70, every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items.
+signoff's arcs check simulates our tables again at its own grid points. In its run of 2026-12-20 at commit e1b2696, every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items.
 
 ## The platform flop
 
-`make char-reference` extracts sky130_fd_sc_hs__dfxtp_1 from the platform's GDS with the options that signoff extract uses, characterises it at tt_025 and compares its tables point by point with the platform's own sky130_fd_sc_hs__tt_025C_1v80.lib (scripts/libcompare.py). Its run of 2026-12-20 at commit 2388168 gave:
+`make char-reference` extracts sky130_fd_sc_hs__dfxtp_1 from the platform's GDS with the options that signoff extract uses, characterises it at tt_025 and compares its tables point by point with the platform's own sky130_fd_sc_hs__tt_025C_1v80.lib (scripts/libcompare.py). Its run of 2026-12-20 at commit e1b2696 gave:
 
 | Table | Points | Median of the absolute error | Worst error | Worst at (ns, pF) |
 |---|---|---|---|---|
-| cell_rise | 49 | 4.43 % | -16.38 % | (1.5, 0) |
-| cell_fall | 49 | 2.86 % | -11.84 % | (1.5, 0) |
-| rise_transition | 49 | 8.94 % | +9.13 % | (0.05855, 0.03611) |
-| fall_transition | 49 | 7.84 % | -8.87 % | (0.02602, 0.15525) |
-| clock-to-Q delay | 98 | 3.54 % | -16.38 % | cell_rise (1.5, 0) |
-| output transition | 98 | 8.73 % | +9.13 % | rise_transition (0.05855, 0.03611) |
+| cell_rise | 49 | 4.42 % | -16.45 % | (1.5, 0) |
+| cell_fall | 49 | 2.86 % | -11.87 % | (1.5, 0) |
+| rise_transition | 49 | 9.04 % | +10.05 % | (0.29634, 0.0121) |
+| fall_transition | 49 | 7.72 % | -8.86 % | (0.02602, 0.15525) |
+| clock-to-Q delay | 98 | 3.55 % | -16.45 % | cell_rise (1.5, 0) |
+| output transition | 98 | 8.74 % | +10.05 % | rise_transition (0.29634, 0.0121) |
 
 Both medians miss the goal of 3 % (row char:reference on the pending list). The transitions differ by nearly the same share at every point, about 9 % slower as Q rises and 8 % faster as it falls, whatever the CLK transition. That pattern is in the output stage's drive, which we read as a difference between the devices we simulate and those behind the platform's tables, and not in the measure, which meets the hand calculation above; we have not traced it further. The delays agree within 5 % up to a CLK transition of 0.3 ns. Past it ours are up to 16 % shorter at light loads, which a CLK edge of another shape than our straight ramp would explain.
 
 ## Run time
 
-`make char-bench` gives the user and system time of `ablat char` and its ngspice sessions. Its run of 2026-12-20 at commit d6bb7c3 on this machine gave:
+`make char-bench` gives the user and system time of `ablat char` and its ngspice sessions. Its run of 2026-12-20 at commit e1b2696 on this machine gave:
 
 | Run | Seconds of one core | Per cell and corner |
 |---|---|---|
-| ab_dfxtp_sft_1 at tt_025, one session | 109.9 | 109.9 |
-| ab_dfxtp_sft_1 at ss_m40, one session | 98.7 | 98.7 |
-| the four central cells at tt_025 and ss_125, four sessions | 552.1 | 69.0 |
+| ab_dfxtp_sft_1 at tt_025, one session | 42.9 | 42.9 |
+| ab_dfxtp_sft_1 at ss_m40, one session | 31.6 | 31.6 |
+| the four central cells at tt_025 and ss_125, four sessions | 288.5 | 36.1 |
 
-Every figure misses the target of 30 s of one core per flop and corner (row char:benchmark on the pending list). Most of the time goes to the 5 ps time step, which the slots hold through their quiet second half as well. Loading a corner's models takes 5 to 7 s in a fresh ngspice, but each later deck that a process sources takes longer, even after `remcirc`. Three corners of the buffer of the test took 5.6 s, 15.5 s and 27.6 s in one process. That is a few percent of a run at two corners, and more at five.
+Every figure misses the target of 30 s of one core per flop and corner, by 5 % to 43 % (row char:benchmark on the pending list). The run at tt_025 has seven input transitions to the five of ss_m40, and its slots are the full ramp plus 3 ns, most of which is quiet once the output has settled. Loading a corner's models takes 5 to 7 s in a fresh ngspice, but each later deck that a process sources takes longer, even after `remcirc`. Three corners of the buffer of the test took 5.6 s, 15.5 s and 27.6 s in one process. That is a few percent of a run at two corners, and more at five.
 
 Both runs of the central cells, by `make char` and by the benchmark, wrote byte-identical Liberty and Verilog.
