@@ -13,6 +13,6 @@ module ab_dlxtp_p_1 (GATE, D, Q);
 
     specify
         (D => Q) = (0.313395, 0.441998);
-        (posedge GATE => (Q +: D)) = (0.317890, 0.413460);
+        (posedge GATE => (Q +: D)) = (0.317890, 0.413529);
     endspecify
 endmodule

@@ -39,8 +39,9 @@ else
     failed=1
 fi
 
-expect stuck "ab_test_stuck tt_025: slew 0.0585 ns, load 0 pF, step 0 (A rise): Y no rise through 50 %" \
-    $ablat char ab_test_stuck --corner tt_025 --setup $setup --out "$work/stuck"
+expect stuck "ab_test_stuck tt_025: slew 0.0585 ns, load 0 pF, step 0 (A rise): Y no rise through 50 %" $ablat char ab_test_stuck --corner tt_025 --setup $setup --out "$work/stuck"
+expect slow "ab_test_slow tt_025: slew 0.0585 ns, load 0 pF, step 0 (A rise): Y no rise through 50 %" \
+    $ablat char ab_test_slow --corner tt_025 --setup $setup --out "$work/slow"
 expect missing "ab_test_missing: " $ablat char ab_test_missing --corner tt_025 --setup $setup --out "$work/missing"
 expect garbled "has no .subckt ab_test_garbled" $ablat char ab_test_garbled --corner tt_025 --setup $setup --out "$work/garbled"
 expect corner "nokit is not a corner of the specification" $ablat char ab_test_buffer --corner nokit --setup $setup --out "$work/corner"

@@ -7,6 +7,10 @@ MACRO ab_test_stuck
   CLASS CORE ;
   SIZE 0.96 BY 3.33 ;
 END ab_test_stuck
+MACRO ab_test_slow
+  CLASS CORE ;
+  SIZE 0.96 BY 3.33 ;
+END ab_test_slow
 MACRO ab_test_garbled
   CLASS CORE ;
   SIZE 0.96 BY 3.33 ;

@@ -28,6 +28,12 @@ input = "A"
 output = "Y"
 
 [[cell]]
+name = "ab_test_slow"
+kind = "buffer"
+input = "A"
+output = "Y"
+
+[[cell]]
 name = "ab_test_garbled"
 kind = "buffer"
 input = "A"

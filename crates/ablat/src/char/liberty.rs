@@ -253,10 +253,15 @@ impl CellWriter<'_> {
         self.text.string("related_power_pin", "VPWR");
         self.text.string("related_ground_pin", "VGND");
 
-        self.text.open("internal_power ()");
-        self.input_energy("rise_power", &pin.energy, &pin.energy.rise, &place)?;
-        self.input_energy("fall_power", &pin.energy, &pin.energy.fall, &place)?;
-        self.text.close();
+        for energy in &pin.energy {
+            self.text.open("internal_power ()");
+            if let Some(when) = &energy.when {
+                self.text.string("when", when);
+            }
+            self.input_energy("rise_power", energy, &energy.rise, &place)?;
+            self.input_energy("fall_power", energy, &energy.fall, &place)?;
+            self.text.close();
+        }
 
         self.text.close();
         Ok(())
@@ -354,8 +359,7 @@ impl CellWriter<'_> {
         self.text.open(&format!("cell (\"{}\")", cell.name));
         self.text.number("area", cell.area_um2, &place)?;
 
-        // leakage_nw() takes the greatest state and so would pass over a NaN,
-        // and it gives minus infinity for a cell with no state at all.
+        // leakage_nw() would pass a NaN on, and divides by the count of states.
         if cell.leakage.is_empty() {
             return Err(format!("liberty: {place}: no leakage state"));
         }
@@ -396,13 +400,14 @@ fn sense(sense: &Sense) -> &'static str {
     }
 }
 
-/// The greatest input transition that every table of the library covers, so
-/// that no net past it is timed by extrapolation.
+/// The greatest input transition of any table of the library. Each input pin
+/// has its own max_transition, so this bounds the nets that no input limits,
+/// such as an output driving a wire.
 fn covered_transition(library: &Library) -> Option<f64> {
     let mut tops = Vec::new();
     for cell in &library.cells {
         for pin in &cell.inputs {
-            tops.extend(pin.energy.slews_ns.last());
+            tops.extend(pin.energy.iter().filter_map(|energy| energy.slews_ns.last()));
         }
         for arc in cell.outputs.iter().flat_map(|pin| &pin.arcs) {
             for table in [
@@ -417,7 +422,7 @@ fn covered_transition(library: &Library) -> Option<f64> {
             }
         }
     }
-    tops.into_iter().reduce(f64::min)
+    tops.into_iter().reduce(f64::max)
 }
 
 pub fn write(library: &Library) -> Result<String, String> {
@@ -530,11 +535,14 @@ pub(crate) mod tests {
             rise_capacitance: 0.0021,
             fall_capacitance: 0.0019,
             max_transition: 1.5,
-            energy: PinEnergy {
-                slews_ns: slews.to_vec(),
-                rise: slews.iter().map(|slew| 0.001 + 0.01 * slew).collect(),
-                fall: slews.iter().map(|slew| 0.0008 + 0.01 * slew).collect(),
-            },
+            energy: vec![
+                PinEnergy {
+                    when: None,
+                    slews_ns: slews.to_vec(),
+                    rise: slews.iter().map(|slew| 0.001 + 0.01 * slew).collect(),
+                    fall: slews.iter().map(|slew| 0.0008 + 0.01 * slew).collect(),
+                },
+            ],
         }
     }
 
@@ -823,27 +831,44 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn cell_leakage_is_the_greatest_state() {
-        for states in [[0.9, 0.4, 0.6], [0.4, 0.6, 0.9], [0.6, 0.9, 0.4]] {
+    fn cell_leakage_is_the_mean_of_the_states() {
+        for states in [[0.9, 0.3, 0.6], [0.3, 0.6, 0.9], [0.6, 0.9, 0.3]] {
             let mut library = library();
             library.cells[3].leakage = leakage(&[("!A", states[0]), ("A", states[1]), ("A&!A", states[2])]);
             let text = write(&library).unwrap();
             let cell = &text[text.find("cell (\"ab_buf_1\")").unwrap()..];
-            assert_eq!(attribute(cell, "cell_leakage_power"), 0.9, "{states:?}");
+            assert_eq!(attribute(cell, "cell_leakage_power"), 0.6, "{states:?}");
         }
     }
 
     #[test]
-    fn default_max_transition_is_the_least_covered_transition() {
+    fn default_max_transition_is_the_greatest_transition_of_any_table() {
         for order in [[0, 3], [3, 0]] {
             let full = library();
             let mut library = library();
             library.cells = order.iter().map(|index| full.cells[*index].clone()).collect();
             let buffer = library.cells.iter_mut().find(|cell| cell.name == "ab_buf_1").unwrap();
-            buffer.inputs[0].energy.slews_ns = vec![0.02, 1.2];
+            buffer.inputs[0].energy[0].slews_ns = vec![0.02, 2.5];
+            buffer.inputs[0].energy[0].rise.truncate(2);
+            buffer.inputs[0].energy[0].fall.truncate(2);
             let text = write(&library).unwrap();
-            assert_eq!(attribute(&text, "default_max_transition"), 1.2, "{order:?}");
+            assert_eq!(attribute(&text, "default_max_transition"), 2.5, "{order:?}");
         }
+    }
+
+    #[test]
+    fn pin_energy_in_each_state_is_its_own_group() {
+        let mut library = library();
+        let mut low = library.cells[0].inputs[0].energy[0].clone();
+        low.when = Some("!D".into());
+        low.rise[0] = 0.0123;
+        library.cells[0].inputs[0].energy[0].when = Some("D".into());
+        library.cells[0].inputs[0].energy.push(low);
+        let text = write(&library).unwrap();
+        let pin = group(&text, "cell (\"ab_dfxtp_tspc_1\")", "pin (\"CLK\")");
+        assert_eq!(pin.matches("internal_power ()").count(), 2, "{pin}");
+        assert!(pin.contains("when : \"D\";") && pin.contains("when : \"!D\";"), "{pin}");
+        assert!(pin.contains("values (\"0.0123000, "), "{pin}");
     }
 
     #[test]
@@ -881,7 +906,7 @@ pub(crate) mod tests {
     #[test]
     fn short_input_energy_is_refused() {
         let mut library = library();
-        library.cells[1].inputs[0].energy.fall.pop();
+        library.cells[1].inputs[0].energy[0].fall.pop();
         refused(&library, &["ab_dlxtp_p_1", "pin D", "fall_power"]);
     }
 
@@ -920,7 +945,7 @@ pub(crate) mod tests {
         refused(&library, &["ab_buf_1", "fall_transition", "index_1"]);
 
         let mut library = self::library();
-        library.cells[0].inputs[1].energy.slews_ns[1] = f64::NAN;
+        library.cells[0].inputs[1].energy[0].slews_ns[1] = f64::NAN;
         refused(&library, &["ab_dfxtp_tspc_1", "pin D", "index_1"]);
 
         let mut library = self::library();

@@ -101,10 +101,27 @@ pub fn mean(time: &[f64], values: &[f64], start: f64, end: f64) -> Result<f64, S
     Ok(integral(time, values, start, end)? / (end - start))
 }
 
+/// Value at `at`, linear between samples and held past either end.
+pub fn value_at(time: &[f64], values: &[f64], at: f64) -> f64 {
+    let index = time.partition_point(|&sample| sample < at);
+    if index == 0 {
+        return values[0];
+    }
+    if index == time.len() {
+        return values[time.len() - 1];
+    }
+    let (t0, t1) = (time[index - 1], time[index]);
+    values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
+}
+
+/// Greatest sample within [start, end].
+pub fn peak(time: &[f64], values: &[f64], start: f64, end: f64) -> f64 {
+    time.iter().zip(values).filter(|(&t, _)| t >= start && t <= end).map(|(_, &value)| value).fold(f64::NEG_INFINITY, f64::max)
+}
+
 /// Value at `at`, which must lie within 10 % of the rail `high` or low.
 pub fn settled(time: &[f64], values: &[f64], vdd: f64, high: bool, at: f64) -> Result<(), String> {
-    let index = time.partition_point(|&sample| sample < at).min(time.len() - 1);
-    let value = values[index];
+    let value = value_at(time, values, at);
     let rail = if high { vdd } else { 0.0 };
     if (value - rail).abs() > 0.1 * vdd {
         return Err(format!("{value:.3} V at {:.4} ns, expected within 10 % of {rail:.2} V", at * 1e9));
@@ -113,11 +130,10 @@ pub fn settled(time: &[f64], values: &[f64], vdd: f64, high: bool, at: f64) -> R
 }
 
 /// Internal energy of one event in joules: the charge drawn from the supply
-/// times VDD, less the leakage over the window and, where the output rises,
-/// the load's C V^2.
-pub fn internal_energy(supply_charge: f64, vdd: f64, leakage_w: f64, window: f64, load_f: f64, output_rises: bool) -> f64 {
-    let load = if output_rises { load_f * vdd * vdd } else { 0.0 };
-    supply_charge * vdd - leakage_w * window - load
+/// times VDD, less the leakage energy over the window and the charge that the
+/// load took from the supply as the output rose by `swing` volts.
+pub fn internal_energy(supply_charge: f64, vdd: f64, leakage_j: f64, load_f: f64, swing: f64) -> f64 {
+    supply_charge * vdd - leakage_j - load_f * vdd * swing.max(0.0)
 }
 
 #[cfg(test)]
@@ -197,11 +213,25 @@ mod tests {
 
     #[test]
     fn energy_takes_the_load_only_on_a_rise() {
-        // 20 fC from 1.8 V is 36 fJ; 10 fF at 1.8 V is 32.4 fJ; 1 nW for 2 ns is 2e-18 J
-        let rise = internal_energy(20e-15, VDD, 1e-9, 2e-9, 10e-15, true);
-        let fall = internal_energy(20e-15, VDD, 1e-9, 2e-9, 10e-15, false);
+        // 20 fC from 1.8 V is 36 fJ; 10 fF charged by 1.8 V from 1.8 V is 32.4 fJ; 2e-18 J of leakage
+        let rise = internal_energy(20e-15, VDD, 2e-18, 10e-15, VDD);
+        let fall = internal_energy(20e-15, VDD, 2e-18, 10e-15, -VDD);
         assert!((rise - (36e-15 - 2e-18 - 32.4e-15)).abs() < 1e-21);
         assert!((fall - (36e-15 - 2e-18)).abs() < 1e-21);
+        // an output 5 % short of the rail has taken 5 % less from the supply
+        let short = internal_energy(20e-15, VDD, 0.0, 10e-15, 0.95 * VDD);
+        assert!((short - (36e-15 - 0.95 * 32.4e-15)).abs() < 1e-21);
+    }
+
+    #[test]
+    fn value_and_peak_between_samples() {
+        let time = vec![0.0, 1e-9, 2e-9];
+        let values = vec![0.0, 1.0, 0.5];
+        assert!((value_at(&time, &values, 0.5e-9) - 0.5).abs() < 1e-12);
+        assert_eq!(value_at(&time, &values, 3e-9), 0.5);
+        assert_eq!(value_at(&time, &values, -1e-9), 0.0);
+        assert_eq!(peak(&time, &values, 0.0, 2e-9), 1.0);
+        assert_eq!(peak(&time, &values, 1.5e-9, 2e-9), 0.5);
     }
 
     #[test]

@@ -34,7 +34,7 @@ const PF: f64 = 1e-12;
 /// Share of the swing between the 20 % and 80 % points of a straight ramp.
 const SLEW_SHARE: f64 = 0.6;
 /// Time each state is held before its leakage is read.
-const LEAKAGE_HOLD: f64 = 10e-6;
+const LEAKAGE_HOLD: f64 = 1e-3;
 
 /// Library name and the files written, one line each.
 pub fn run(options: &Options) -> Result<Vec<String>, String> {
@@ -125,21 +125,30 @@ fn characterise(setup: &Setup, share: &[(usize, &CellSetup)], corners: &[Corner]
         session.select(&bench.title)?;
 
         let mut tallies: Vec<Tally> = bench.cells.iter().map(|bench_cell| Tally::new(bench_cell.setup, bench_cell.grid)).collect();
-        for slew_index in 0..bench.slews() {
-            let timing = bench.timing(slew_index);
-            let waves = transient(&mut session, &bench, &timing, &folder.join(format!("{}_{slew_index}.raw", corner.name)))?;
-            for (cell_index, tally) in tallies.iter_mut().enumerate() {
-                tally.measure(&bench, cell_index, slew_index, &timing, &waves)?;
+
+        // Leakage first, because every energy is taken net of it. A cell that
+        // stores nothing has one operating point a state, which ngspice solves
+        // directly. A stored state is set by the sequence and held, with Gear
+        // integration because trapezoidal steps of 20 us ring.
+        for (cell_index, tally) in tallies.iter_mut().enumerate() {
+            if !tally.plan.stores() {
+                tally.operating_points(&mut session, &bench, cell_index)?;
             }
         }
-
-        // Trapezoidal steps of 20 ns ring by a few hundred pA, so the holds run with Gear.
         let timing = bench.leakage_timing();
         session.command("option method=gear")?;
         let waves = transient(&mut session, &bench, &timing, &folder.join(format!("{}_leakage.raw", corner.name)))?;
         session.command("option method=trap")?;
         for (cell_index, tally) in tallies.iter_mut().enumerate() {
             tally.measure_leakage(&bench, cell_index, &timing, &waves)?;
+        }
+
+        for slew_index in 0..bench.slews() {
+            let timing = bench.timing(slew_index);
+            let waves = transient(&mut session, &bench, &timing, &folder.join(format!("{}_{slew_index}.raw", corner.name)))?;
+            for (cell_index, tally) in tallies.iter_mut().enumerate() {
+                tally.measure(&bench, cell_index, slew_index, &timing, &waves)?;
+            }
         }
         // A circuit holds its own copy of the models, so each corner's is removed once run.
         session.command("destroy all")?;
@@ -338,11 +347,13 @@ struct Tally {
     delay: Vec<[Vec<Vec<f64>>; 2]>,
     transition: Vec<[Vec<Vec<f64>>; 2]>,
     energy: Vec<[Vec<Vec<f64>>; 2]>,
-    /// [pin][fall, rise][slew]
-    pin_energy: Vec<[Vec<f64>; 2]>,
-    /// [pin][fall, rise]
+    /// [pin] of (state of the other pins, [fall, rise][slew])
+    pin_energy: Vec<Vec<(Option<String>, [Vec<f64>; 2])>>,
+    /// [pin][fall, rise], the greatest over the pin's states
     capacitance: Vec<[Option<f64>; 2]>,
     leakage: Vec<Leakage>,
+    /// Power drawn from VPWR alone in each state, which the energies are taken net of
+    supply_leakage: std::collections::BTreeMap<String, f64>,
     pulse_width: Option<f64>,
     plan: Plan,
     name: String,
@@ -362,9 +373,21 @@ impl Tally {
             delay: (0..arcs).map(|_| both()).collect(),
             transition: (0..arcs).map(|_| both()).collect(),
             energy: (0..arcs).map(|_| both()).collect(),
-            pin_energy: (0..pins).map(|_| [vec![f64::NAN; grid.slews_ns.len()], vec![f64::NAN; grid.slews_ns.len()]]).collect(),
+            pin_energy: plan
+                .inputs
+                .iter()
+                .map(|pin| {
+                    let mut keys: Vec<Option<String>> =
+                        plan.steps.iter().filter(|step| &step.pin == pin && step.pin_energy).map(|step| step.key.clone()).collect();
+                    keys.dedup();
+                    keys.sort();
+                    keys.dedup();
+                    keys.into_iter().map(|key| (key, [vec![f64::NAN; grid.slews_ns.len()], vec![f64::NAN; grid.slews_ns.len()]])).collect()
+                })
+                .collect(),
             capacitance: vec![[None, None]; pins],
             leakage: Vec::new(),
+            supply_leakage: std::collections::BTreeMap::new(),
             pulse_width: None,
             plan,
             name: cell.name.clone(),
@@ -402,11 +425,21 @@ impl Tally {
                 let input_current = waves.get(&format!("i(v{pin}_{tag})")).map_err(|error| format!("{}: {error}", self.name))?;
                 let input_at = measure::single_crossing(time, input, vdd, 0.5, step.rising, start, end).map_err(|error| point(step_index, format!("{} {error}", step.pin)))?;
 
-                let tail = end - 0.1 * timing.slot;
-                let leakage_w = -vdd * measure::mean(time, supply, tail, end).map_err(|error| point(step_index, error))?;
-                let charge = -measure::integral(time, supply, start, end).map_err(|error| point(step_index, error))?;
-                let rises = step.output && !self.plan.output_before(step_index);
-                let energy = measure::internal_energy(charge, vdd, leakage_w, timing.slot, load_pf * PF, rises);
+                // Each state's own leakage comes off on its side of the input's 50 % point,
+                // and the load's share is the charge that it has taken by the end of the step.
+                let measured = step.expect != Expect::Init;
+                let energy = if measured {
+                    let leakage = |state: String| {
+                        self.supply_leakage.get(&state).copied().ok_or_else(|| point(step_index, format!("no leakage of state {state}")))
+                    };
+                    let leakage_j = leakage(self.plan.state_before(step_index))? * (input_at - start)
+                        + leakage(self.plan.state(step_index))? * (end - input_at);
+                    let charge = -measure::integral(time, supply, start, end).map_err(|error| point(step_index, error))?;
+                    let swing = measure::value_at(time, output, end) - measure::value_at(time, output, start);
+                    measure::internal_energy(charge, vdd, leakage_j, load_pf * PF, swing)
+                } else {
+                    f64::NAN
+                };
 
                 match step.expect {
                     Expect::Init => {}
@@ -425,6 +458,10 @@ impl Tally {
                         self.energy[arc][side][slew_index][load_index] = energy / PF;
                     }
                     Expect::Pulse => {
+                        let peak = measure::peak(time, output, start, end);
+                        if peak < 0.9 * vdd {
+                            return Err(point(step_index, format!("{} peaks at {:.0} % of VDD, below 90 %", self.plan.output, 100.0 * peak / vdd)));
+                        }
                         let moves = measure::crossings(time, output, 0.5 * vdd, start, end);
                         match moves.as_slice() {
                             [(up, true), (down, false)] => {
@@ -440,16 +477,17 @@ impl Tally {
                     .map_err(|error| point(step_index, format!("{} {error}", self.plan.output)))?;
 
                 if load_index == 0 && step.pin_energy {
-                    self.pin_energy[pin_index][step.rising as usize][slew_index] = energy / PF;
+                    let (_, values) = self.pin_energy[pin_index].iter_mut().find(|(key, _)| *key == step.key).expect("a key of the plan");
+                    values[step.rising as usize][slew_index] = energy / PF;
                 }
-                let first_of_its_edge = self.capacitance[pin_index][step.rising as usize].is_none();
-                if load_index == 0 && slew_index == middle && step.pin_energy && first_of_its_edge {
+                if load_index == 0 && slew_index == middle && step.pin_energy {
                     let flowed = measure::integral(time, input_current, start, end).map_err(|error| point(step_index, error))?;
                     let charge = if step.rising { -flowed } else { flowed };
                     if charge <= 0.0 {
                         return Err(point(step_index, format!("{} draws {charge:e} C on its edge", step.pin)));
                     }
-                    self.capacitance[pin_index][step.rising as usize] = Some(charge / vdd / PF);
+                    let greatest = &mut self.capacitance[pin_index][step.rising as usize];
+                    *greatest = Some(greatest.unwrap_or(0.0).max(charge / vdd / PF));
                 }
             }
         }
@@ -457,8 +495,12 @@ impl Tally {
     }
 
     /// Leakage of each state: the power of every source, the supply and the
-    /// inputs held high, over the last tenth of its hold.
+    /// inputs held high, over the last tenth of its hold, which must agree with
+    /// the tenth before it.
     fn measure_leakage(&mut self, bench: &Bench, cell: usize, timing: &Timing, waves: &raw::Waves) -> Result<(), String> {
+        if !self.plan.stores() {
+            return Ok(());
+        }
         let vdd = bench.corner.vdd;
         let tag = tag(cell, 0);
         let vector = |name: String| waves.get(&name).map_err(|error| format!("{} {}: {error}", self.name, bench.corner.name));
@@ -470,7 +512,13 @@ impl Tally {
             let when = self.plan.state(step_index);
             let point = |message: String| format!("{} {}: leakage of {when}, held {:.1} us: {message}", self.name, bench.corner.name, timing.slot / 1e-6);
             measure::settled(&waves.time, output, vdd, step.output, end - 1e-15).map_err(|error| point(format!("{} {error}", self.plan.output)))?;
-            let mut power = -vdd * measure::mean(&waves.time, supply, tail, end).map_err(point)?;
+            let supply_w = -vdd * measure::mean(&waves.time, supply, tail, end).map_err(point)?;
+            let earlier_w = -vdd * measure::mean(&waves.time, supply, tail - 0.1 * timing.slot, tail).map_err(point)?;
+            if (supply_w - earlier_w).abs() > 0.01 * supply_w.abs() + 1e-12 {
+                return Err(point(format!("VPWR still moves from {:.4} to {:.4} nW between the last two tenths", earlier_w / 1e-9, supply_w / 1e-9)));
+            }
+            self.supply_leakage.entry(when.clone()).or_insert(supply_w);
+            let mut power = supply_w;
             for (pin, &high) in self.plan.inputs.iter().zip(&step.levels) {
                 if high {
                     let current = vector(format!("i(v{}_{tag})", pin.to_lowercase()))?;
@@ -480,6 +528,36 @@ impl Tally {
             if !self.leakage.iter().any(|state| state.when == when) {
                 self.leakage.push(Leakage { when, power_nw: power / 1e-9 });
             }
+        }
+        Ok(())
+    }
+
+    /// Leakage of each state of a cell that stores nothing, from an operating
+    /// point with the inputs held at the state's levels.
+    fn operating_points(&mut self, session: &mut Session, bench: &Bench, cell: usize) -> Result<(), String> {
+        let vdd = bench.corner.vdd;
+        let tag = tag(cell, 0);
+        for step_index in 0..self.plan.steps.len() {
+            let when = self.plan.state(step_index);
+            if self.supply_leakage.contains_key(&when) {
+                continue;
+            }
+            let levels = self.plan.steps[step_index].levels.clone();
+            for (pin, &high) in self.plan.inputs.iter().zip(&levels) {
+                let level = if high { vdd } else { 0.0 };
+                for load in 0..bench.cells[cell].grid.loads_pf.len() {
+                    let source = format!("v{}_{}", pin.to_lowercase(), self::tag(cell, load));
+                    session.command(&format!("alter @{source}[pwl] = [ 0 {level} 1 {level} ]"))?;
+                }
+            }
+            session.command("op")?;
+            let mut names = vec![format!("i(vpwr_{tag})")];
+            names.extend(self.plan.inputs.iter().map(|pin| format!("i(v{}_{tag})", pin.to_lowercase())));
+            let currents = session.values(&names).map_err(|error| format!("{} {}: leakage of {when}: {error}", self.name, bench.corner.name))?;
+            let supply_w = -vdd * currents[0];
+            let inputs_w: f64 = levels.iter().zip(&currents[1..]).filter(|(&high, _)| high).map(|(_, current)| -vdd * current).sum();
+            self.supply_leakage.insert(when.clone(), supply_w);
+            self.leakage.push(Leakage { when, power_nw: (supply_w + inputs_w) / 1e-9 });
         }
         Ok(())
     }
@@ -510,9 +588,12 @@ impl Tally {
         let max_transition = *grid.slews_ns.last().expect("a checked grid");
         let mut inputs = Vec::new();
         for (index, name) in self.plan.inputs.iter().enumerate() {
-            let [fall, rise] = &self.pin_energy[index];
-            if rise.iter().chain(fall).any(|value| !value.is_finite()) {
-                return Err(format!("{}: pin {name} has a slew with no energy measured", cell.name));
+            let mut energy = Vec::new();
+            for (key, [fall, rise]) in &self.pin_energy[index] {
+                if rise.iter().chain(fall).any(|value| !value.is_finite()) {
+                    return Err(format!("{}: pin {name} has a slew with no energy measured", cell.name));
+                }
+                energy.push(PinEnergy { when: key.clone(), slews_ns: grid.slews_ns.clone(), rise: rise.clone(), fall: fall.clone() });
             }
             let [fall_capacitance, rise_capacitance] = self.capacitance[index];
             let missing = || format!("{}: pin {name} has no capacitance measured", cell.name);
@@ -523,7 +604,7 @@ impl Tally {
                 rise_capacitance: rise_capacitance.ok_or_else(missing)?,
                 fall_capacitance: fall_capacitance.ok_or_else(missing)?,
                 max_transition,
-                energy: PinEnergy { slews_ns: grid.slews_ns.clone(), rise: rise.clone(), fall: fall.clone() },
+                energy,
             });
         }
         let area_um2 = setup::lef_area(&cell.lef, &cell.name)?;

@@ -58,9 +58,11 @@ pub struct Arc {
     pub fall_energy: Table,
 }
 
-/// Internal energy of an input edge that moves no output, by input transition.
+/// Internal energy of an input edge that moves no output, by input transition,
+/// in one state of the other pins.
 #[derive(Clone, Debug, PartialEq)]
 pub struct PinEnergy {
+    pub when: Option<String>,
     pub slews_ns: Vec<f64>,
     pub rise: Vec<f64>,
     pub fall: Vec<f64>,
@@ -73,7 +75,7 @@ pub struct InputPin {
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
     pub max_transition: f64,
-    pub energy: PinEnergy,
+    pub energy: Vec<PinEnergy>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -138,9 +140,10 @@ impl InputPin {
 }
 
 impl Cell {
-    /// The cell's `cell_leakage_power`: the greatest of its states.
+    /// The cell's `cell_leakage_power`: the mean of its states, each taken as
+    /// equally likely.
     pub fn leakage_nw(&self) -> f64 {
-        self.leakage.iter().map(|state| state.power_nw).fold(f64::NEG_INFINITY, f64::max)
+        self.leakage.iter().map(|state| state.power_nw).sum::<f64>() / self.leakage.len() as f64
     }
 
     /// Err unless the cell has every input that its kind names and the kind's

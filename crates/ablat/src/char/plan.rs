@@ -23,6 +23,9 @@ pub struct Step {
     pub expect: Expect,
     /// The step gives the pin's own energy and capacitance.
     pub pin_energy: bool,
+    /// For such a step, the levels of the other inputs as a Liberty `when`;
+    /// None where the cell has no other input.
+    pub key: Option<String>,
     /// Output level at the end of the step.
     pub output: bool,
     /// Input levels at the end of the step, in the order of `Plan::inputs`.
@@ -61,8 +64,8 @@ impl Plan {
                         (c, false, Quiet, false),
                         (d, true, Quiet, true),
                         (c, true, Arc(0), false),
-                        (d, false, Quiet, false),
-                        (d, true, Quiet, false),
+                        (d, false, Quiet, true),
+                        (d, true, Quiet, true),
                         (c, false, Quiet, false),
                         (c, true, Quiet, true),
                         (c, false, Quiet, true),
@@ -71,6 +74,8 @@ impl Plan {
                         (d, true, Quiet, false),
                         (d, false, Quiet, false),
                         (c, false, Quiet, false),
+                        (c, true, Quiet, true),
+                        (c, false, Quiet, true),
                     ],
                 )
             }
@@ -90,6 +95,8 @@ impl Plan {
                         (e, false, Quiet, false),
                         (d, true, Quiet, true),
                         (e, true, Arc(1), false),
+                        (e, false, Quiet, true),
+                        (e, true, Quiet, true),
                         (e, false, Quiet, false),
                         (d, false, Quiet, true),
                         (e, true, Arc(1), false),
@@ -132,7 +139,14 @@ impl Plan {
                 Kind::Buffer { .. } => levels[0],
                 _ => stored,
             };
-            steps.push(Step { pin: pin.to_string(), rising: level, expect, pin_energy, output: stored, levels: levels.clone() });
+            let others: Vec<String> = inputs
+                .iter()
+                .zip(&levels)
+                .filter(|(name, _)| **name != pin)
+                .map(|(name, &high)| if high { name.to_string() } else { format!("!{name}") })
+                .collect();
+            let key = (pin_energy && !others.is_empty()).then(|| others.join("&"));
+            steps.push(Step { pin: pin.to_string(), rising: level, expect, pin_energy, key, output: stored, levels: levels.clone() });
         }
         Plan { inputs: inputs.into_iter().map(String::from).collect(), output: output.to_string(), arcs, steps }
     }
@@ -142,19 +156,39 @@ impl Plan {
         index.checked_sub(1).map(|before| self.steps[before].output).unwrap_or(false)
     }
 
-    /// Liberty `when` of the state at the end of step `index`, over inputs and output.
+    /// Liberty `when` of the state at the end of step `index`. The output
+    /// joins the inputs only while the cell stores it, so that the states of a
+    /// latch cover every input combination.
     pub fn state(&self, index: usize) -> String {
         let step = &self.steps[index];
-        let mut terms: Vec<String> = self
-            .inputs
-            .iter()
-            .zip(&step.levels)
-            .map(|(pin, &level)| if level { pin.clone() } else { format!("!{pin}") })
-            .collect();
-        if !self.arcs.is_empty() && !matches!(self.arcs.as_slice(), [ArcPlan { edge_triggered: false, .. }]) {
-            terms.push(if step.output { self.output.clone() } else { format!("!{}", self.output) });
+        self.state_of(&step.levels, step.output)
+    }
+
+    /// The state before step `index`; before the first, the start levels with the output low.
+    pub fn state_before(&self, index: usize) -> String {
+        match index.checked_sub(1) {
+            Some(before) => self.state(before),
+            None => self.state_of(&self.start_levels(), false),
+        }
+    }
+
+    fn state_of(&self, levels: &[bool], output: bool) -> String {
+        let mut terms: Vec<String> =
+            self.inputs.iter().zip(levels).map(|(pin, &level)| if level { pin.clone() } else { format!("!{pin}") }).collect();
+        let stores = match self.arcs.as_slice() {
+            [ArcPlan { edge_triggered: true, .. }] => true,
+            [_, _] => !levels[0],
+            _ => false,
+        };
+        if stores {
+            terms.push(if output { self.output.clone() } else { format!("!{}", self.output) });
         }
         terms.join("&")
+    }
+
+    /// Whether the cell holds a state that its inputs do not fix.
+    pub fn stores(&self) -> bool {
+        !self.arcs.is_empty() && !matches!(self.arcs.as_slice(), [ArcPlan { edge_triggered: false, .. }])
     }
 
     /// Input levels before the first step.
@@ -175,7 +209,7 @@ mod tests {
     fn flop_captures_on_the_clock_rise_only() {
         let plan = flop();
         let outputs: Vec<bool> = plan.steps.iter().map(|step| step.output).collect();
-        assert_eq!(outputs, [false, false, false, true, true, true, true, true, true, true, false, false, false, false]);
+        assert_eq!(outputs, [false, false, false, true, true, true, true, true, true, true, false, false, false, false, false, false]);
         let arcs: Vec<(usize, bool)> =
             plan.steps.iter().enumerate().filter(|(_, step)| step.expect == Arc(0)).map(|(index, step)| (index, step.output)).collect();
         assert_eq!(arcs, [(3, true), (10, false)]);
@@ -194,8 +228,36 @@ mod tests {
     fn latch_follows_data_while_enabled() {
         let plan = Plan::new(&Kind::Latch { enable: "GATE".into(), data: "D".into(), output: "Q".into() });
         let outputs: Vec<bool> = plan.steps.iter().map(|step| step.output).collect();
-        assert_eq!(outputs, [false, true, false, false, false, true, true, true, false, false, false, false]);
+        assert_eq!(outputs, [false, true, false, false, false, true, true, true, true, true, false, false, false, false]);
         assert_eq!(plan.state(4), "!GATE&D&!Q");
+        assert_eq!(plan.state(1), "GATE&D");
+        let mut states: Vec<String> = (0..plan.steps.len()).map(|index| plan.state(index)).collect();
+        states.sort();
+        states.dedup();
+        assert_eq!(states, ["!GATE&!D&!Q", "!GATE&!D&Q", "!GATE&D&!Q", "!GATE&D&Q", "GATE&!D", "GATE&D"]);
+    }
+
+    #[test]
+    fn clock_energy_in_both_stored_states() {
+        let plan = flop();
+        let mut keys: Vec<(String, bool, String)> = plan
+            .steps
+            .iter()
+            .filter(|step| step.pin_energy)
+            .map(|step| (step.pin.clone(), step.rising, step.key.clone().unwrap()))
+            .collect();
+        keys.sort();
+        let expected = [
+            ("CLK", false, "!D"),
+            ("CLK", false, "D"),
+            ("CLK", true, "!D"),
+            ("CLK", true, "D"),
+            ("D", false, "!CLK"),
+            ("D", false, "CLK"),
+            ("D", true, "!CLK"),
+            ("D", true, "CLK"),
+        ];
+        assert_eq!(keys, expected.map(|(pin, rising, key)| (pin.to_string(), rising, key.to_string())));
     }
 
     #[test]
@@ -208,11 +270,15 @@ mod tests {
         ] {
             let plan = Plan::new(&kind);
             for pin in &plan.inputs {
-                for rising in [true, false] {
-                    assert!(
-                        plan.steps.iter().any(|step| &step.pin == pin && step.rising == rising && step.pin_energy),
-                        "{kind:?} {pin} {rising}"
-                    );
+                let keys: Vec<Option<String>> =
+                    plan.steps.iter().filter(|step| &step.pin == pin && step.pin_energy).map(|step| step.key.clone()).collect();
+                for key in &keys {
+                    for rising in [true, false] {
+                        assert!(
+                            plan.steps.iter().any(|step| &step.pin == pin && step.rising == rising && step.pin_energy && &step.key == key),
+                            "{kind:?} {pin} {rising} {key:?}"
+                        );
+                    }
                 }
             }
         }

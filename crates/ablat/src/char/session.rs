@@ -91,6 +91,16 @@ impl Session {
         Ok(())
     }
 
+    /// Values of vectors or expressions, as `print` gives them one a line.
+    pub fn values(&mut self, names: &[String]) -> Result<Vec<f64>, String> {
+        let mut result = Vec::new();
+        for name in names {
+            let reply = self.command(&format!("print {name}"))?;
+            result.push(printed_value(&reply, name)?);
+        }
+        Ok(result)
+    }
+
     pub fn finish(mut self) -> Result<(), String> {
         let _ = writeln!(self.input, "quit");
         let _ = self.input.flush();
@@ -113,6 +123,21 @@ impl Drop for Session {
 
 fn first_words(text: &str) -> String {
     text.split_whitespace().take(2).collect::<Vec<_>>().join(" ")
+}
+
+/// The number in a `print` reply "name = value".
+pub fn printed_value(reply: &[String], name: &str) -> Result<f64, String> {
+    let lines: Vec<&String> = reply.iter().filter(|line| line.contains(" = ")).collect();
+    match lines.as_slice() {
+        [line] => {
+            let (left, right) = line.split_once(" = ").expect("a line with =");
+            if !left.trim().eq_ignore_ascii_case(name) {
+                return Err(format!("print {name}: the reply names {:?}", left.trim()));
+            }
+            right.trim().parse::<f64>().map_err(|_| format!("print {name}: unreadable value {:?}", right.trim()))
+        }
+        _ => Err(format!("print {name}: {} lines with a value, expected one", lines.len())),
+    }
 }
 
 /// The number of the circuit titled `title` in a `setcirc` listing, whose
@@ -156,6 +181,15 @@ mod tests {
         assert!(circuit_number(&twice, "ablat char tt_025 0").unwrap_err().contains("2 circuits"));
         let garbled = lines("Current\tone\tablat char tt_025 0");
         assert!(circuit_number(&garbled, "ablat char tt_025 0").is_err());
+    }
+
+    #[test]
+    fn printed_values() {
+        assert_eq!(printed_value(&lines("i(vpwr_c0l0) = -4.00234e-09"), "i(vpwr_c0l0)").unwrap(), -4.00234e-09);
+        assert!(printed_value(&lines("i(vpwr_c0l1) = 1e-9"), "i(vpwr_c0l0)").is_err());
+        assert!(printed_value(&lines("i(vpwr_c0l0) = many"), "i(vpwr_c0l0)").is_err());
+        assert!(printed_value(&lines(""), "i(vpwr_c0l0)").is_err());
+        assert!(printed_value(&lines("a = 1\nb = 2"), "a").is_err());
     }
 
     #[test]
