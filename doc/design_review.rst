@@ -54,7 +54,7 @@ Findings of the first review
      - Characterisation overruns its budget, because every ngspice process parses the models again and the grids need long transients.
      - high
      - One ngspice session loads each corner's models once and runs several cells in one transient with its own maximum step. Delay grids are 7 by 7 at tt_025 and 5 by 5 elsewhere.
-     - Partly. ``ablat char`` loads each corner's models once a session and runs every load of the cells of its share in one transient for each input transition (doc/characterisation.md). ``make char-bench`` of 2026-12-20 at commit e1b2696 gave 42.9 s of one core for ab_dfxtp_sft_1 at tt_025 and 31.6 s at ss_m40, against a target of 30 s, and 288.5 s for the four central cells at tt_025 and ss_125. The miss and the constraint grids that wait for it are on the pending list (``char:benchmark``).
+     - Partly. ``ablat char`` loads each corner's models once a session and runs every load of the cells of its share in one transient for each input transition (doc/characterisation.md). ``make char-bench`` of 2026-12-20 at commit ec331c1 gave 45.0 s of one core for ab_dfxtp_sft_1 at tt_025 and 34.8 s at ss_m40, against a target of 30 s, and 250.4 s for the four central cells at tt_025 and ss_125. The miss and the constraint grids that wait for it are on the pending list (``char:benchmark``).
    * - 9
      - The hold row took the latch's own hold against the GATE fall, which is far shorter than the pair's hold against CLK.
      - medium
@@ -153,3 +153,73 @@ The plan's row template puts every signal pin on li1. The chain block found two 
      - note
      - None yet. Congestion is to be measured in the CRC block.
      - Not covered yet (``block:crc32``).
+
+Review of the characteriser
+---------------------------
+
+``ablat char`` goes beyond the plan's text in a few places: ``make char`` fixes four sessions, each transient limits its own time step, leakage comes from operating points and long holds, and ab_pgen_1 has its own grid. One reviewer who had no part in the characteriser reviewed it at commit d6bb7c3 against the plan, with scratch simulations of its own. The fixes below went in at commit ec331c1, and the figures are from the runs named in doc/characterisation.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Arc energies came out negative at the heaviest loads (rise_power of Q at 0.155 pF of -0.036 pJ for ab_dfxtp_tspc_1 and -0.069 pJ for ab_dlxtp_p_1 at tt_025). The leakage taken off each step was read from its own tail, where the load was still charging, and the state after the edge was charged for the whole step.
+     - high
+     - Leakage is measured first, and each state's own leakage comes off on its side of the input's 50 % point. The load's share is the charge it has taken by the end of the step, not a full C V^2.
+     - Every internal energy of the committed Liberty is positive. The unit test of ``internal_energy`` holds an output 5 % short of its rail, and signoff's energy items pass.
+   * - 2
+     - ab_dlxtp_p_1 draws 41 uW at tt_025 with GATE and D high, because XMP1 fights XMN1 and XMN2, and that state was the cell's ``cell_leakage_power``. With two states missing from the ``when`` list, OpenSTA filled them with that default and gave the latch 94 % of its power as leakage.
+     - high
+     - ``cell_leakage_power`` is the mean of the states, and the latch's states leave out Q while GATE is high, so that they cover every input combination. The static current while GATE is high is a property of the cell and is stated in its topology note.
+     - The plan test of the latch's six states (crates/ablat/src/char/plan.rs) and the writer test of the mean in three orders. signoff's leakage item for GATE&D agrees (41.45 uW).
+   * - 3
+     - ``default_max_transition`` was 0.13172 ns, the least end of any table, which ab_pgen_1's grid set. OpenSTA applied it to every output, so Q of ab_dfxtp_tspc_1 with 36 fF failed max_slew.
+     - high
+     - The greatest end of any table, 1.5 ns. Each input pin keeps its own max_transition.
+     - The writer test of ``default_max_transition`` in both orders of the cells.
+   * - 4
+     - The energy and capacitance of CLK were measured with D and Q high only. With both low, ab_dfxtp_tspc_1 takes far more on each CLK edge, because pre discharges on every rise, and its CLK capacitance is 9.9 fF against 8.9 fF.
+     - high
+     - The sequences move CLK (GATE) with nothing else moving in both states of D, and D in both states of CLK. Each state is its own ``internal_power`` group with ``when``, and the capacitance is the greatest over them.
+     - The plan test of the eight pin and state pairs of a flop, and the writer test of two groups on one pin.
+   * - 5
+     - The document read the platform flop's transition error as a uniform drive difference. It is not uniform (the unloaded column errs the other way), part of it was the time step, and the model set alone moves the medians by as much as the error (rise_transition 1.3 % and fall_transition 14.2 % with the kit's original models in the reviewer's scratch run).
+     - medium
+     - The paragraph is rewritten with the unloaded exception, the model set named and the waveform explanation marked as not tested.
+     - doc/characterisation.md, The platform flop.
+   * - 6
+     - Each later deck that one ngspice process sources takes longer (7.0 s, 20.3 s, 37.9 s for three corners), about 14 % of a two-corner run and several times the loading cost at five corners.
+     - medium
+     - None in this part. The characterisation issue asks for one session that loads each corner's models once and selects them by ``setcirc``. The cost is stated in doc/characterisation.md for the five-corner part to weigh against a fresh process for each corner.
+     - ``make char-bench`` (``char:benchmark``).
+   * - 7
+     - The pulse check accepted runt pulses (P at 60 % of VDD into 50 fF at ff still crossed 50 % twice). The grid of ab_pgen_1 was said to end for the CLK transition, where the load is the limit. ab_dfxtp_sft_1 failed to capture a 1 with a 1.5 ns CLK at ff_125, where its grid and max_transition still reach.
+     - medium
+     - A pulse that peaks below 90 % of VDD is an error. The grid's reason is reworded. The max_transition of every clock pin waits for the clock-slew bench.
+     - The Pulse check in crates/ablat/src/char/mod.rs. ``char:max_transition`` for the rest.
+   * - 8
+     - A fixed 5 ps step was imposed on every load, and the tool cannot check its own convergence (a scratch run at 1 ps aborted with a time step too small).
+     - low
+     - The step is now a quarter of the input ramp between 5 and 50 ps, with chgtol at 0.1 fC, which moved the platform flop's delays by at most 0.15 ps against 5 ps. No convergence test is built.
+     - doc/characterisation.md. Not covered by a test.
+   * - 9
+     - A 10 us leakage hold is too short at cold corners (ab_dfxtp_tspc_1 with CLK, D and Q low at ss_m40 read 32 % high).
+     - low
+     - Holds of 1 ms, whose last two tenths must agree within 1 % and 1 pW, else an error. A cell that stores nothing takes an operating point.
+     - The settling check in ``measure_leakage``. No case at ss_m40 yet, which is not characterised.
+   * - 10
+     - Fixing ``make char`` at four sessions buys nothing that is needed, since signoff's rebuilt check allows 1 %, and on two cores it parses the models twice as often.
+     - low
+     - None. The same inputs give the same bytes on any machine only with a fixed split, and the extra parsing is a few seconds on two cores.
+     - Not covered by a test. The runs of ``make char`` and ``make char-bench`` at one commit wrote the same bytes.
+   * - 11
+     - ab_pgen_1 has no power model for its load. Its CLK energy is measured with P unloaded, and OpenSTA counts P's switching at its default activity.
+     - note
+     - The document says so. P's internal power into a load comes with the pulse arcs.
+     - ``char:pulse_arcs``.

@@ -63,6 +63,8 @@ signoff run signoff/ablat.toml
 
 ## Known limits
 
+- The Liberty covers tt_025 and ss_125, with delays, transitions, energy, capacitance and leakage but no setup, hold or pulse width, and ab_pgen_1's P has no arcs yet. Run on the platform's own flop, `ablat char` misses the platform's tables by a median of 3.55 % in clock-to-Q delay and 8.74 % in output transition, against a goal of 3 % (doc/characterisation.md, `make char-reference` at commit ec331c1).
+
 - lef21 3.0.0-pre.2 writes the macro line as `MACRO name ;`, and ablat corrects that line after writing the LEF (crates/geometry/src/lef.rs). We draw no PATH shapes, which lef21 refuses to write. OpenROAD's `read_lef` and signoff's lef check both accept the corrected LEF.
 - VPB and VNB are labels on the nwell and the substrate in the GDS, as in the kit's cells, and have no PORT in the LEF. The platform's technology LEF has no well layers, and the met1 squares that the platform's own LEFs give these pins lie on the rails' metal, which signoff's lef check refuses.
 - ab_dfxtp_tspc_1 is 18 sites wide (8.64 um), one site wider than sky130_fd_sc_hs__dfxtp_1 (8.16 um). It is no slower than that flop at tt_025 and ss_125 because six of its devices are doubled, and its CLK pin loads the clock tree with 9.9 fF against the platform flop's 3.0 fF (`make compare` at tt_025, doc/ab_dfxtp_tspc_1.md).

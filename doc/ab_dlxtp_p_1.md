@@ -44,7 +44,7 @@ Every device is a single-finger sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01
 
 The survey counts 11 transistors for this latch and the SKY130 cell has the same 11. No node floats while GATE is stopped at either level. x is always driven, by MP1 or by the discharge stack, and qi is held by the static keeper. So the cell needs no keeper beyond the survey's and has no retention case of its own.
 
-The price of the always-on load is a ratioed fight. While GATE is high and D is high, MP1 conducts against MN1 and MN2, which costs static current for the length of the pulse. MP1 is 0.50 um long so that x falls well below the threshold of MP2 at every corner.
+The price of the always-on load is a ratioed fight. While GATE is high and D is high, MP1 conducts against MN1 and MN2, which costs static current for the length of the pulse. MP1 is 0.50 um long so that x falls well below the threshold of MP2 at every corner. After extraction that current is 41.4 uW at tt_025 and 24.3 uW at ss_125 (lib/ablat__tt_025C_1v80.lib and lib/ablat__ss_125C_1v60.lib, leakage when GATE&D, from `make char` at commit ec331c1). A GATE held high with D high, as by a stopped clock in a flop-style netlist, draws it all the time, so the cell is only for pulsed GATE.
 
 The keeper's feedback inverter is 1.5 um long, because in a short pulse MP2 must pull qi above the trip point of MP3 and MN3 against XKN, and MNX must pull it below against XKP through D's driver. The capture of a 1 at ss_m40 sets this length. MN3 is wider than MP3 so that the trip point sits high, which helps the capture of a 0: once GATE falls nothing pulls qi down, while x recovers slowly through MP1 and lets MP2 finish a capture of a 1 after the pulse. At ff_125 the capture of a 0 is the one that runs out of margin first.
 

@@ -18,7 +18,7 @@ We keep the survey's four devices and their roles, and let each device pass only
 
 ## Operation
 
-While CLK is low, s0 and s1 are high. The pass devices MNGA to MNGC are on and hold pb at s0's high level, the pull-ups MPGA and MPGB are off, and P is low.
+While CLK is low, s0 and s1 are high. The pass devices MNGA to MNGC are on and hold pb at s0's high level, the pull-ups MPGA and MPGB are off, and P is low. An nMOS passes a high level only up to a threshold below its gate, so with CLK stopped low pb sinks slowly below VPWR (1.85 V after 10 us, 1.73 V after 300 us and 1.68 V after 2 ms at tt_025 in a scratch run of the extracted cell, not kept). P stays low, but the output inverter's pMOS then draws a little current, and the cell's leakage with CLK low is 11.4 nW at tt_025 against 2.1 nW with CLK high (the operating points of `make char` at commit ec331c1).
 
 When CLK rises, the inverting stage pulls s0 low. pb follows it through the pass devices, so P rises. The rising edge also runs down the delay stage: c1 rises and s1 falls. When s1 falls, the pass devices turn off and MPGA and MPGB pull pb back to VPWR, which ends the pulse. The pulse is therefore about as long as the delay stage plus the pull-up of pb, less the pass delay.
 

@@ -11,16 +11,18 @@ make char-bench  # seconds of one core
 
 ## How a corner is run
 
-Each ngspice session runs in pipe mode with one thread and takes a share of the cells. For each corner it writes one deck that holds every cell of its share once for each load of the grid, each copy with its own supply source and input sources, and sources that deck once, so the models are parsed once a corner. The circuit is then selected by the title that `setcirc` lists beside its number. For each input transition of the grid, the input sources are set with `alter` and one transient runs every copy through its cell's sequence at once. The waveforms come back as a binary raw file and are measured in Rust. A last transient holds every state of the sequence for 10 us, and the leakage is read at the end of each hold.
+Each ngspice session runs in pipe mode with one thread and takes a share of the cells. For each corner it writes one deck that holds every cell of its share once for each load of the grid, each copy with its own supply source and input sources, and sources that deck once, so the models are parsed once a corner. The circuit is then selected by the title that `setcirc` lists beside its number. For each input transition of the grid, the input sources are set with `alter` and one transient runs every copy through its cell's sequence at once. The waveforms come back as a binary raw file and are measured in Rust.
 
-`make char` runs four sessions whatever the machine. The cells that share a transient share its time steps, so a different split moves the figures by a little, and a fixed split gives the same bytes on every machine.
+Leakage is measured first, because every energy is taken net of it. A cell that stores nothing (ab_pgen_1) has one operating point in each input state, which ngspice solves with `op`. A flop or latch is taken through its sequence once more with every step held for 1 ms, and the leakage of each state is read over the last tenth of its hold, which must agree with the tenth before it within 1 % and 1 pW.
+
+`make char` runs four sessions whatever the machine. The cells that share a transient share its time steps, so another split moves the figures by a little (at most 0.24 %, on a leakage state, in a scratch run with one and two sessions), and a fixed split gives the same bytes on every machine. A two-core machine then runs four sessions at a time.
 
 The sequence depends on the kind of cell. A step changes one input, waits one slot (the full input ramp plus 3 ns at tt_025, 6 ns elsewhere) and says what the output must do.
 
 | Kind | Cells | Sequence |
 |---|---|---|
-| flop | ab_dfxtp_tspc_1, ab_dfxtp_sft_1 | 14 steps: captures of 0, 1 and 0 on the CLK rise, D moved while CLK is low and while it is high, and a CLK rise and fall that move nothing; all eight states of CLK, D and Q |
-| latch | ab_dlxtp_p_1 | 12 steps: D to Q through the open latch in both directions, GATE to Q in both directions, D moved while GATE is low, and a GATE rise and fall that move nothing |
+| flop | ab_dfxtp_tspc_1, ab_dfxtp_sft_1 | 16 steps: captures of 0, 1 and 0 on the CLK rise, D moved both ways while CLK is low and while it is high, and a CLK rise and fall that move nothing with D and Q high and again with both low; all eight states of CLK, D and Q |
+| latch | ab_dlxtp_p_1 | 14 steps: D to Q through the open latch in both directions, GATE to Q in both directions, D moved both ways while GATE is low, and a GATE rise and fall that move nothing with D and Q high and again with both low |
 | pulse | ab_pgen_1 | 4 steps: two CLK rises, each of which must give one pulse on P, and two falls |
 
 The output must move through exactly one edge of the expected direction in an arc step, cross 50 % neither way in any other step, and end every step within 10 % of its rail. Anything else is an error that names the cell, corner, transition, load and step, and no table is written.
@@ -32,15 +34,17 @@ The output must move through exactly one edge of the expected direction in an ar
 | Delay | input 50 % to output 50 %, both read from the waveforms |
 | Output transition | output 20 % to 80 % around the 50 % point |
 | Input ramp | straight, with its 20 % to 80 % time equal to the index value |
-| Internal energy of an arc | charge from VPWR over the step times VDD, less the step's own leakage and, where the output rises, the load's C V^2 |
-| Internal energy of an input pin | the same, in the steps that move no output, with no load |
-| Pin capacitance | charge through the input source over the step divided by VDD, at the middle transition of the grid; `capacitance` is the greater of rise and fall |
-| Leakage | power of every source (VPWR and the inputs held high) over the last microsecond of a 10 us hold of each state; `cell_leakage_power` is the greatest state |
-| Pulse width | P at 50 %, at the sharpest CLK and no load, for the Verilog model of ab_pgen_1 |
+| Internal energy of an arc | charge from VPWR over the step times VDD, less the leakage of the state before the input's 50 % point and of the state after it, and less the charge that the load took from the supply (its capacitance times VDD times the rise of the output over the step) |
+| Internal energy of an input pin | the same, with no load, in the steps that move no output, one `internal_power` group for each state of the other inputs (for CLK of a flop, `when` D and `when` !D) |
+| Pin capacitance | charge through the input source over the step divided by VDD, at the middle transition of the grid, the greatest over those states; `capacitance` is the greater of rise and fall |
+| Leakage | power of every source (VPWR and the inputs held high) in each state; the output is part of the state only while the cell stores it, so the states of the latch cover every input combination; `cell_leakage_power` is the mean of the states |
+| Pulse width | P at 50 %, at the sharpest CLK and no load, for the Verilog model of ab_pgen_1; a pulse that peaks below 90 % of VDD is an error |
 
-Each transient limits its time step to a quarter of its full input ramp, but to no less than 5 ps and no more than 50 ps. An unloaded output moves in about 15 ps while holding only a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the step control ran over its edge. In scratch runs on the platform flop, whose results are not kept, that made its unloaded 20 % to 80 % time up to four times the platform's, and a fixed step of 5 ps mended it at three times the run time. The decks set chgtol to 0.1 fC (and trtol to 1) instead. Against the fixed 5 ps step this moved every delay of the platform flop by at most 0.15 ps, every transition by at most 1.2 ps and every energy by at most 2.1 %, in half the time. The leakage transient uses steps of up to 200 ns with Gear integration, because trapezoidal steps that long ring by a few hundred picoamps. Its first run with holds of 1 us gave 0.79 nW for ab_dfxtp_tspc_1 with CLK, D and Q low, where signoff's operating point gives 0.56 nW, because the node n3 still charges through the nFET from qn. With 10 us holds it gives 0.58 nW.
+Every CLK rise of ab_pgen_1 moves P, so its CLK energy holds the pulse, and P itself has no internal power yet. The arcs of P and their energy into a load come with the pulse arcs.
 
-The grids of input transition and load are points of the platform's own index, so that the platform flop can be compared without interpolation. The pulse generator has its own grids, which end at a sharper CLK and a smaller load, because a slow CLK edge or a heavy P net gives no pulse at all.
+Each transient limits its time step to a quarter of its full input ramp, but to no less than 5 ps and no more than 50 ps. An unloaded output moves in about 15 ps while holding only a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the step control ran over its edge. In scratch runs on the platform flop, whose results are not kept, that made its unloaded 20 % to 80 % time up to four times the platform's, and a fixed step of 5 ps mended it at three times the run time. The decks set chgtol to 0.1 fC (and trtol to 1) instead. Against the fixed 5 ps step this moved every delay of the platform flop by at most 0.15 ps, every transition by at most 1.2 ps and every energy by at most 2.1 %, in half the time. The leakage holds use steps of up to 20 us with Gear integration, because trapezoidal steps that long ring by a few hundred picoamps. Shorter holds were not enough. With 1 us, ab_dfxtp_tspc_1 gave 0.79 nW with CLK, D and Q low, where signoff's operating point gives 0.56 nW, because n3 still charges through the nFET from qn. With 10 us, the supply current of ab_pgen_1 with CLK low still rose by 7 % in the last microsecond, because pb rests below VDD through an nFET while the pFET that restores it is off, and drifts for milliseconds. That is why a cell that stores nothing takes its operating point instead.
+
+The grids of input transition and load are points of the platform's own index, so that the platform flop can be compared without interpolation. The pulse generator has its own grids. Their load ends at 25 fF, because a heavier P net gives a runt pulse, and their CLK transition ends at 0.13172 ns, near the 150 ps of the pair's sizing bench, until a clock-slew bench sets max_transition. The library's default_max_transition is the widest index, 1.5 ns, and every input pin has its own max_transition at the end of its grid.
 
 | Grid | Input transition (ns) | Load (pF) |
 |---|---|---|
@@ -66,13 +70,13 @@ tests/scripts/test_char.sh runs `ablat char` on a buffer made of two ideal switc
 | rise_power | 0.03240 pJ | 0.03241 pJ |
 | fall_power | 0 | below 1e-9 pJ |
 
-The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at commit e1b2696. The same test fails a buffer whose output never rises, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
+The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at commit ec331c1. The same test fails a buffer whose output never rises, one whose output rises only after its step has ended, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
 
-signoff's arcs check simulates our tables again at its own grid points. In its run of 2026-12-20 at commit e1b2696, every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items.
+signoff's arcs check simulates our tables again at its own grid points. In its run of 2026-12-20 at commit ec331c1, every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items. signoff leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
 
 ## The platform flop
 
-`make char-reference` extracts sky130_fd_sc_hs__dfxtp_1 from the platform's GDS with the options that signoff extract uses, characterises it at tt_025 and compares its tables point by point with the platform's own sky130_fd_sc_hs__tt_025C_1v80.lib (scripts/libcompare.py). Its run of 2026-12-20 at commit e1b2696 gave:
+`make char-reference` extracts sky130_fd_sc_hs__dfxtp_1 from the platform's GDS with the options that signoff extract uses, characterises it at tt_025 and compares its tables point by point with the platform's own sky130_fd_sc_hs__tt_025C_1v80.lib (scripts/libcompare.py). Its run of 2026-12-20 at commit ec331c1 gave:
 
 | Table | Points | Median of the absolute error | Worst error | Worst at (ns, pF) |
 |---|---|---|---|---|
@@ -83,18 +87,28 @@ signoff's arcs check simulates our tables again at its own grid points. In its r
 | clock-to-Q delay | 98 | 3.55 % | -16.45 % | cell_rise (1.5, 0) |
 | output transition | 98 | 8.74 % | +10.05 % | rise_transition (0.29634, 0.0121) |
 
-Both medians miss the goal of 3 % (row char:reference on the pending list). The transitions differ by nearly the same share at every point, about 9 % slower as Q rises and 8 % faster as it falls, whatever the CLK transition. That pattern is in the output stage's drive, which we read as a difference between the devices we simulate and those behind the platform's tables, and not in the measure, which meets the hand calculation above; we have not traced it further. The delays agree within 5 % up to a CLK transition of 0.3 ns. Past it ours are up to 16 % shorter at light loads, which a CLK edge of another shape than our straight ramp would explain.
+Both medians miss the goal of 3 % (row char:reference on the pending list). The table below gives the error of each point in percent.
+
+| CLK transition | Q rise transition, 0 / 12 fF / 155 fF | Q fall transition, 0 / 12 fF / 155 fF | cell_rise, 0 / 155 fF | cell_fall, 0 / 155 fF |
+|---|---|---|---|---|
+| 0.01 ns | +5.3 / +8.6 / +9.0 | +3.9 / -5.0 / -8.8 | -1.9 / +8.5 | +2.8 / -4.4 |
+| 0.29634 ns | +4.3 / +10.1 / +8.9 | +3.6 / -3.9 / -8.8 | -3.8 / +7.5 | -0.3 / -4.9 |
+| 1.5 ns | +4.6 / +9.8 / +9.0 | +3.5 / -4.5 / -8.8 | -16.4 / +3.9 | -11.9 / -9.1 |
+
+The transitions hardly depend on the CLK transition. Into a load, ours are about 9 % slower as Q rises and up to 9 % faster as it falls, which points at the drive of Q's output stage. Unloaded, both are 4 % to 5 % slower, and the reviewer's scratch runs put about 3 % of that on the time step. The delays follow the same drive into heavy loads (cell_rise up to +8.6 %, cell_fall down to -4.9 %), and at the slowest CLK ours are up to 16 % shorter at light loads.
+
+We have not found the cause. The measure meets the hand calculation above, so we read the error as a difference between the devices we simulate, the kit's combined models on the netlist that Magic extracts, and whatever lies behind the platform's tables. The model set alone moves these figures by as much as the error: with the kit's original ngspice models in place of the combined ones, the reviewer's scratch run, whose results are not kept, gave medians of 1.3 % for rise_transition and 14.2 % for fall_transition. That a CLK edge of another shape than our straight ramp explains the slow-CLK delays has not been tested.
 
 ## Run time
 
-`make char-bench` gives the user and system time of `ablat char` and its ngspice sessions. Its run of 2026-12-20 at commit e1b2696 on this machine gave:
+`make char-bench` gives the user and system time of `ablat char` and its ngspice sessions. Its run of 2026-12-20 at commit ec331c1 on this machine gave:
 
 | Run | Seconds of one core | Per cell and corner |
 |---|---|---|
-| ab_dfxtp_sft_1 at tt_025, one session | 42.9 | 42.9 |
-| ab_dfxtp_sft_1 at ss_m40, one session | 31.6 | 31.6 |
-| the four central cells at tt_025 and ss_125, four sessions | 288.5 | 36.1 |
+| ab_dfxtp_sft_1 at tt_025, one session | 45.0 | 45.0 |
+| ab_dfxtp_sft_1 at ss_m40, one session | 34.8 | 34.8 |
+| the four central cells at tt_025 and ss_125, four sessions | 250.4 | 31.3 |
 
-Every figure misses the target of 30 s of one core per flop and corner, by 5 % to 43 % (row char:benchmark on the pending list). The run at tt_025 has seven input transitions to the five of ss_m40, and its slots are the full ramp plus 3 ns, most of which is quiet once the output has settled. Loading a corner's models takes 5 to 7 s in a fresh ngspice, but each later deck that a process sources takes longer, even after `remcirc`. Three corners of the buffer of the test took 5.6 s, 15.5 s and 27.6 s in one process. That is a few percent of a run at two corners, and more at five.
+Every figure misses the target of 30 s of one core per flop and corner, by 4 % to 50 % (row char:benchmark on the pending list). The run at tt_025 has seven input transitions to the five of ss_m40, and its slots are the full ramp plus 3 ns, most of which is quiet once the output has settled. Loading a corner's models takes 5 to 7 s in a fresh ngspice, but each later deck that a process sources takes longer, even after `remcirc`. Three corners of the buffer of the test took 5.6 s, 15.5 s and 27.6 s in one process. By the reviewer's estimate that is about 14 % of the run of the central cells at two corners, and it grows with each further corner.
 
 Both runs of the central cells, by `make char` and by the benchmark, wrote byte-identical Liberty and Verilog.
