@@ -36,7 +36,7 @@ const SLEW_SHARE: f64 = 0.6;
 /// Time each state is held before its leakage is read.
 const LEAKAGE_HOLD: f64 = 1e-3;
 
-/// Library name and the files written, one line each.
+/// The files written, one a line.
 pub fn run(options: &Options) -> Result<Vec<String>, String> {
     let setup = Setup::read(&options.setup, &options.root)?;
     if options.cells.is_empty() || options.corners.is_empty() {
@@ -135,12 +135,14 @@ fn characterise(setup: &Setup, share: &[(usize, &CellSetup)], corners: &[Corner]
                 tally.operating_points(&mut session, &bench, cell_index)?;
             }
         }
-        let timing = bench.leakage_timing();
-        session.command("option method=gear")?;
-        let waves = transient(&mut session, &bench, &timing, &folder.join(format!("{}_leakage.raw", corner.name)))?;
-        session.command("option method=trap")?;
-        for (cell_index, tally) in tallies.iter_mut().enumerate() {
-            tally.measure_leakage(&bench, cell_index, &timing, &waves)?;
+        if tallies.iter().any(|tally| tally.plan.stores()) {
+            let timing = bench.leakage_timing();
+            session.command("option method=gear")?;
+            let waves = transient(&mut session, &bench, &timing, &folder.join(format!("{}_leakage.raw", corner.name)))?;
+            session.command("option method=trap")?;
+            for (cell_index, tally) in tallies.iter_mut().enumerate() {
+                tally.measure_leakage(&bench, cell_index, &timing, &waves)?;
+            }
         }
 
         for slew_index in 0..bench.slews() {

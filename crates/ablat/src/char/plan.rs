@@ -151,11 +151,6 @@ impl Plan {
         Plan { inputs: inputs.into_iter().map(String::from).collect(), output: output.to_string(), arcs, steps }
     }
 
-    /// Level of the output before step `index`.
-    pub fn output_before(&self, index: usize) -> bool {
-        index.checked_sub(1).map(|before| self.steps[before].output).unwrap_or(false)
-    }
-
     /// Liberty `when` of the state at the end of step `index`. The output
     /// joins the inputs only while the cell stores it, so that the states of a
     /// latch cover every input combination.
