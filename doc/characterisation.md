@@ -111,4 +111,4 @@ We have not found the cause. The measure meets the hand calculation above, so we
 
 Every figure misses the target of 30 s of one core per flop and corner, by 4 % to 50 % (row char:benchmark on the pending list). The run at tt_025 has seven input transitions to the five of ss_m40, and its slots are the full ramp plus 3 ns, most of which is quiet once the output has settled. Loading a corner's models takes 5 to 7 s in a fresh ngspice, but each later deck that a process sources takes longer, even after `remcirc`. Three corners of the buffer of the test took 5.6 s, 15.5 s and 27.6 s in one process. By the reviewer's estimate that is about 14 % of the run of the central cells at two corners, and it grows with each further corner.
 
-Both runs of the central cells, by `make char` and by the benchmark, wrote byte-identical Liberty and Verilog.
+Both runs of the central cells, by `make char` and by the benchmark, wrote byte-identical Liberty and Verilog. On two of this machine's cores (`taskset -c 0,1 make char` in a fresh clone at commit 90ad960), `make char` took 163 s of wall time with its extraction, against the plan's budget of 18 minutes for every cell at five corners.
