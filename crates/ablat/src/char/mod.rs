@@ -129,7 +129,7 @@ fn characterise(setup: &Setup, share: &[(usize, &CellSetup)], corners: &[Corner]
         // Leakage first, because every energy is taken net of it. A cell that
         // stores nothing has one operating point a state, which ngspice solves
         // directly. A stored state is set by the sequence and held, with Gear
-        // integration because trapezoidal steps of 20 us ring.
+        // integration because trapezoidal steps of 20 ns already ring.
         for (cell_index, tally) in tallies.iter_mut().enumerate() {
             if !tally.plan.stores() {
                 tally.operating_points(&mut session, &bench, cell_index)?;

@@ -42,7 +42,7 @@ The output must move through exactly one edge of the expected direction in an ar
 
 Every CLK rise of ab_pgen_1 moves P, so its CLK energy holds the pulse, and P itself has no internal power yet. The arcs of P and their energy into a load come with the pulse arcs.
 
-Each transient limits its time step to a quarter of its full input ramp, but to no less than 5 ps and no more than 50 ps. An unloaded output moves in about 15 ps while holding only a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the step control ran over its edge. In scratch runs on the platform flop, whose results are not kept, that made its unloaded 20 % to 80 % time up to four times the platform's, and a fixed step of 5 ps mended it at three times the run time. The decks set chgtol to 0.1 fC (and trtol to 1) instead. Against the fixed 5 ps step this moved every delay of the platform flop by at most 0.15 ps, every transition by at most 1.2 ps and every energy by at most 2.1 %, in half the time. The leakage holds use steps of up to 20 us with Gear integration, because trapezoidal steps that long ring by a few hundred picoamps. Shorter holds were not enough. With 1 us, ab_dfxtp_tspc_1 gave 0.79 nW with CLK, D and Q low, where signoff's operating point gives 0.56 nW, because n3 still charges through the nFET from qn. With 10 us, the supply current of ab_pgen_1 with CLK low still rose by 7 % in the last microsecond, because pb rests below VDD through an nFET while the pFET that restores it is off, and drifts for milliseconds. That is why a cell that stores nothing takes its operating point instead.
+Each transient limits its time step to a quarter of its full input ramp, but to no less than 5 ps and no more than 50 ps. An unloaded output moves in about 15 ps while holding only a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the step control ran over its edge. In scratch runs on the platform flop, whose results are not kept, that made its unloaded 20 % to 80 % time up to four times the platform's, and a fixed step of 5 ps mended it at three times the run time. The decks set chgtol to 0.1 fC (and trtol to 1) instead. Against the fixed 5 ps step this moved every delay of the platform flop by at most 0.15 ps, every transition by at most 1.2 ps and every energy by at most 2.1 %, in half the time. The leakage holds use steps of up to 20 us with Gear integration, because trapezoidal steps of 20 ns already rang by a few hundred picoamps. Shorter holds were not enough. With 1 us, ab_dfxtp_tspc_1 gave 0.79 nW with CLK, D and Q low, where signoff's operating point gives 0.56 nW, because n3 still charges through the nFET from qn. With 10 us, the supply current of ab_pgen_1 with CLK low still rose by 7 % in the last microsecond, because pb rests below VDD through an nFET while the pFET that restores it is off, and drifts for milliseconds. That is why a cell that stores nothing takes its operating point instead.
 
 The grids of input transition and load are points of the platform's own index, so that the platform flop can be compared without interpolation. The pulse generator has its own grids. Their load ends at 25 fF, because a heavier P net gives a runt pulse, and their CLK transition ends at 0.13172 ns, near the 150 ps of the pair's sizing bench, until a clock-slew bench sets max_transition. The library's default_max_transition is the widest index, 1.5 ns, and every input pin has its own max_transition at the end of its grid.
 
@@ -95,7 +95,7 @@ Both medians miss the goal of 3 % (row char:reference on the pending list). The 
 | 0.29634 ns | +4.3 / +10.1 / +8.9 | +3.6 / -3.9 / -8.8 | -3.8 / +7.5 | -0.3 / -4.9 |
 | 1.5 ns | +4.6 / +9.8 / +9.0 | +3.5 / -4.5 / -8.8 | -16.4 / +3.9 | -11.9 / -9.1 |
 
-The transitions hardly depend on the CLK transition. Into a load, ours are about 9 % slower as Q rises and up to 9 % faster as it falls, which points at the drive of Q's output stage. Unloaded, both are 4 % to 5 % slower, and the reviewer's scratch runs put about 3 % of that on the time step. The delays follow the same drive into heavy loads (cell_rise up to +8.6 %, cell_fall down to -4.9 %), and at the slowest CLK ours are up to 16 % shorter at light loads.
+The transitions hardly depend on the CLK transition. Into a load, ours are about 9 % slower as Q rises and up to 9 % faster as it falls, which points at the drive of Q's output stage. Unloaded, both are 3.4 % to 5.3 % slower, and in the reviewer's scratch runs with a fixed 5 ps step about 3 % of that was the time step. Up to a CLK transition of 0.3 ns the delays follow the same drive into heavy loads (cell_rise up to +8.6 %, cell_fall down to -4.9 %), and at the slowest CLK ours are up to 16 % shorter at light loads.
 
 We have not found the cause. The measure meets the hand calculation above, so we read the error as a difference between the devices we simulate, the kit's combined models on the netlist that Magic extracts, and whatever lies behind the platform's tables. The model set alone moves these figures by as much as the error: with the kit's original ngspice models in place of the combined ones, the reviewer's scratch run, whose results are not kept, gave medians of 1.3 % for rise_transition and 14.2 % for fall_transition. That a CLK edge of another shape than our straight ramp explains the slow-CLK delays has not been tested.
 
