@@ -63,7 +63,7 @@ char-reference: reference $(ABLAT)
 		--theirs $(PLATFORM_LIB) --cell $(REFERENCE) --table $(BUILD)/reference/compare.md
 
 char-bench: extract reference
-	bash scripts/char_bench.sh $(BUILD)/char_bench
+	bash scripts/char_bench.sh $(BUILD)/char_bench $(CHAR_JOBS) $(shell $(LIBRARY) cells)
 
 verify-mag: cells
 	bash scripts/verify_mag.sh $(BUILD)

@@ -1,12 +1,16 @@
 #!/usr/bin/env bash
 # Seconds of one core (user and system time of ablat char and its ngspice sessions)
 # for one flop at one corner and for the central cells at tt_025 and ss_125.
-# usage: scripts/char_bench.sh OUT
+# usage: scripts/char_bench.sh OUT JOBS CELL...   (JOBS sessions for the central cells, as make char runs them)
 set -eu
-out=${1:?usage: char_bench.sh OUT}
+usage="usage: char_bench.sh OUT JOBS CELL..."
+out=${1:?$usage}
+jobs=${2:?$usage}
+shift 2
+[ $# -gt 0 ] || { echo "$usage" >&2; exit 1; }
+cells="$*"
+count=$#
 ablat=target/release/ablat
-cells=$(python3 -c 'import tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"]["cells"])')
-count=$(echo $cells | wc -w)
 rm -rf "$out"
 mkdir -p "$out"
 
@@ -26,4 +30,4 @@ bench() {
 
 bench "ab_dfxtp_sft_1 tt_025" 1 ab_dfxtp_sft_1 --corner tt_025 --jobs 1
 bench "ab_dfxtp_sft_1 ss_m40" 1 ab_dfxtp_sft_1 --corner ss_m40 --jobs 1
-bench "central cells tt_025 ss_125" $((count * 2)) $cells --corner tt_025 ss_125
+bench "central cells tt_025 ss_125" $((count * 2)) $cells --corner tt_025 ss_125 --jobs "$jobs"

@@ -124,7 +124,7 @@ fn characterise(setup: &Setup, share: &[(usize, &CellSetup)], corners: &[Corner]
         session.command(&format!("source {}", deck.display()))?;
         session.select(&bench.title)?;
 
-        let mut tallies: Vec<Tally> = bench.cells.iter().map(|bench_cell| Tally::new(bench_cell.setup, bench_cell.grid)).collect();
+        let mut tallies: Vec<Tally> = bench.cells.iter().map(Tally::new).collect();
 
         // Leakage first, because every energy is taken net of it. A cell that
         // stores nothing has one operating point a state, which ngspice solves
@@ -366,8 +366,8 @@ fn grid_of(grid: &Grid) -> Vec<Vec<f64>> {
 }
 
 impl Tally {
-    fn new(cell: &CellSetup, grid: &Grid) -> Tally {
-        let plan = Plan::new(&cell.kind);
+    fn new(bench_cell: &BenchCell) -> Tally {
+        let (cell, grid, plan) = (bench_cell.setup, bench_cell.grid, bench_cell.plan.clone());
         let arcs = plan.arcs.len();
         let pins = plan.inputs.len();
         let both = || [grid_of(grid), grid_of(grid)];
