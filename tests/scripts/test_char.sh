@@ -21,6 +21,24 @@ else
     failed=1
 fi
 
+# setup, hold and least width against the hand calculation
+if $ablat char ab_test_latch --corner tt_025 --setup $setup --out "$work/latch" >"$work/latch.out" 2>&1 \
+    && python3 tests/scripts/char_hand_latch.py "$work/latch/lib/ablat__tt_025C_1v80.lib" >>"$work/latch.out"; then
+    echo "ok      latch"
+else
+    echo "FAILED  latch"
+    sed 's/^/    /' "$work/latch.out"
+    failed=1
+fi
+
+# A sweep whose offsets all pass, and a bisection whose narrowest width passes, bracket nothing.
+sed 's/^offsets_ns = .*/offsets_ns = [0.2, 0.5]/' $setup >"$work/narrow.toml"
+sed 's/^narrowest_ns = .*/narrowest_ns = 0.05/' $setup >"$work/wide.toml"
+expect sweep "passes at every offset down to 0.2000 ns, so the sweep does not bracket" \
+    $ablat char ab_test_latch --corner tt_025 --setup "$work/narrow.toml" --out "$work/sweep"
+expect width "passes at the narrowest width 0.05 ns, so the bisection does not bracket" \
+    $ablat char ab_test_latch --corner tt_025 --setup "$work/wide.toml" --out "$work/width"
+
 # the specify delays of the generated Verilog are the Liberty's entries at the named point
 rise=$(python3 -c 'import sys; sys.path.insert(0, "scripts"); import liberty_check as l
 t = l.read_cell(sys.argv[1], "ab_test_buffer").one("pin", "Y").one("timing")
@@ -50,4 +68,4 @@ expect space "must have no white space" $ablat char ab_test_buffer --corner tt_0
 expect setup "tests/cases/char/none.toml" $ablat char ab_test_buffer --corner tt_025 --setup tests/cases/char/none.toml --out "$work/setup"
 
 [ "$failed" -eq 0 ] || exit 1
-echo "PASS: ablat char matches the hand calculation and refuses what it cannot measure"
+echo "PASS: ablat char matches the hand calculations and refuses what it cannot measure"

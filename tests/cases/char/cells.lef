@@ -20,3 +20,7 @@ MACRO ab_test_missing
   SIZE 0.96 BY 3.33 ;
 END ab_test_missing
 END LIBRARY
+MACRO ab_test_latch
+  CLASS CORE ;
+  SIZE 1.92 BY 3.33 ;
+END ab_test_latch

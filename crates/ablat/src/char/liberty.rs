@@ -5,7 +5,9 @@
 
 use std::collections::BTreeSet;
 
-use super::model::{Arc, Cell, InputPin, Kind, Library, OutputPin, PinEnergy, Sense, Table, TimingType};
+use super::model::{
+    Arc, Cell, Constraint, ConstraintTable, ConstraintType, InputPin, Kind, Library, OutputPin, PinEnergy, Sense, Table, TimingType,
+};
 
 /// Significant digits of every number in the Liberty and Verilog views.
 pub const SIGNIFICANT_DIGITS: usize = 6;
@@ -103,6 +105,7 @@ enum Template {
     Delay(usize, usize),
     Power(usize, usize),
     InputPower(usize),
+    Constraint(usize, usize),
 }
 
 impl Template {
@@ -111,21 +114,29 @@ impl Template {
             Template::Delay(rows, columns) => format!("delay_template{rows}x{columns}"),
             Template::Power(rows, columns) => format!("power_template{rows}x{columns}"),
             Template::InputPower(rows) => format!("power_template{rows}"),
+            Template::Constraint(rows, columns) => format!("constraint_template{rows}x{columns}"),
         }
     }
 
     fn write(&self, text: &mut Text) -> Result<(), String> {
         let ordinals = |count: usize| (1..=count).map(|ordinal| ordinal as f64).collect::<Vec<f64>>();
         let place = format!("template {}", self.name());
-        let (group, variable_1, rows, columns) = match *self {
-            Template::Delay(rows, columns) => ("lu_table_template", "input_net_transition", rows, Some(columns)),
-            Template::Power(rows, columns) => ("power_lut_template", "input_transition_time", rows, Some(columns)),
-            Template::InputPower(rows) => ("power_lut_template", "input_transition_time", rows, None),
+        let (group, variable_1, variable_2, rows, columns) = match *self {
+            Template::Delay(rows, columns) => {
+                ("lu_table_template", "input_net_transition", "total_output_net_capacitance", rows, Some(columns))
+            }
+            Template::Power(rows, columns) => {
+                ("power_lut_template", "input_transition_time", "total_output_net_capacitance", rows, Some(columns))
+            }
+            Template::InputPower(rows) => ("power_lut_template", "input_transition_time", "", rows, None),
+            Template::Constraint(rows, columns) => {
+                ("lu_table_template", "constrained_pin_transition", "related_pin_transition", rows, Some(columns))
+            }
         };
         text.open(&format!("{group} (\"{}\")", self.name()));
         text.string("variable_1", variable_1);
         if columns.is_some() {
-            text.string("variable_2", "total_output_net_capacitance");
+            text.string("variable_2", variable_2);
         }
         text.line(&format!("index_1 (\"{}\");", list(&ordinals(rows), &place)?));
         if let Some(columns) = columns {
@@ -225,6 +236,37 @@ impl CellWriter<'_> {
         Ok(())
     }
 
+    fn constraint_table(&mut self, group: &str, table: &ConstraintTable, place: &str) -> Result<(), String> {
+        let place = format!("{place}, {group}");
+        let shaped = Table { slews_ns: table.data_slews_ns.clone(), loads_pf: table.clock_slews_ns.clone(), values: table.values.clone() };
+        check_table(&shaped, &place)?;
+
+        let template = Template::Constraint(table.data_slews_ns.len(), table.clock_slews_ns.len());
+        self.templates.insert(template);
+
+        let values: Result<Vec<String>, String> = table.values.iter().map(|row| list(row, &place)).collect();
+        self.text.open(&format!("{group} (\"{}\")", template.name()));
+        self.text.line(&format!("index_1 (\"{}\");", list(&table.data_slews_ns, &place)?));
+        self.text.line(&format!("index_2 (\"{}\");", list(&table.clock_slews_ns, &place)?));
+        self.text.values(&values?);
+        self.text.close();
+        Ok(())
+    }
+
+    fn constraint(&mut self, constraint: &Constraint, place: &str) -> Result<(), String> {
+        let place = format!("{place}, {} to {}", constraint_type(constraint.timing_type), constraint.related_pin);
+        if !self.cell.inputs.iter().any(|pin| pin.name == constraint.related_pin) {
+            return Err(format!("liberty: {place}: the cell has no input {}", constraint.related_pin));
+        }
+        self.text.open("timing ()");
+        self.text.string("related_pin", &constraint.related_pin);
+        self.text.string("timing_type", constraint_type(constraint.timing_type));
+        self.constraint_table("rise_constraint", &constraint.rise, &place)?;
+        self.constraint_table("fall_constraint", &constraint.fall, &place)?;
+        self.text.close();
+        Ok(())
+    }
+
     fn power_pins(&mut self) {
         for (pin, kind) in
             [("VPWR", "primary_power"), ("VPB", "primary_power"), ("VGND", "primary_ground"), ("VNB", "primary_ground")]
@@ -250,6 +292,12 @@ impl CellWriter<'_> {
             self.text.string("clock", "true");
         }
         self.text.number("max_transition", pin.max_transition, &place)?;
+        if let Some(width) = pin.min_pulse_width_high {
+            self.text.number("min_pulse_width_high", width, &place)?;
+        }
+        if let Some(width) = pin.min_pulse_width_low {
+            self.text.number("min_pulse_width_low", width, &place)?;
+        }
         self.text.string("related_power_pin", "VPWR");
         self.text.string("related_ground_pin", "VGND");
 
@@ -261,6 +309,9 @@ impl CellWriter<'_> {
             self.input_energy("rise_power", energy, &energy.rise, &place)?;
             self.input_energy("fall_power", energy, &energy.fall, &place)?;
             self.text.close();
+        }
+        for constraint in &pin.constraints {
+            self.constraint(constraint, &place)?;
         }
 
         self.text.close();
@@ -280,23 +331,47 @@ impl CellWriter<'_> {
         if let Some(when) = &arc.when {
             self.text.string("when", when);
         }
-        self.table("cell_rise", true, &arc.cell_rise, &place)?;
-        self.table("cell_fall", true, &arc.cell_fall, &place)?;
-        self.table("rise_transition", true, &arc.rise_transition, &place)?;
-        self.table("fall_transition", true, &arc.fall_transition, &place)?;
+        if arc.cell_rise.is_none() && arc.cell_fall.is_none() {
+            return Err(format!("liberty: {place}: the arc has no delay table"));
+        }
+        for (group, table, partner) in [
+            ("cell_rise", &arc.cell_rise, &arc.rise_transition),
+            ("cell_fall", &arc.cell_fall, &arc.fall_transition),
+        ] {
+            if table.is_some() != partner.is_some() {
+                return Err(format!("liberty: {place}: {group} and its transition must come together"));
+            }
+        }
+        for (group, table) in [
+            ("cell_rise", &arc.cell_rise),
+            ("cell_fall", &arc.cell_fall),
+            ("rise_transition", &arc.rise_transition),
+            ("fall_transition", &arc.fall_transition),
+        ] {
+            if let Some(table) = table {
+                self.table(group, true, table, &place)?;
+            }
+        }
         self.text.close();
         Ok(())
     }
 
     fn arc_energy(&mut self, arc: &Arc, place: &str) -> Result<(), String> {
         let place = format!("{place}, arc from {}", arc.related_pin);
+        if arc.rise_energy.is_none() && arc.fall_energy.is_none() {
+            return Ok(());
+        }
         self.text.open("internal_power ()");
         self.text.string("related_pin", &arc.related_pin);
         if let Some(when) = &arc.when {
             self.text.string("when", when);
         }
-        self.table("rise_power", false, &arc.rise_energy, &place)?;
-        self.table("fall_power", false, &arc.fall_energy, &place)?;
+        if let Some(table) = &arc.rise_energy {
+            self.table("rise_power", false, table, &place)?;
+        }
+        if let Some(table) = &arc.fall_energy {
+            self.table("fall_power", false, table, &place)?;
+        }
         self.text.close();
         Ok(())
     }
@@ -313,17 +388,15 @@ impl CellWriter<'_> {
         self.text.string("direction", "output");
         if let Some(function) = function {
             self.text.string("function", function);
+        } else {
+            self.text.string("pulse_clock", "rise_triggered_high_pulse");
         }
         self.text.number("max_capacitance", pin.max_capacitance, &place)?;
         self.text.string("related_power_pin", "VPWR");
         self.text.string("related_ground_pin", "VGND");
 
-        // A pulse output keeps its internal energy but gets no timing group,
-        // because a rising_edge arc would let STA time the pulse as a level.
-        if function.is_some() {
-            for arc in &pin.arcs {
-                self.arc(arc, &place)?;
-            }
+        for arc in &pin.arcs {
+            self.arc(arc, &place)?;
         }
         for arc in &pin.arcs {
             self.arc_energy(arc, &place)?;
@@ -386,6 +459,15 @@ impl CellWriter<'_> {
     }
 }
 
+fn constraint_type(constraint_type: ConstraintType) -> &'static str {
+    match constraint_type {
+        ConstraintType::SetupRising => "setup_rising",
+        ConstraintType::HoldRising => "hold_rising",
+        ConstraintType::SetupFalling => "setup_falling",
+        ConstraintType::HoldFalling => "hold_falling",
+    }
+}
+
 pub(crate) fn timing_type(timing_type: &TimingType) -> &'static str {
     match timing_type {
         TimingType::RisingEdge => "rising_edge",
@@ -396,6 +478,7 @@ pub(crate) fn timing_type(timing_type: &TimingType) -> &'static str {
 fn sense(sense: &Sense) -> &'static str {
     match sense {
         Sense::PositiveUnate => "positive_unate",
+        Sense::NegativeUnate => "negative_unate",
         Sense::NonUnate => "non_unate",
     }
 }
@@ -408,6 +491,12 @@ fn covered_transition(library: &Library) -> Option<f64> {
     for cell in &library.cells {
         for pin in &cell.inputs {
             tops.extend(pin.energy.iter().filter_map(|energy| energy.slews_ns.last()));
+            for constraint in &pin.constraints {
+                for table in [&constraint.rise, &constraint.fall] {
+                    tops.extend(table.data_slews_ns.last());
+                    tops.extend(table.clock_slews_ns.last());
+                }
+            }
         }
         for arc in cell.outputs.iter().flat_map(|pin| &pin.arcs) {
             for table in [
@@ -418,7 +507,7 @@ fn covered_transition(library: &Library) -> Option<f64> {
                 &arc.rise_energy,
                 &arc.fall_energy,
             ] {
-                tops.extend(table.slews_ns.last());
+                tops.extend(table.iter().filter_map(|table| table.slews_ns.last()));
             }
         }
     }
@@ -519,13 +608,26 @@ pub(crate) mod tests {
             timing_type,
             sense,
             when: None,
-            cell_rise: grid(slews, loads, base),
-            cell_fall: grid(slews, loads, base + 0.01),
-            rise_transition: grid(slews, loads, 0.02),
-            fall_transition: grid(slews, loads, 0.015),
-            rise_energy: grid(slews, loads, 0.004),
-            fall_energy: grid(slews, loads, -0.0012),
+            cell_rise: Some(grid(slews, loads, base)),
+            cell_fall: Some(grid(slews, loads, base + 0.01)),
+            rise_transition: Some(grid(slews, loads, 0.02)),
+            fall_transition: Some(grid(slews, loads, 0.015)),
+            rise_energy: Some(grid(slews, loads, 0.004)),
+            fall_energy: Some(grid(slews, loads, -0.0012)),
         }
+    }
+
+    /// Setup and hold of a data pin, the data transition adding to setup and taking from hold.
+    fn constraints(related_pin: &str, setup: ConstraintType, hold: ConstraintType, slews: &[f64], base: f64) -> Vec<Constraint> {
+        let table = |base: f64, sign: f64| ConstraintTable {
+            data_slews_ns: slews.to_vec(),
+            clock_slews_ns: slews.to_vec(),
+            values: slews.iter().map(|data| slews.iter().map(|clock| base + sign * 0.3 * data - 0.1 * clock).collect()).collect(),
+        };
+        vec![
+            Constraint { related_pin: related_pin.into(), timing_type: setup, rise: table(base, 1.0), fall: table(base + 0.02, 1.0) },
+            Constraint { related_pin: related_pin.into(), timing_type: hold, rise: table(-base, -1.0), fall: table(0.03 - base, -1.0) },
+        ]
     }
 
     fn input(name: &str, clock: bool, slews: &[f64]) -> InputPin {
@@ -543,6 +645,9 @@ pub(crate) mod tests {
                     fall: slews.iter().map(|slew| 0.0008 + 0.01 * slew).collect(),
                 },
             ],
+            constraints: Vec::new(),
+            min_pulse_width_high: clock.then_some(0.12),
+            min_pulse_width_low: clock.then_some(0.11),
         }
     }
 
@@ -561,14 +666,19 @@ pub(crate) mod tests {
             name: "ab_dfxtp_tspc_1".into(),
             kind: Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into() },
             area_um2: 28.8576,
-            inputs: vec![input("CLK", true, &SLEWS), input("D", false, &SLEWS)],
+            inputs: vec![
+                input("CLK", true, &SLEWS),
+                InputPin {
+                    constraints: constraints("CLK", ConstraintType::SetupRising, ConstraintType::HoldRising, &SLEWS, 0.05),
+                    ..input("D", false, &SLEWS)
+                },
+            ],
             outputs: vec![OutputPin {
                 name: "Q".into(),
                 max_capacitance: 0.1,
                 arcs: vec![arc("CLK", TimingType::RisingEdge, Sense::NonUnate, &SLEWS, &LOADS, 0.21)],
             }],
             leakage: leakage(&[("!D&!CLK", 0.41), ("!D&CLK", 0.52), ("D&!CLK", 0.47), ("D&CLK", 0.44)]),
-            pulse_width_ns: None,
         };
         let mut latch_data = arc("D", TimingType::Combinational, Sense::PositiveUnate, &SLEWS, &LOADS, 0.18);
         latch_data.when = Some("GATE".into());
@@ -576,14 +686,19 @@ pub(crate) mod tests {
             name: "ab_dlxtp_p_1".into(),
             kind: Kind::Latch { enable: "GATE".into(), data: "D".into(), output: "Q".into() },
             area_um2: 19.1808,
-            inputs: vec![input("D", false, &SLEWS), input("GATE", true, &SLEWS)],
+            inputs: vec![
+                InputPin {
+                    constraints: constraints("GATE", ConstraintType::SetupFalling, ConstraintType::HoldFalling, &SLEWS, 0.04),
+                    ..input("D", false, &SLEWS)
+                },
+                InputPin { min_pulse_width_low: None, ..input("GATE", true, &SLEWS) },
+            ],
             outputs: vec![OutputPin {
                 name: "Q".into(),
                 max_capacitance: 0.1,
                 arcs: vec![latch_data, arc("GATE", TimingType::RisingEdge, Sense::NonUnate, &SLEWS, &LOADS, 0.24)],
             }],
             leakage: leakage(&[("!D&!GATE", 0.3), ("D&GATE", 0.35)]),
-            pulse_width_ns: None,
         };
         let pulse = Cell {
             name: "ab_pgen_1".into(),
@@ -593,10 +708,22 @@ pub(crate) mod tests {
             outputs: vec![OutputPin {
                 name: "P".into(),
                 max_capacitance: 0.05,
-                arcs: vec![arc("CLK", TimingType::RisingEdge, Sense::NonUnate, &SLEWS, &LOADS, 0.09)],
+                arcs: vec![
+                    Arc {
+                        cell_fall: None,
+                        fall_transition: None,
+                        fall_energy: None,
+                        ..arc("CLK", TimingType::Combinational, Sense::PositiveUnate, &SLEWS, &LOADS, 0.09)
+                    },
+                    Arc {
+                        cell_rise: None,
+                        rise_transition: None,
+                        rise_energy: None,
+                        ..arc("CLK", TimingType::Combinational, Sense::NegativeUnate, &SLEWS, &LOADS, 0.235)
+                    },
+                ],
             }],
             leakage: leakage(&[("!CLK", 0.2), ("CLK", 0.25)]),
-            pulse_width_ns: Some(0.145),
         };
         let buffer = Cell {
             name: "ab_buf_1".into(),
@@ -609,7 +736,6 @@ pub(crate) mod tests {
                 arcs: vec![arc("A", TimingType::Combinational, Sense::PositiveUnate, &small_slews, &small_loads, 0.07)],
             }],
             leakage: leakage(&[("!A", 0.15), ("A", 0.12)]),
-            pulse_width_ns: None,
         };
         Library {
             name: "ablat".into(),
@@ -750,7 +876,7 @@ pub(crate) mod tests {
         let text = write(&library).unwrap();
         let flop = group(&text, "cell (\"ab_dfxtp_tspc_1\")", "pin (\"Q\")");
         let rise = values(group(flop, "timing ()", "cell_rise ("));
-        let expected = &library.cells[0].outputs[0].arcs[0].cell_rise.values;
+        let expected = &library.cells[0].outputs[0].arcs[0].cell_rise.as_ref().unwrap().values;
         for (row, expected_row) in rise.iter().zip(expected) {
             for (value, expected) in row.iter().zip(expected_row) {
                 assert!((value - expected).abs() <= 5.0e-6 * expected.abs(), "{value} against {expected}");
@@ -763,7 +889,7 @@ pub(crate) mod tests {
     #[test]
     fn negative_energy_is_printed_as_measured() {
         let mut library = library();
-        library.cells[0].outputs[0].arcs[0].fall_energy.values[0][0] = -0.00123456;
+        library.cells[0].outputs[0].arcs[0].fall_energy.as_mut().unwrap().values[0][0] = -0.00123456;
         let text = write(&library).unwrap();
         let output = group(&text, "cell (\"ab_dfxtp_tspc_1\")", "pin (\"Q\")");
         let energy = group(output, "internal_power ()", "fall_power (");
@@ -782,8 +908,16 @@ pub(crate) mod tests {
         assert!(group(&text, "cell (\"ab_buf_1\")", "pin (\"X\")").contains("function : \"A\";"));
 
         let pulse = group(&text, "cell (\"ab_pgen_1\")", "pin (\"P\")");
-        assert!(!pulse.contains("function") && !pulse.contains("timing ()"), "{pulse}");
+        assert!(!pulse.contains("function") && pulse.contains("pulse_clock : \"rise_triggered_high_pulse\";"), "{pulse}");
         assert!(pulse.contains("internal_power ()"), "{pulse}");
+        let rising = &pulse[pulse.find("timing_sense : \"positive_unate\"").unwrap()..];
+        let rising = &rising[..rising.find("timing ()").unwrap()];
+        assert!(rising.contains("cell_rise") && rising.contains("rise_transition"), "{rising}");
+        assert!(!rising.contains("cell_fall") && !rising.contains("fall_transition"), "{rising}");
+        let falling = &pulse[pulse.find("timing_sense : \"negative_unate\"").unwrap()..];
+        let falling = &falling[..falling.find("internal_power").unwrap()];
+        assert!(falling.contains("cell_fall") && falling.contains("fall_transition"), "{falling}");
+        assert!(!falling.contains("cell_rise") && !falling.contains("rise_transition"), "{falling}");
         assert!(group(&text, "cell (\"ab_pgen_1\")", "pin (\"CLK\")").contains("clock : \"true\";"));
         assert!(!group(&text, "cell (\"ab_dfxtp_tspc_1\")", "pin (\"D\")").contains("clock"));
     }
@@ -809,11 +943,15 @@ pub(crate) mod tests {
             "power_lut_template (\"power_template2x3\")",
             "power_lut_template (\"power_template3\")",
             "power_lut_template (\"power_template2\")",
+            "lu_table_template (\"constraint_template3x3\")",
         ] {
             assert_eq!(text.matches(name).count(), 1, "{name}");
         }
         let heads = text.lines().filter(|line| line.contains("_template (\"") && line.ends_with('{')).count();
-        assert_eq!(heads, 6);
+        assert_eq!(heads, 7);
+        let constraint = group(&text, "lu_table_template (\"constraint_template3x3\")", "");
+        assert!(constraint.contains("variable_1 : \"constrained_pin_transition\";"), "{constraint}");
+        assert!(constraint.contains("variable_2 : \"related_pin_transition\";"), "{constraint}");
     }
 
     #[test]
@@ -891,15 +1029,15 @@ pub(crate) mod tests {
     #[test]
     fn ragged_table_is_refused() {
         let mut library = library();
-        library.cells[0].outputs[0].arcs[0].cell_fall.values[1].pop();
+        library.cells[0].outputs[0].arcs[0].cell_fall.as_mut().unwrap().values[1].pop();
         refused(&library, &["ab_dfxtp_tspc_1", "cell_fall", "row 2"]);
 
         let mut library = self::library();
-        library.cells[0].outputs[0].arcs[0].rise_transition.values.pop();
+        library.cells[0].outputs[0].arcs[0].rise_transition.as_mut().unwrap().values.pop();
         refused(&library, &["ab_dfxtp_tspc_1", "rise_transition", "2 rows"]);
 
         let mut library = self::library();
-        library.cells[0].outputs[0].arcs[0].rise_energy.values[0].push(0.1);
+        library.cells[0].outputs[0].arcs[0].rise_energy.as_mut().unwrap().values[0].push(0.1);
         refused(&library, &["ab_dfxtp_tspc_1", "rise_power", "row 1"]);
     }
 
@@ -913,11 +1051,11 @@ pub(crate) mod tests {
     #[test]
     fn non_finite_value_is_refused() {
         let mut library = library();
-        library.cells[2].outputs[0].arcs[0].fall_energy.values[2][3] = f64::NAN;
+        library.cells[2].outputs[0].arcs[1].fall_energy.as_mut().unwrap().values[2][3] = f64::NAN;
         refused(&library, &["ab_pgen_1", "fall_power", "NaN"]);
 
         let mut library = self::library();
-        library.cells[0].outputs[0].arcs[0].cell_rise.values[0][0] = f64::INFINITY;
+        library.cells[0].outputs[0].arcs[0].cell_rise.as_mut().unwrap().values[0][0] = f64::INFINITY;
         refused(&library, &["ab_dfxtp_tspc_1", "cell_rise", "inf"]);
 
         let mut library = self::library();
@@ -936,12 +1074,12 @@ pub(crate) mod tests {
     #[test]
     fn index_that_does_not_increase_is_refused() {
         let mut library = library();
-        library.cells[0].outputs[0].arcs[0].cell_rise.loads_pf[2] =
-            library.cells[0].outputs[0].arcs[0].cell_rise.loads_pf[1];
+        library.cells[0].outputs[0].arcs[0].cell_rise.as_mut().unwrap().loads_pf[2] =
+            library.cells[0].outputs[0].arcs[0].cell_rise.as_mut().unwrap().loads_pf[1];
         refused(&library, &["ab_dfxtp_tspc_1", "cell_rise", "index_2"]);
 
         let mut library = self::library();
-        library.cells[3].outputs[0].arcs[0].fall_transition.slews_ns = vec![1.5, 0.02];
+        library.cells[3].outputs[0].arcs[0].fall_transition.as_mut().unwrap().slews_ns = vec![1.5, 0.02];
         refused(&library, &["ab_buf_1", "fall_transition", "index_1"]);
 
         let mut library = self::library();
@@ -949,7 +1087,7 @@ pub(crate) mod tests {
         refused(&library, &["ab_dfxtp_tspc_1", "pin D", "index_1"]);
 
         let mut library = self::library();
-        let table = &mut library.cells[3].outputs[0].arcs[0].cell_rise;
+        let table = library.cells[3].outputs[0].arcs[0].cell_rise.as_mut().unwrap();
         table.loads_pf.clear();
         table.values = vec![vec![], vec![]];
         refused(&library, &["ab_buf_1", "cell_rise", "empty"]);
@@ -958,7 +1096,7 @@ pub(crate) mod tests {
     #[test]
     fn index_that_just_increases_is_written() {
         let mut library = library();
-        let table = &mut library.cells[0].outputs[0].arcs[0].cell_rise;
+        let table = library.cells[0].outputs[0].arcs[0].cell_rise.as_mut().unwrap();
         table.loads_pf[2] = table.loads_pf[1] + 1.0e-9;
         assert!(write(&library).is_ok());
     }
@@ -1038,7 +1176,7 @@ pub(crate) mod tests {
             assert!(text.contains(arc), "{arc} missing:\n{text}");
         }
         let pulse = &text[text.find("Cell ab_pgen_1").unwrap()..text.find("Cell ab_buf_1").unwrap()];
-        assert!(!pulse.contains("Timing arcs"), "{pulse}");
+        assert!(pulse.contains("CLK -> P\n  combinational\n  ^ -> ^\n CLK -> P\n  combinational\n  ^ -> v"), "{pulse}");
     }
 
     #[test]

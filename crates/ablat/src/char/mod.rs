@@ -1,9 +1,12 @@
-//! The characteriser. Each ngspice session takes a share of the cells, loads
-//! a corner's models once, and runs one transient per input transition, in
-//! which every cell of the share runs its sequence into every load at once.
-//! The waveforms come back as binary raw files and are measured here, and the
-//! tables of every session are then written as one Liberty file a corner.
+//! The characteriser. The work of each cell at each corner is split into
+//! jobs (the delay and energy tables, the setup and hold sweeps, the pulse
+//! width bisections), and each job runs in an ngspice process of its own,
+//! which loads the corner's models once. A table job runs one transient per
+//! input transition, in which the cell runs its sequence into every load at
+//! once. The waveforms come back as binary raw files and are measured here,
+//! and every job's figures are then written as one Liberty file a corner.
 
+pub mod constraint;
 pub mod liberty;
 pub mod measure;
 pub mod model;
@@ -13,7 +16,9 @@ pub mod session;
 pub mod setup;
 pub mod verilog;
 
+use std::collections::VecDeque;
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
 
 use model::{Arc, Cell, Corner, InputPin, Kind, Leakage, Library, OutputPin, PinEnergy, Sense, Table, TimingType};
 use plan::{Expect, Plan};
@@ -45,39 +50,68 @@ pub fn run(options: &Options) -> Result<Vec<String>, String> {
     let cells: Vec<CellSetup> = options.cells.iter().map(|name| setup.cell(name).cloned()).collect::<Result<_, _>>()?;
     let corners: Vec<Corner> = options.corners.iter().map(|name| setup.corner(name).cloned()).collect::<Result<_, _>>()?;
 
-    let jobs = options
+    let mut queue = VecDeque::new();
+    for part in [Some(constraint::Part::Sweeps), None, Some(constraint::Part::Widths)] {
+        for corner in 0..corners.len() {
+            for (cell, entry) in cells.iter().enumerate() {
+                let clocked = constraint::Style::of(&entry.kind).is_some();
+                let data = matches!(entry.kind, Kind::Flop { .. } | Kind::Latch { .. });
+                match part {
+                    Some(constraint::Part::Sweeps) if !data => {}
+                    Some(constraint::Part::Widths) if !clocked => {}
+                    _ => queue.push_back(Job { cell, corner, part }),
+                }
+            }
+        }
+    }
+    let workers = options
         .jobs
         .unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1))
-        .clamp(1, cells.len());
+        .clamp(1, queue.len());
     // ngspice's source and write commands split a path at white space.
     if options.out.to_string_lossy().contains(char::is_whitespace) {
         return Err(format!("{:?}: the output folder must have no white space in its path", options.out.display().to_string()));
     }
     std::fs::create_dir_all(&options.out).map_err(|error| format!("{}: {error}", options.out.display()))?;
     let work = options.out.canonicalize().map_err(|error| format!("{}: {error}", options.out.display()))?.join("work");
-    let results: Vec<Result<Vec<(usize, usize, Cell)>, String>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..jobs)
-            .map(|job| {
-                let share: Vec<(usize, &CellSetup)> = cells.iter().enumerate().filter(|(index, _)| index % jobs == job).collect();
-                let (setup, corners, folder) = (&setup, &corners, work.join(format!("session{job}")));
-                scope.spawn(move || characterise(setup, &share, corners, &folder))
-            })
-            .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a session thread panicked".into()))).collect()
+    let queue = Mutex::new(queue);
+    let done: Mutex<Vec<(Job, Result<Piece, String>)>> = Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..workers {
+            scope.spawn(|| loop {
+                let Some(job) = queue.lock().expect("the job queue").pop_front() else { break };
+                let result = run_job(&setup, &cells, &corners, &work, &job);
+                // After a failure the other workers finish their jobs and take no more.
+                if result.is_err() {
+                    queue.lock().expect("the job queue").clear();
+                }
+                done.lock().expect("the results").push((job, result));
+            });
+        }
     });
 
-    let mut measured: Vec<(usize, usize, Cell)> = Vec::new();
-    let mut errors = Vec::new();
-    for result in results {
-        match result {
-            Ok(cells) => measured.extend(cells),
-            Err(error) => errors.push(error),
-        }
-    }
+    let mut pieces = done.into_inner().map_err(|_| "a job thread panicked".to_string())?;
+    pieces.sort_by_key(|(job, _)| (job.corner, job.cell, job.part.map(|part| part as usize + 1).unwrap_or(0)));
+    let errors: Vec<String> = pieces.iter().filter_map(|(_, result)| result.as_ref().err().cloned()).collect();
     if !errors.is_empty() {
         return Err(errors.join("\nablat: "));
     }
-    measured.sort_by_key(|(cell, corner, _)| (*corner, *cell));
+    let mut measured: Vec<(usize, usize, Cell)> = Vec::new();
+    for (job, piece) in pieces {
+        match piece? {
+            Piece::Tables(cell) => measured.push((job.cell, job.corner, cell)),
+            Piece::Limits(found) => {
+                let entry = measured
+                    .iter_mut()
+                    .find(|(cell, corner, _)| *cell == job.cell && *corner == job.corner)
+                    .ok_or(format!("{}: limits with no tables", cells[job.cell].name))?;
+                attach(&mut entry.2, found)?;
+            }
+        }
+    }
+    if measured.len() != cells.len() * corners.len() {
+        return Err(format!("{} of {} cells and corners characterised", measured.len(), cells.len() * corners.len()));
+    }
 
     let mut written = Vec::new();
     let lib_folder = options.out.join("lib");
@@ -111,6 +145,72 @@ pub fn run(options: &Options) -> Result<Vec<String>, String> {
 
 fn write_file(path: &Path, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+/// One cell's work at one corner: its tables (part None) or one part of its searches.
+#[derive(Clone, Copy, Debug)]
+struct Job {
+    cell: usize,
+    corner: usize,
+    part: Option<constraint::Part>,
+}
+
+enum Piece {
+    Tables(Cell),
+    Limits(constraint::Found),
+}
+
+/// Runs one job in a fresh ngspice process. Every later `source` in one
+/// process took longer than the one before, so no process loads two corners.
+fn run_job(setup: &Setup, cells: &[CellSetup], corners: &[Corner], work: &Path, job: &Job) -> Result<Piece, String> {
+    let (cell, corner) = (&cells[job.cell], &corners[job.corner]);
+    let part = job.part.map(|part| format!("{part:?}").to_lowercase()).unwrap_or("tables".into());
+    let folder = work.join(&corner.name).join(format!("{}_{part}", cell.name));
+    match job.part {
+        None => {
+            let mut measured = characterise(setup, &[(job.cell, cell)], std::slice::from_ref(corner), &folder)?;
+            Ok(Piece::Tables(measured.pop().ok_or(format!("{} {}: no tables", cell.name, corner.name))?.2))
+        }
+        Some(part) => {
+            let ports = setup::subckt_ports(&cell.netlist, &cell.name)?;
+            let bench = constraint::Bench {
+                cell: &cell.name,
+                kind: &cell.kind,
+                ports: &ports,
+                netlist: &cell.netlist,
+                corner,
+                setup: &setup.constraint,
+                grid: setup.grid(cell, &corner.name)?,
+                verilog_slew: setup.verilog.slew_ns,
+            };
+            let mut session = Session::start(&folder)?;
+            let found = bench.run(&mut session, &setup.models, &folder, part)?;
+            session.finish()?;
+            Ok(Piece::Limits(found))
+        }
+    }
+}
+
+/// Puts a search's setup and hold on the data pin and its widths on the clock pin.
+fn attach(cell: &mut Cell, found: constraint::Found) -> Result<(), String> {
+    let (clock, data) = match &cell.kind {
+        Kind::Flop { clock, data, .. } => (clock.clone(), Some(data.clone())),
+        Kind::Latch { enable, data, .. } => (enable.clone(), Some(data.clone())),
+        Kind::Pulse { clock, .. } => (clock.clone(), None),
+        Kind::Buffer { .. } => return Err(format!("{}: a buffer has no limits", cell.name)),
+    };
+    fn pin<'a>(cell: &'a mut Cell, wanted: &str) -> Result<&'a mut InputPin, String> {
+        let name = cell.name.clone();
+        cell.inputs.iter_mut().find(|pin| pin.name == wanted).ok_or(format!("{name}: no pin {wanted}"))
+    }
+    if !found.constraints.is_empty() {
+        let data = data.ok_or(format!("{}: setup and hold with no data pin", cell.name))?;
+        pin(cell, &data)?.constraints.extend(found.constraints);
+    }
+    let clock = pin(cell, &clock)?;
+    clock.min_pulse_width_high = found.high.or(clock.min_pulse_width_high);
+    clock.min_pulse_width_low = found.low.or(clock.min_pulse_width_low);
+    Ok(())
 }
 
 /// One session: every corner of the share, in the order given.
@@ -356,7 +456,6 @@ struct Tally {
     leakage: Vec<Leakage>,
     /// Power drawn from VPWR alone in each state, which the energies are taken net of
     supply_leakage: std::collections::BTreeMap<String, f64>,
-    pulse_width: Option<f64>,
     plan: Plan,
     name: String,
 }
@@ -390,7 +489,6 @@ impl Tally {
             capacitance: vec![[None, None]; pins],
             leakage: Vec::new(),
             supply_leakage: std::collections::BTreeMap::new(),
-            pulse_width: None,
             plan,
             name: cell.name.clone(),
         }
@@ -459,19 +557,38 @@ impl Tally {
                         self.transition[arc][side][slew_index][load_index] = edge.slew / NS;
                         self.energy[arc][side][slew_index][load_index] = energy / PF;
                     }
-                    Expect::Pulse => {
+                    Expect::Pulse(arc) => {
                         let peak = measure::peak(time, output, start, end);
                         if peak < 0.9 * vdd {
                             return Err(point(step_index, format!("{} peaks at {:.0} % of VDD, below 90 %", self.plan.output, 100.0 * peak / vdd)));
                         }
                         let moves = measure::crossings(time, output, 0.5 * vdd, start, end);
-                        match moves.as_slice() {
-                            [(up, true), (down, false)] => {
-                                if slew_index == 0 && load_index == 0 && self.pulse_width.is_none() {
-                                    self.pulse_width = Some((down - up) / NS);
-                                }
-                            }
-                            _ => return Err(point(step_index, format!("{} crosses 50 % {} times, expected a pulse", self.plan.output, moves.len()))),
+                        let [(up, true), (down, false)] = moves.as_slice() else {
+                            return Err(point(step_index, format!("{} crosses 50 % {} times, expected a pulse", self.plan.output, moves.len())));
+                        };
+                        let middle = 0.5 * (up + down);
+                        let rise = measure::output_edge(time, output, vdd, true, start, middle)
+                            .map_err(|error| point(step_index, format!("{} {error}", self.plan.output)))?;
+                        let fall = measure::output_edge(time, output, vdd, false, middle, end)
+                            .map_err(|error| point(step_index, format!("{} {error}", self.plan.output)))?;
+
+                        // The edge's energy splits at the middle of the pulse, the load's
+                        // charge going with the rise.
+                        let leakage = |state: String| {
+                            self.supply_leakage.get(&state).copied().ok_or_else(|| point(step_index, format!("no leakage of state {state}")))
+                        };
+                        let (before, after) = (leakage(self.plan.state_before(step_index))?, leakage(self.plan.state(step_index))?);
+                        let mut energies = [0.0; 2];
+                        for (side, (from, to)) in [(1, (start, middle)), (0, (middle, end))] {
+                            let leakage_j = before * (input_at.clamp(from, to) - from) + after * (to - input_at.clamp(from, to));
+                            let charge = -measure::integral(time, supply, from, to).map_err(|error| point(step_index, error))?;
+                            let swing = measure::value_at(time, output, to) - measure::value_at(time, output, from);
+                            energies[side] = measure::internal_energy(charge, vdd, leakage_j, load_pf * PF, swing);
+                        }
+                        for (side, edge) in [(1, rise), (0, fall)] {
+                            self.delay[arc][side][slew_index][load_index] = (edge.at - input_at) / NS;
+                            self.transition[arc][side][slew_index][load_index] = edge.slew / NS;
+                            self.energy[arc][side][slew_index][load_index] = energies[side] / PF;
                         }
                     }
                 }
@@ -479,8 +596,9 @@ impl Tally {
                     .map_err(|error| point(step_index, format!("{} {error}", self.plan.output)))?;
 
                 if load_index == 0 && step.pin_energy {
+                    // A pulse's whole energy is in its two arcs, and the clock pin keeps none of it.
                     let (_, values) = self.pin_energy[pin_index].iter_mut().find(|(key, _)| *key == step.key).expect("a key of the plan");
-                    values[step.rising as usize][slew_index] = energy / PF;
+                    values[step.rising as usize][slew_index] = if matches!(step.expect, Expect::Pulse(_)) { 0.0 } else { energy / PF };
                 }
                 if load_index == 0 && slew_index == middle && step.pin_energy {
                     let flowed = measure::integral(time, input_current, start, end).map_err(|error| point(step_index, error))?;
@@ -574,18 +692,32 @@ impl Tally {
         let mut arcs = Vec::new();
         for (index, arc) in self.plan.arcs.iter().enumerate() {
             let edge = arc.edge_triggered;
-            arcs.push(Arc {
+            let rise = Arc {
                 related_pin: arc.related.clone(),
                 timing_type: if edge { TimingType::RisingEdge } else { TimingType::Combinational },
                 sense: if edge { Sense::NonUnate } else { Sense::PositiveUnate },
                 when: None,
-                cell_rise: table(&self.delay[index][1], "cell_rise")?,
-                cell_fall: table(&self.delay[index][0], "cell_fall")?,
-                rise_transition: table(&self.transition[index][1], "rise_transition")?,
-                fall_transition: table(&self.transition[index][0], "fall_transition")?,
-                rise_energy: table(&self.energy[index][1], "rise_power")?,
-                fall_energy: table(&self.energy[index][0], "fall_power")?,
-            });
+                cell_rise: Some(table(&self.delay[index][1], "cell_rise")?),
+                cell_fall: None,
+                rise_transition: Some(table(&self.transition[index][1], "rise_transition")?),
+                fall_transition: None,
+                rise_energy: Some(table(&self.energy[index][1], "rise_power")?),
+                fall_energy: None,
+            };
+            let fall = Arc {
+                cell_fall: Some(table(&self.delay[index][0], "cell_fall")?),
+                fall_transition: Some(table(&self.transition[index][0], "fall_transition")?),
+                fall_energy: Some(table(&self.energy[index][0], "fall_power")?),
+                ..rise.clone()
+            };
+            // A pulse's rise and fall both follow the clock's rise, so each edge
+            // is its own arc, as STA needs for a pulse_clock pin.
+            if matches!(cell.kind, Kind::Pulse { .. }) {
+                arcs.push(rise);
+                arcs.push(Arc { sense: Sense::NegativeUnate, cell_rise: None, rise_transition: None, rise_energy: None, ..fall });
+            } else {
+                arcs.push(Arc { cell_rise: rise.cell_rise, rise_transition: rise.rise_transition, rise_energy: rise.rise_energy, ..fall });
+            }
         }
         let max_transition = *grid.slews_ns.last().expect("a checked grid");
         let mut inputs = Vec::new();
@@ -607,12 +739,12 @@ impl Tally {
                 fall_capacitance: fall_capacitance.ok_or_else(missing)?,
                 max_transition,
                 energy,
+                constraints: Vec::new(),
+                min_pulse_width_high: None,
+                min_pulse_width_low: None,
             });
         }
         let area_um2 = setup::lef_area(&cell.lef, &cell.name)?;
-        if matches!(cell.kind, Kind::Pulse { .. }) && self.pulse_width.is_none() {
-            return Err(format!("{}: no pulse width measured", cell.name));
-        }
         Ok(Cell {
             name: cell.name.clone(),
             kind: cell.kind.clone(),
@@ -620,7 +752,6 @@ impl Tally {
             inputs,
             outputs: vec![OutputPin { name: self.plan.output.clone(), max_capacitance: *grid.loads_pf.last().expect("a checked grid"), arcs }],
             leakage: self.leakage,
-            pulse_width_ns: self.pulse_width,
         })
     }
 }

@@ -40,22 +40,51 @@ pub enum TimingType {
 #[derive(Clone, Debug, PartialEq)]
 pub enum Sense {
     PositiveUnate,
+    NegativeUnate,
     NonUnate,
 }
 
-/// One timing arc into an output pin, with its internal energy.
+/// One timing arc into an output pin, with its internal energy. A pulse
+/// output's two arcs each hold one edge only.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Arc {
     pub related_pin: String,
     pub timing_type: TimingType,
     pub sense: Sense,
     pub when: Option<String>,
-    pub cell_rise: Table,
-    pub cell_fall: Table,
-    pub rise_transition: Table,
-    pub fall_transition: Table,
-    pub rise_energy: Table,
-    pub fall_energy: Table,
+    pub cell_rise: Option<Table>,
+    pub cell_fall: Option<Table>,
+    pub rise_transition: Option<Table>,
+    pub fall_transition: Option<Table>,
+    pub rise_energy: Option<Table>,
+    pub fall_energy: Option<Table>,
+}
+
+/// The kind of a setup or hold group and the related pin's edge.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum ConstraintType {
+    SetupRising,
+    HoldRising,
+    SetupFalling,
+    HoldFalling,
+}
+
+/// A setup or hold table in ns, indexed by the data pin's transition (rows)
+/// and the related pin's transition (columns), as the platform's libraries are.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintTable {
+    pub data_slews_ns: Vec<f64>,
+    pub clock_slews_ns: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// Setup or hold of a data pin, for its rising (`rise`) and falling (`fall`) edge.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Constraint {
+    pub related_pin: String,
+    pub timing_type: ConstraintType,
+    pub rise: ConstraintTable,
+    pub fall: ConstraintTable,
 }
 
 /// Internal energy of an input edge that moves no output, by input transition,
@@ -76,6 +105,10 @@ pub struct InputPin {
     pub fall_capacitance: f64,
     pub max_transition: f64,
     pub energy: Vec<PinEnergy>,
+    pub constraints: Vec<Constraint>,
+    /// Least high and low widths of a clock or enable pin, in ns
+    pub min_pulse_width_high: Option<f64>,
+    pub min_pulse_width_low: Option<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -100,8 +133,6 @@ pub struct Cell {
     pub inputs: Vec<InputPin>,
     pub outputs: Vec<OutputPin>,
     pub leakage: Vec<Leakage>,
-    /// Width of a pulse cell's output pulse at 50 %, sharp clock and least load.
-    pub pulse_width_ns: Option<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq)]

@@ -12,8 +12,8 @@ pub enum Expect {
     Quiet,
     /// The output moves through one edge of arc `arc`.
     Arc(usize),
-    /// The output rises and falls again.
-    Pulse,
+    /// The output rises and falls again, the two edges of arc `arc`.
+    Pulse(usize),
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -111,8 +111,8 @@ impl Plan {
                 (
                     vec![c],
                     output,
-                    vec![],
-                    vec![(c, true, Pulse, false), (c, false, Quiet, false), (c, true, Pulse, true), (c, false, Quiet, true)],
+                    vec![ArcPlan { related: clock.clone(), edge_triggered: false }],
+                    vec![(c, true, Pulse(0), false), (c, false, Quiet, false), (c, true, Pulse(0), true), (c, false, Quiet, true)],
                 )
             }
             Kind::Buffer { input, output } => {

@@ -17,8 +17,21 @@ struct SetupFile {
     lef: String,
     typical: String,
     verilog: Point,
-    grid: BTreeMap<String, Grid>,
+    constraint: ConstraintSetup,
+    slew_index_ns: Vec<f64>,
+    max_transition: String,
+    grid: BTreeMap<String, GridEntry>,
     cell: Vec<CellEntry>,
+}
+
+/// A grid as the set-up gives it: the count of input transitions, taken from
+/// the slew index up to the cell's clock max_transition, and the loads.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct GridEntry {
+    slews: usize,
+    loads_pf: Vec<f64>,
+    settle_ns: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -26,6 +39,23 @@ struct SetupFile {
 pub struct Point {
     pub slew_ns: f64,
     pub load_pf: f64,
+}
+
+/// Setup, hold and least pulse width searches.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintSetup {
+    /// Clock period of every trial; a trial is a reset cycle and a test cycle.
+    pub period_ns: f64,
+    /// Data offsets of the coarse sweep, the least and the greatest.
+    pub offsets_ns: [f64; 2],
+    /// Load on the output while a constraint is searched.
+    pub load_pf: f64,
+    /// Greatest time step of a search's transient.
+    pub max_step_ps: f64,
+    /// Clock transition of the pulse width search, and its narrowest width.
+    pub width_slew_ns: f64,
+    pub narrowest_ns: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -50,6 +80,7 @@ struct CellEntry {
     grid: Option<String>,
     netlist: Option<String>,
     lef: Option<String>,
+    max_transition_ns: Option<f64>,
 }
 
 #[derive(Clone, Debug)]
@@ -67,8 +98,10 @@ pub struct Setup {
     pub models: PathBuf,
     pub typical: String,
     pub verilog: Point,
+    pub constraint: ConstraintSetup,
     pub corners: Vec<Corner>,
-    grids: BTreeMap<String, Grid>,
+    /// Each cell's grids, by cell and grid name
+    grids: BTreeMap<(String, String), Grid>,
     cells: Vec<CellSetup>,
 }
 
@@ -115,15 +148,61 @@ fn check_grid(name: &str, grid: &Grid) -> Result<(), String> {
     Ok(())
 }
 
+/// The relaxed trial puts the data edge a quarter period from the test edge,
+/// so every offset of the sweep must lie closer than that.
+fn check_constraint(constraint: ConstraintSetup) -> Result<ConstraintSetup, String> {
+    let [least, greatest] = constraint.offsets_ns;
+    let quarter = constraint.period_ns / 4.0;
+    if !(least < greatest && least > -quarter && greatest < quarter) {
+        return Err(format!(
+            "[constraint]: offsets_ns {least} to {greatest} must rise and lie within a quarter of period_ns {}",
+            constraint.period_ns
+        ));
+    }
+    if !(constraint.load_pf >= 0.0 && constraint.max_step_ps >= 5.0 && constraint.width_slew_ns > 0.0 && constraint.narrowest_ns > constraint.width_slew_ns / 0.6) {
+        return Err("[constraint]: load_pf must not be below 0, max_step_ps not below 5, and narrowest_ns must exceed the full ramp of width_slew_ns".into());
+    }
+    Ok(constraint)
+}
+
+/// `count` points of `index` from its first up to `top`, spread evenly by
+/// position, with `keep` among them where it lies below `top`.
+pub fn pick(index: &[f64], top: f64, count: usize, keep: f64) -> Result<Vec<f64>, String> {
+    let last = index.iter().position(|&point| point == top).ok_or(format!("{top} ns is not a point of the slew index"))?;
+    if count == 0 || count > last + 1 {
+        return Err(format!("{count} transitions asked of the {} index points up to {top} ns", last + 1));
+    }
+    let mut chosen: Vec<usize> =
+        (0..count).map(|step| if count == 1 { last } else { (step as f64 * last as f64 / (count - 1) as f64).round() as usize }).collect();
+    if let Some(wanted) = index[..=last].iter().position(|&point| point == keep) {
+        if !chosen.contains(&wanted) && count > 2 {
+            let nearest = (1..count - 1).min_by_key(|&slot| chosen[slot].abs_diff(wanted)).expect("an inner point");
+            chosen[nearest] = wanted;
+            chosen.sort();
+        }
+    }
+    chosen.dedup();
+    if chosen.len() != count {
+        return Err(format!("{count} distinct transitions cannot be picked up to {top} ns"));
+    }
+    Ok(chosen.into_iter().map(|slot| index[slot]).collect())
+}
+
+/// Each cell's clock or enable max_transition in ns, from the clock-slew bench's file.
+fn read_limits(path: &Path) -> Result<BTreeMap<String, BTreeMap<String, f64>>, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    toml::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
 impl Setup {
     pub fn read(path: &Path, root: &Path) -> Result<Setup, String> {
         let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
         let file: SetupFile = toml::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))?;
         let root = &root.canonicalize().map_err(|error| format!("{}: {error}", root.display()))?;
         let corners = read_corners(&root.join(expand(&file.corners, "")?))?;
-        for (name, grid) in &file.grid {
-            check_grid(name, grid)?;
-        }
+        let limits_path = root.join(expand(&file.max_transition, "")?);
+        let mut limits = None;
+        let mut grids = BTreeMap::new();
         let mut cells = Vec::new();
         for entry in file.cell {
             let pin = |value: &Option<String>, role: &str| -> Result<String, String> {
@@ -142,14 +221,40 @@ impl Setup {
             if !file.grid.contains_key(&format!("{grid}default")) {
                 return Err(format!("cell {}: no [grid.{grid}default]", entry.name));
             }
+
+            // The slew index ends at the clock pin's max_transition.
+            let top = match entry.max_transition_ns {
+                Some(top) => top,
+                None => {
+                    if limits.is_none() {
+                        limits = Some(read_limits(&limits_path)?);
+                    }
+                    let clock = kind.inputs()[0].to_string();
+                    *limits
+                        .as_ref()
+                        .and_then(|limits| limits.get(&entry.name))
+                        .and_then(|pins| pins.get(&clock))
+                        .ok_or(format!("cell {}: {} gives no max_transition of {clock}", entry.name, limits_path.display()))?
+                }
+            };
+            let names: Vec<String> =
+                std::iter::once("default").chain(corners.iter().map(|corner| corner.name.as_str())).map(|name| format!("{grid}{name}")).collect();
+            for (name, given) in file.grid.iter().filter(|(name, _)| names.contains(name)) {
+                let slews_ns = pick(&file.slew_index_ns, top, given.slews, file.verilog.slew_ns)
+                    .map_err(|error| format!("cell {}, grid {name}: {error}", entry.name))?;
+                let built = Grid { slews_ns, loads_pf: given.loads_pf.clone(), settle_ns: given.settle_ns };
+                check_grid(name, &built)?;
+                grids.insert((entry.name.clone(), name.clone()), built);
+            }
             cells.push(CellSetup { name: entry.name, kind, grid, netlist, lef });
         }
         Ok(Setup {
             models: expand(&file.models, "")?,
             typical: file.typical,
             verilog: file.verilog,
+            constraint: check_constraint(file.constraint)?,
             corners,
-            grids: file.grid,
+            grids,
             cells,
         })
     }
@@ -163,9 +268,9 @@ impl Setup {
     }
 
     pub fn grid(&self, cell: &CellSetup, corner: &str) -> Result<&Grid, String> {
-        let own = format!("{}{corner}", cell.grid);
-        let default = format!("{}default", cell.grid);
-        self.grids.get(&own).or(self.grids.get(&default)).ok_or(format!("cell {}: no [grid.{default}]", cell.name))
+        let own = (cell.name.clone(), format!("{}{corner}", cell.grid));
+        let default = (cell.name.clone(), format!("{}default", cell.grid));
+        self.grids.get(&own).or(self.grids.get(&default)).ok_or(format!("cell {}: no [grid.{}default]", cell.name, cell.grid))
     }
 }
 

@@ -1,8 +1,8 @@
-//! Verilog view of one cell, with the specify delays of its Liberty at one
-//! input transition and load.
+//! Verilog view of one cell, with the specify delays and limits of its
+//! Liberty at one input transition and load.
 
 use super::liberty::{number, timing_type};
-use super::model::{Arc, Cell, Kind, Table, TimingType};
+use super::model::{Arc, Cell, ConstraintTable, ConstraintType, Kind, Sense, Table, TimingType};
 
 struct Point<'a> {
     cell: &'a Cell,
@@ -27,6 +27,23 @@ impl Point<'_> {
         }
     }
 
+    /// The one combinational arc of `from` into the output with this sense.
+    fn sensed(&self, from: &str, sense: Sense) -> Result<&Arc, String> {
+        let arcs: Vec<&Arc> = self.cell.outputs[0]
+            .arcs
+            .iter()
+            .filter(|arc| arc.related_pin == from && arc.timing_type == TimingType::Combinational && arc.sense == sense)
+            .collect();
+        match arcs[..] {
+            [arc] => Ok(arc),
+            _ => Err(self.error(format!("{} {sense:?} arcs from {from}, not one", arcs.len()))),
+        }
+    }
+
+    fn table<'t>(&self, table: &'t Option<Table>, name: &str, from: &str) -> Result<&'t Table, String> {
+        table.as_ref().ok_or_else(|| self.error(format!("the arc from {from} has no {name}")))
+    }
+
     fn entry(&self, table: &Table, name: &str, from: &str) -> Result<String, String> {
         let row = table.slews_ns.iter().position(|slew| *slew == self.slew_ns);
         let column = table.loads_pf.iter().position(|load| *load == self.load_pf);
@@ -44,9 +61,60 @@ impl Point<'_> {
 
     /// `(rise, fall)` of one arc at the point.
     fn delays(&self, arc: &Arc) -> Result<String, String> {
-        let rise = self.entry(&arc.cell_rise, "cell_rise", &arc.related_pin)?;
-        let fall = self.entry(&arc.cell_fall, "cell_fall", &arc.related_pin)?;
+        let from = &arc.related_pin;
+        let rise = self.entry(self.table(&arc.cell_rise, "cell_rise", from)?, "cell_rise", from)?;
+        let fall = self.entry(self.table(&arc.cell_fall, "cell_fall", from)?, "cell_fall", from)?;
         Ok(format!("({rise}, {fall})"))
+    }
+
+    /// A setup or hold entry with both the data and the related transition at the point.
+    fn limit(&self, table: &ConstraintTable, name: &str) -> Result<String, String> {
+        let row = table.data_slews_ns.iter().position(|slew| *slew == self.slew_ns);
+        let column = table.clock_slews_ns.iter().position(|slew| *slew == self.slew_ns);
+        let (Some(row), Some(column)) = (row, column) else {
+            return Err(self.error(format!("{name} has no entry at {} ns, which must be a point of both its indexes", self.slew_ns)));
+        };
+        let value = table.values.get(row).and_then(|values| values.get(column)).copied();
+        value.and_then(number).ok_or_else(|| self.error(format!("{name} has no finite entry in row {}, column {}", row + 1, column + 1)))
+    }
+
+    /// `$setuphold` of the data pin against the related edge, one line for each data edge.
+    fn setuphold(&self, data: &str, related: &str, setup: ConstraintType, hold: ConstraintType) -> Result<Vec<String>, String> {
+        let pin = self.cell.inputs.iter().find(|pin| pin.name == data).ok_or_else(|| self.error(format!("no input {data}")))?;
+        let find = |kind: ConstraintType| {
+            let found: Vec<_> = pin.constraints.iter().filter(|group| group.timing_type == kind && group.related_pin == related).collect();
+            match found[..] {
+                [group] => Ok(group),
+                _ => Err(self.error(format!("{} {kind:?} groups of {data} to {related}, not one", found.len()))),
+            }
+        };
+        let (setup, hold) = (find(setup)?, find(hold)?);
+        let edge = if matches!(setup.timing_type, ConstraintType::SetupRising) { "posedge" } else { "negedge" };
+        let mut lines = Vec::new();
+        for (data_edge, setup_table, hold_table, name) in
+            [("posedge", &setup.rise, &hold.rise, "rise_constraint"), ("negedge", &setup.fall, &hold.fall, "fall_constraint")]
+        {
+            let setup_value = self.limit(setup_table, &format!("setup {name} of {data}"))?;
+            let hold_value = self.limit(hold_table, &format!("hold {name} of {data}"))?;
+            lines.push(format!("$setuphold({edge} {related}, {data_edge} {data}, {setup_value}, {hold_value});"));
+        }
+        Ok(lines)
+    }
+
+    /// `$width` of each level of the pin that has a least width.
+    fn widths(&self, name: &str) -> Result<Vec<String>, String> {
+        let pin = self.cell.inputs.iter().find(|pin| pin.name == name).ok_or_else(|| self.error(format!("no input {name}")))?;
+        let mut lines = Vec::new();
+        for (edge, width) in [("posedge", pin.min_pulse_width_high), ("negedge", pin.min_pulse_width_low)] {
+            if let Some(width) = width {
+                let width = number(width).filter(|_| width > 0.0).ok_or_else(|| self.error(format!("{name} least width {width} ns")))?;
+                lines.push(format!("$width({edge} {name}, {width});"));
+            }
+        }
+        if lines.is_empty() {
+            return Err(self.error(format!("{name} has no least pulse width")));
+        }
+        Ok(lines)
     }
 }
 
@@ -60,7 +128,9 @@ pub fn write(cell: &Cell, source: &str, slew_ns: f64, load_pf: f64) -> Result<St
         Kind::Flop { clock, data, output } => {
             let arc = point.arc(output, clock, TimingType::RisingEdge)?;
             let behaviour = format!("    always @(posedge {clock})\n        {output} <= {data};\n");
-            let paths = vec![format!("(posedge {clock} => ({output} +: {data})) = {};", point.delays(arc)?)];
+            let mut paths = vec![format!("(posedge {clock} => ({output} +: {data})) = {};", point.delays(arc)?)];
+            paths.extend(point.setuphold(data, clock, ConstraintType::SetupRising, ConstraintType::HoldRising)?);
+            paths.extend(point.widths(clock)?);
             (behaviour, paths)
         }
         Kind::Latch { enable, data, output } => {
@@ -68,10 +138,12 @@ pub fn write(cell: &Cell, source: &str, slew_ns: f64, load_pf: f64) -> Result<St
             let opening = point.arc(output, enable, TimingType::RisingEdge)?;
             let behaviour =
                 format!("    always @({enable} or {data})\n        if ({enable})\n            {output} <= {data};\n");
-            let paths = vec![
+            let mut paths = vec![
                 format!("({data} => {output}) = {};", point.delays(transparent)?),
                 format!("(posedge {enable} => ({output} +: {data})) = {};", point.delays(opening)?),
             ];
+            paths.extend(point.setuphold(data, enable, ConstraintType::SetupFalling, ConstraintType::HoldFalling)?);
+            paths.extend(point.widths(enable)?);
             (behaviour, paths)
         }
         Kind::Buffer { input, output } => {
@@ -81,26 +153,28 @@ pub fn write(cell: &Cell, source: &str, slew_ns: f64, load_pf: f64) -> Result<St
             (behaviour, paths)
         }
         Kind::Pulse { clock, output } => {
-            let width = cell.pulse_width_ns.ok_or_else(|| point.error("no pulse width".into()))?;
-            let width =
-                number(width).filter(|_| width > 0.0).ok_or_else(|| point.error(format!("pulse width {width} ns")))?;
+            // The pulse is two delays from the one clock edge, so it is modelled
+            // in the behaviour, and specify holds the clock's widths only.
+            let rising = point.sensed(clock, Sense::PositiveUnate)?;
+            let falling = point.sensed(clock, Sense::NegativeUnate)?;
+            let rise = point.entry(point.table(&rising.cell_rise, "cell_rise", clock)?, "cell_rise", clock)?;
+            let fall = point.entry(point.table(&falling.cell_fall, "cell_fall", clock)?, "cell_fall", clock)?;
+            if fall.parse::<f64>().ok() <= rise.parse::<f64>().ok() {
+                return Err(point.error(format!("{output} falls at {fall} ns, not after it rises at {rise} ns")));
+            }
             let behaviour = format!(
-                "    initial\n        {output} = 1'b0;\n\n    always @(posedge {clock}) begin\n        {output} <= 1'b1;\n        {output} <= #{width} 1'b0;\n    end\n"
+                "    initial\n        {output} = 1'b0;\n\n    always @(posedge {clock}) begin\n        {output} <= #{rise} 1'b1;\n        {output} <= #{fall} 1'b0;\n    end\n"
             );
-            (behaviour, Vec::new())
+            (behaviour, point.widths(clock)?)
         }
     };
 
     let printed = |value: f64| number(value).ok_or_else(|| point.error(format!("point {value}")));
-    if paths.is_empty() {
-        text.push_str("// The pulse width is the one measured at 50 % with a sharp clock and the least load.\n");
-    } else {
-        text.push_str(&format!(
-            "// Specify delays are the Liberty's cell_rise and cell_fall at an input transition of {} ns and a load of {} pF.\n",
-            printed(slew_ns)?,
-            printed(load_pf)?
-        ));
-    }
+    text.push_str(&format!(
+        "// Delays and limits are the Liberty's tables at an input transition of {} ns and a load of {} pF.\n",
+        printed(slew_ns)?,
+        printed(load_pf)?
+    ));
     text.push_str("`timescale 1ns/1ps\n\n");
 
     // Ports
@@ -179,11 +253,7 @@ mod tests {
                 "{name}"
             );
             let point = lines.next().unwrap();
-            if name == "ab_pgen_1" {
-                assert!(point.contains("pulse width"), "{point}");
-            } else {
-                assert!(point.contains("0.100000 ns") && point.contains("0.0200000 pF"), "{point}");
-            }
+            assert!(point.contains("0.100000 ns") && point.contains("0.0200000 pF"), "{name}: {point}");
             assert_eq!(lines.next().unwrap(), "`timescale 1ns/1ps");
         }
     }
@@ -210,6 +280,9 @@ mod tests {
         cell.outputs[0].name = "QL".into();
         cell.outputs[0].arcs[0].related_pin = "DIN".into();
         cell.outputs[0].arcs[1].related_pin = "EN".into();
+        for constraint in &mut cell.inputs[0].constraints {
+            constraint.related_pin = "EN".into();
+        }
         let text = write(&cell, SOURCE, SLEWS[0], LOADS[0]).unwrap();
         assert!(text.contains("module ab_dlxtp_p_1 (DIN, EN, QL);"), "{text}");
         assert!(text.contains("always @(EN or DIN)\n        if (EN)\n            QL <= DIN;"), "{text}");
@@ -247,11 +320,11 @@ mod tests {
     #[test]
     fn ragged_or_missing_entry_is_refused() {
         let mut cell = library().cells[0].clone();
-        cell.outputs[0].arcs[0].cell_fall.values[1].truncate(2);
+        cell.outputs[0].arcs[0].cell_fall.as_mut().unwrap().values[1].truncate(2);
         refused(write(&cell, SOURCE, SLEWS[1], LOADS[2]), &["ab_dfxtp_tspc_1", "cell_fall"]);
 
         let mut cell = library().cells[0].clone();
-        cell.outputs[0].arcs[0].cell_rise.values[1][2] = f64::NAN;
+        cell.outputs[0].arcs[0].cell_rise.as_mut().unwrap().values[1][2] = f64::NAN;
         refused(write(&cell, SOURCE, SLEWS[1], LOADS[2]), &["ab_dfxtp_tspc_1", "cell_rise"]);
     }
 
@@ -268,17 +341,54 @@ mod tests {
     }
 
     #[test]
-    fn pulse_needs_a_positive_width() {
-        let mut cell = library().cells[2].clone();
+    fn pulse_takes_its_edges_from_its_two_arcs() {
+        let cell = library().cells[2].clone();
         let text = write(&cell, SOURCE, SLEWS[1], LOADS[2]).unwrap();
-        assert!(text.contains("P <= #0.145000 1'b0;") && !text.contains("specify"), "{text}");
+        let rise = cell.outputs[0].arcs[0].cell_rise.as_ref().unwrap().values[1][2];
+        let fall = cell.outputs[0].arcs[1].cell_fall.as_ref().unwrap().values[1][2];
+        assert!(text.contains(&format!("P <= #{} 1'b1;", number(rise).unwrap())), "{text}");
+        assert!(text.contains(&format!("P <= #{} 1'b0;", number(fall).unwrap())), "{text}");
+        assert!(text.contains("$width(posedge CLK, 0.120000);") && text.contains("$width(negedge CLK, 0.110000);"), "{text}");
 
-        cell.pulse_width_ns = None;
-        refused(write(&cell, SOURCE, SLEWS[1], LOADS[2]), &["ab_pgen_1", "pulse width"]);
-        cell.pulse_width_ns = Some(0.0);
-        refused(write(&cell, SOURCE, SLEWS[1], LOADS[2]), &["ab_pgen_1", "pulse width"]);
-        cell.pulse_width_ns = Some(f64::NAN);
-        refused(write(&cell, SOURCE, SLEWS[1], LOADS[2]), &["ab_pgen_1", "pulse width"]);
+        let mut single = cell.clone();
+        single.outputs[0].arcs.remove(1);
+        refused(write(&single, SOURCE, SLEWS[1], LOADS[2]), &["ab_pgen_1", "NegativeUnate"]);
+
+        let mut early = cell.clone();
+        early.outputs[0].arcs[1].cell_fall.as_mut().unwrap().values[1][2] = rise;
+        refused(write(&early, SOURCE, SLEWS[1], LOADS[2]), &["ab_pgen_1", "not after it rises"]);
+
+        let mut unlimited = cell;
+        unlimited.inputs[0].min_pulse_width_high = None;
+        unlimited.inputs[0].min_pulse_width_low = None;
+        refused(write(&unlimited, SOURCE, SLEWS[1], LOADS[2]), &["ab_pgen_1", "least pulse width"]);
+    }
+
+    #[test]
+    fn setup_and_hold_are_the_liberty_entries_at_the_point() {
+        let library = library();
+        let flop = write(&library.cells[0], SOURCE, SLEWS[1], LOADS[2]).unwrap();
+        let data = &library.cells[0].inputs[1].constraints;
+        let entry = |group: usize, rise: bool| {
+            let table = if rise { &data[group].rise } else { &data[group].fall };
+            number(table.values[1][1]).unwrap()
+        };
+        let rising = format!("$setuphold(posedge CLK, posedge D, {}, {});", entry(0, true), entry(1, true));
+        let falling = format!("$setuphold(posedge CLK, negedge D, {}, {});", entry(0, false), entry(1, false));
+        assert!(flop.contains(&rising) && flop.contains(&falling), "{flop}");
+        assert_ne!(entry(0, true), entry(0, false));
+
+        let latch = write(&library.cells[1], SOURCE, SLEWS[1], LOADS[2]).unwrap();
+        assert!(latch.contains("$setuphold(negedge GATE, posedge D, "), "{latch}");
+        assert!(latch.contains("$width(posedge GATE, 0.120000);") && !latch.contains("$width(negedge GATE"), "{latch}");
+
+        let mut missing = library.cells[0].clone();
+        missing.inputs[1].constraints.remove(1);
+        refused(write(&missing, SOURCE, SLEWS[1], LOADS[2]), &["ab_dfxtp_tspc_1", "HoldRising"]);
+
+        let mut off = library.cells[0].clone();
+        off.inputs[1].constraints[0].rise.clock_slews_ns[1] = 0.11;
+        refused(write(&off, SOURCE, SLEWS[1], LOADS[2]), &["ab_dfxtp_tspc_1", "setup rise_constraint", "0.1 ns"]);
     }
 
     #[test]
@@ -287,8 +397,11 @@ mod tests {
         for (name, text) in views() {
             let file = scratch.path(&format!("{name}.v"));
             std::fs::write(&file, text).unwrap();
+            // Icarus parses timing checks and warns that it does not run them.
             let text = iverilog(&[file], &scratch.path(&format!("{name}.vvp")));
-            assert!(!text.to_lowercase().contains("warning"), "{name}:\n{text}");
+            let warnings: Vec<&str> =
+                text.lines().filter(|line| line.to_lowercase().contains("warning") && !line.contains("Timing checks are not supported")).collect();
+            assert!(warnings.is_empty(), "{name}:\n{text}");
         }
     }
 
@@ -310,8 +423,9 @@ mod tests {
     fn flop_and_pulse_keep_their_times_in_simulation() {
         let library = library();
         let arc = &library.cells[0].outputs[0].arcs[0];
-        let rise_ps = (arc.cell_rise.values[1][2] * 1000.0).round() as i64;
-        let fall_ps = (arc.cell_fall.values[1][2] * 1000.0).round() as i64;
+        let rise_ps = (arc.cell_rise.as_ref().unwrap().values[1][2] * 1000.0).round() as i64;
+        let fall_ps = (arc.cell_fall.as_ref().unwrap().values[1][2] * 1000.0).round() as i64;
+        let pulse_ps = (library.cells[2].outputs[0].arcs[1].cell_fall.as_ref().unwrap().values[1][2] * 1000.0).round() as i64;
 
         let scratch = Scratch::new("vvp");
         let mut files = Vec::new();
@@ -351,7 +465,7 @@ mod tests {
         let times: Vec<&str> = text.lines().filter(|line| !line.contains("$finish")).collect();
         assert_eq!(
             times,
-            ["pulse 145".to_string(), format!("rise {rise_ps}"), "pulse 145".to_string(), format!("fall {fall_ps}")]
+            [format!("rise {rise_ps}"), format!("pulse {pulse_ps}"), format!("fall {fall_ps}"), format!("pulse {pulse_ps}")]
         );
     }
 }
