@@ -2,10 +2,11 @@
 #   make         build every cell into build/
 #   make test    every unit and script test
 #   make verify  signoff's layout and logic checks, and the .mag re-export check
-#   make char    Liberty at tt_025 and ss_125 and Verilog of every cell into build/char/
+#   make char    Liberty at every corner and Verilog of every cell into build/char/
 #   make lib     refresh the committed Liberty and Verilog from build/char/
+#   make corners  make lib at all five corners, whatever CORNERS holds
 #   make char-reference  sky130_fd_sc_hs__dfxtp_1 characterised and compared with the platform's Liberty
-#   make char-bench  seconds of one core for one flop at one corner and for every cell at both corners
+#   make char-bench  seconds of one core for one flop at one corner and for every cell at every corner
 #   make compare ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 each beside sky130_fd_sc_hs__dfxtp_1, all extracted
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
 #   make chain   the chain block, placed and routed into build/chain/
@@ -24,12 +25,13 @@ CHAIN := $(BUILD)/chain
 CHAIN_NETLIST ?= block/chain/chain.v
 PINACCESS ?= $(BUILD)/pinaccess
 PINACCESS_LEF ?= $(BUILD)/lef
-CORNERS ?= tt_025 ss_125
-CHAR_JOBS ?= 4
+ALL_CORNERS := tt_025 ss_125 ss_m40 ff_m40 ff_125
+CORNERS ?= $(ALL_CORNERS)
+CHAR_JOBS ?= $(shell nproc)
 PLATFORM_LIB = $(PLATFORM)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 LIBRARY = python3 -c 'import sys, tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"][sys.argv[1]])'
 
-.PHONY: all cells lef char lib char-reference char-bench verify verify-mag extract signoff compare reference pair-sizing chain pinaccess block test clean
+.PHONY: all cells lef char lib corners char-reference char-bench verify verify-mag extract signoff compare reference pair-sizing chain pinaccess block test clean
 
 all: cells
 
@@ -43,10 +45,9 @@ cells: $(ABLAT)
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
 
-# every cell at every corner of CORNERS, from the netlists that signoff extract writes.
-# The cells that share a session share its time steps, so the count of sessions is
-# fixed here rather than taken from the machine, to write the same bytes everywhere.
-char: extract
+# every cell at every corner of CORNERS, from the netlists that signoff extract writes,
+# each slew index ending at the clock max_transition that the clock-slew bench sets
+char: extract clock-slew
 	rm -rf $(BUILD)/char
 	$(ABLAT) char $(shell $(LIBRARY) cells) --corner $(CORNERS) --jobs $(CHAR_JOBS) --out $(BUILD)/char
 
@@ -55,6 +56,9 @@ lib: char
 	mkdir -p lib verilog
 	cp $(BUILD)/char/lib/*.lib lib/
 	cp $(BUILD)/char/verilog/*.v verilog/
+
+corners:
+	$(MAKE) lib CORNERS="$(ALL_CORNERS)"
 
 char-reference: reference $(ABLAT)
 	rm -rf $(BUILD)/reference/char

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# Seconds of one core (user and system time of ablat char and its ngspice sessions)
-# for one flop at one corner and for the central cells at tt_025 and ss_125.
-# usage: scripts/char_bench.sh OUT JOBS CELL...   (JOBS sessions for the central cells, as make char runs them)
+# Seconds of one core (user and system time of ablat char and its ngspice processes)
+# for one flop at one corner and for the central cells at every corner.
+# usage: scripts/char_bench.sh OUT JOBS CELL...   (JOBS processes at once for the central cells)
 set -eu
 usage="usage: char_bench.sh OUT JOBS CELL..."
 out=${1:?$usage}
@@ -30,4 +30,4 @@ bench() {
 
 bench "ab_dfxtp_sft_1 tt_025" 1 ab_dfxtp_sft_1 --corner tt_025 --jobs 1
 bench "ab_dfxtp_sft_1 ss_m40" 1 ab_dfxtp_sft_1 --corner ss_m40 --jobs 1
-bench "central cells tt_025 ss_125" $((count * 2)) $cells --corner tt_025 ss_125 --jobs "$jobs"
+bench "central cells, five corners" $((count * 5)) $cells --corner tt_025 ss_125 ss_m40 ff_m40 ff_125 --jobs "$jobs"

@@ -153,8 +153,8 @@ pub fn write(cell: &Cell, source: &str, slew_ns: f64, load_pf: f64) -> Result<St
             (behaviour, paths)
         }
         Kind::Pulse { clock, output } => {
-            // The pulse is two delays from the one clock edge, so it is modelled
-            // in the behaviour, and specify holds the clock's widths only.
+            // Both edges of the pulse follow the clock's rise, so the path is
+            // edge-sensitive: a plain path would time the fall from the clock's fall.
             let rising = point.sensed(clock, Sense::PositiveUnate)?;
             let falling = point.sensed(clock, Sense::NegativeUnate)?;
             let rise = point.entry(point.table(&rising.cell_rise, "cell_rise", clock)?, "cell_rise", clock)?;
@@ -165,7 +165,9 @@ pub fn write(cell: &Cell, source: &str, slew_ns: f64, load_pf: f64) -> Result<St
             let behaviour = format!(
                 "    initial\n        {output} = 1'b0;\n\n    always @(posedge {clock}) begin\n        {output} <= #{rise} 1'b1;\n        {output} <= #{fall} 1'b0;\n    end\n"
             );
-            (behaviour, point.widths(clock)?)
+            let mut paths = vec![format!("(posedge {clock} => ({output} +: 1'b1)) = ({rise}, {fall});")];
+            paths.extend(point.widths(clock)?);
+            (behaviour, paths)
         }
     };
 
@@ -348,6 +350,8 @@ mod tests {
         let fall = cell.outputs[0].arcs[1].cell_fall.as_ref().unwrap().values[1][2];
         assert!(text.contains(&format!("P <= #{} 1'b1;", number(rise).unwrap())), "{text}");
         assert!(text.contains(&format!("P <= #{} 1'b0;", number(fall).unwrap())), "{text}");
+        let path = format!("(posedge CLK => (P +: 1'b1)) = ({}, {});", number(rise).unwrap(), number(fall).unwrap());
+        assert!(text.contains(&path), "{text}");
         assert!(text.contains("$width(posedge CLK, 0.120000);") && text.contains("$width(negedge CLK, 0.110000);"), "{text}");
 
         let mut single = cell.clone();
@@ -427,6 +431,8 @@ mod tests {
         let fall_ps = (arc.cell_fall.as_ref().unwrap().values[1][2] * 1000.0).round() as i64;
         let pulse_ps = (library.cells[2].outputs[0].arcs[1].cell_fall.as_ref().unwrap().values[1][2] * 1000.0).round() as i64;
 
+        // P's initial level reaches the port through the path's fall delay, as
+        // an edge from x before the first clock edge, which the bench leaves out.
         let scratch = Scratch::new("vvp");
         let mut files = Vec::new();
         for (name, text) in views() {
@@ -451,7 +457,7 @@ mod tests {
              end\n\
              always @(posedge Q) $display(\"rise %0d\", $time - edge_at);\n\
              always @(negedge Q) $display(\"fall %0d\", $time - edge_at);\n\
-             always @(negedge P) $display(\"pulse %0d\", $time - edge_at);\n\
+             always @(negedge P) if (edge_at > 0) $display(\"pulse %0d\", $time - edge_at);\n\
              endmodule\n",
         )
         .unwrap();
