@@ -8,6 +8,7 @@
 #   make char-bench  seconds of one core for one flop at one corner and for every cell at both corners
 #   make compare ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 each beside sky130_fd_sc_hs__dfxtp_1, all extracted
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
+#   make clock-slew  max_transition of every CLK and GATE pin from the clock-slew bench at five corners, into build/clock_slew/
 #   make chain   the chain block, placed and routed into build/chain/
 #   make pinaccess  every row cell in four orientations beside its neighbours, routed into build/pinaccess/
 #   make block   every block
@@ -29,7 +30,7 @@ CHAR_JOBS ?= 4
 PLATFORM_LIB = $(PLATFORM)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 LIBRARY = python3 -c 'import sys, tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"][sys.argv[1]])'
 
-.PHONY: all cells lef char lib char-reference char-bench verify verify-mag extract signoff compare reference pair-sizing chain pinaccess block test clean
+.PHONY: all cells lef char lib char-reference char-bench verify verify-mag extract signoff compare reference pair-sizing clock-slew chain pinaccess block test clean
 
 all: cells
 
@@ -97,6 +98,11 @@ compare: extract reference
 # five corners, a sharp and a 150 ps CLK edge; table in build/pair_sizing/table.md
 pair-sizing:
 	python3 scripts/pairbench.py run --out $(BUILD)/pair_sizing
+
+# every CLK transition of the index at the five corners, two ngspice runs at a time, with
+# max_transition.toml, report.md and a run folder for each corner in build/clock_slew
+clock-slew: extract
+	python3 scripts/clock_slew.py run --out $(BUILD)/clock_slew
 
 # the chain block, run in its own folder because OpenROAD and KLayout write to the working directory.
 # KLayout 0.30 ignores the keys that name the DEF layer suffixes in sky130hs.lyt, and would stream
