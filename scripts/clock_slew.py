@@ -495,9 +495,9 @@ def liberty_group(text, head, where):
     raise BenchError(f"{where}: unbalanced braces")
 
 
-def liberty_attribute(text, cell, pin, attribute):
-    where = f"{LIBERTY}, cell {cell}, pin {pin}"
-    body = liberty_group(text, rf'cell\s*\(\s*"?{cell}"?\s*\)', f"{LIBERTY}, cell {cell}")
+def liberty_attribute(text, path, cell, pin, attribute):
+    where = f"{path}, cell {cell}, pin {pin}"
+    body = liberty_group(text, rf'cell\s*\(\s*"?{cell}"?\s*\)', f"{path}, cell {cell}")
     body = liberty_group(body, rf'pin\s*\(\s*"?{pin}"?\s*\)', where)
     match = re.search(rf"^\s*{attribute}\s*:\s*({NUMBER})\s*;", body, re.MULTILINE)
     if not match:
@@ -505,20 +505,20 @@ def liberty_attribute(text, cell, pin, attribute):
     return float(match.group(1)) * 1e-12
 
 
-def check_loads(deck):
+def check_loads(deck, liberty=LIBERTY):
     """The deck's P load must follow the Liberty's max_capacitance of P and GATE capacitance of the latch."""
     match = re.search(r"^\.param\s+p_max_cap=(\S+)\s+gate_cap=(\S+)\s*$", deck, re.MULTILINE)
     if not match:
         raise BenchError(f"{SWEEP_DECK}: no .param p_max_cap and gate_cap line")
     try:
-        with open(os.path.join(ROOT, LIBERTY)) as liberty:
-            text = liberty.read()
+        with open(os.path.join(ROOT, liberty)) as library:
+            text = library.read()
     except OSError:
-        raise BenchError(f"{LIBERTY}: cannot read the Liberty")
-    for name, ours, theirs in (("p_max_cap", match.group(1), liberty_attribute(text, PGEN, "P", "max_capacitance")),
-                               ("gate_cap", match.group(2), liberty_attribute(text, LATCH, "GATE", "capacitance"))):
+        raise BenchError(f"{liberty}: cannot read the Liberty")
+    for name, ours, theirs in (("p_max_cap", match.group(1), liberty_attribute(text, liberty, PGEN, "P", "max_capacitance")),
+                               ("gate_cap", match.group(2), liberty_attribute(text, liberty, LATCH, "GATE", "capacitance"))):
         if abs(spice_value(ours) - theirs) > 1e-6 * theirs:
-            raise BenchError(f"{SWEEP_DECK}: {name} is {ours}, but {LIBERTY} gives {theirs / 1e-15:g} fF")
+            raise BenchError(f"{SWEEP_DECK}: {name} is {ours}, but {liberty} gives {theirs / 1e-15:g} fF")
 
 
 def read_deck(path):
@@ -552,31 +552,35 @@ def read_log(path):
     """Measures of an ngspice batch log; a failed measure reads as None."""
     values = {}
     seen = in_block = False
-    with open(path, errors="replace") as log:
-        for number, line in enumerate(log, 1):
-            line = line.strip()
-            if BLOCK_START.match(line):
-                seen = in_block = True
-                continue
-            if in_block and BLOCK_END.match(line):
-                in_block = False
-                continue
-            if not in_block:
-                if LOG_ERROR.search(line):
-                    raise BenchError(f"{path}:{number}: ngspice: {line}")
-                continue
-            if not line or LOG_FAILED_LINE.match(line):
-                continue
-            failed, measure = LOG_FAILED.match(line), LOG_MEASURE.match(line)
-            if failed:
-                name, value = failed.group(1), None
-            elif measure:
-                name, value = measure.group(1), float(measure.group(2))
-            else:
-                raise BenchError(f"{path}:{number}: unparsed line among the measures: {line}")
-            if name in values:
-                raise BenchError(f"{path}:{number}: {name} given twice")
-            values[name] = value
+    try:
+        with open(path, errors="replace") as log:
+            lines = log.read().splitlines()
+    except OSError:
+        raise BenchError(f"{path}: cannot read the log")
+    for number, line in enumerate(lines, 1):
+        line = line.strip()
+        if BLOCK_START.match(line):
+            seen = in_block = True
+            continue
+        if in_block and BLOCK_END.match(line):
+            in_block = False
+            continue
+        if not in_block:
+            if LOG_ERROR.search(line):
+                raise BenchError(f"{path}:{number}: ngspice: {line}")
+            continue
+        if not line or LOG_FAILED_LINE.match(line):
+            continue
+        failed, measure = LOG_FAILED.match(line), LOG_MEASURE.match(line)
+        if failed:
+            name, value = failed.group(1), None
+        elif measure:
+            name, value = measure.group(1), float(measure.group(2))
+        else:
+            raise BenchError(f"{path}:{number}: unparsed line among the measures: {line}")
+        if name in values:
+            raise BenchError(f"{path}:{number}: {name} given twice")
+        values[name] = value
     if not seen:
         raise BenchError(f"{path}: ngspice printed no measures")
     return values

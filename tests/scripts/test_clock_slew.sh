@@ -234,6 +234,46 @@ variant latch_inside
 set_figure latch_inside tt_025 latch latch_q1 1.6201
 expect_exit latch_inside 0 "" judge latch_inside
 
+# the deck's P load held to the Liberty
+check_loads() {
+    "$python" -c 'import sys
+sys.path.insert(0, "scripts")
+import clock_slew
+try:
+    clock_slew.check_loads(clock_slew.read_deck(clock_slew.SWEEP_DECK), sys.argv[1])
+except clock_slew.BenchError as error:
+    print(error)
+    sys.exit(1)
+print("the deck agrees with", sys.argv[1])' "$1"
+}
+expect_exit liberty_committed 0 "agrees" check_loads lib/ablat__tt_025C_1v80.lib
+expect_exit liberty_good 0 "agrees" check_loads "$cases/liberty/good.lib"
+expect_exit liberty_gate_cap 1 "gate_cap is 1.69213f, but .*gate_cap.lib gives 1.7 fF" check_loads "$cases/liberty/gate_cap.lib"
+expect_exit liberty_max_cap 1 "p_max_cap is 25.08f, but .*max_cap.lib gives 20.9 fF" check_loads "$cases/liberty/max_cap.lib"
+expect_exit liberty_no_pin 1 "cell ab_pgen_1, pin P: not found" check_loads "$cases/liberty/no_pin.lib"
+expect_exit liberty_no_capacitance 1 "cell ab_dlxtp_p_1, pin GATE: no capacitance" check_loads "$cases/liberty/no_capacitance.lib"
+expect_exit liberty_truncated 1 "cell ab_pgen_1: unbalanced braces" check_loads "$cases/liberty/truncated.lib"
+expect_exit liberty_missing 1 "cannot read the Liberty" check_loads "$cases/liberty/no_such.lib"
+
+# measures read from an ngspice log, a failed measure as "failed"
+read_log() {
+    "$python" -c 'import sys
+sys.path.insert(0, "scripts")
+import clock_slew
+try:
+    values = clock_slew.read_log(sys.argv[1])
+except clock_slew.BenchError as error:
+    print(error)
+    sys.exit(1)
+print(" ".join(f"{name}={value}" for name, value in values.items()))' "$1"
+}
+expect_exit log_good 0 "^w2=None r2=None w1=1.1e-09 r1=5.05e-09 r3=9.05e-09 pk=1.0 w3=-2.9e-09$" read_log "$cases/logs/good.txt"
+expect_exit log_error 1 "ngspice_error.txt:9: ngspice: Error: unknown subckt" read_log "$cases/logs/ngspice_error.txt"
+expect_exit log_no_measures 1 "no_measures.txt: ngspice printed no measures" read_log "$cases/logs/no_measures.txt"
+expect_exit log_unparsed 1 "unparsed.txt:35: unparsed line among the measures: r3 .* volts" read_log "$cases/logs/unparsed.txt"
+expect_exit log_twice 1 "twice.txt:35: r1 given twice" read_log "$cases/logs/twice.txt"
+expect_exit log_missing 1 "no_such.txt: cannot read the log" read_log "$cases/logs/no_such.txt"
+
 # corners, index and tools
 expect_exit unknown_corner 1 "corner nokit_025: not in signoff/ablat.limits.toml" \
     "$python" scripts/clock_slew.py judge --figures "$cases/base" --out "$work/unknown_corner" --corner nokit_025

@@ -57,6 +57,30 @@ The Verilog specify delays are the typical Liberty's cell_rise and cell_fall at 
 
 Setup, hold, minimum pulse width, the two CLK to P arcs of ab_pgen_1 and the max_transition of the clock pins are not characterised yet, and neither are ss_m40, ff_m40 and ff_125. Each has a row on the pending list.
 
+## Clock-slew bench
+
+A slow CLK edge narrows the pulse of ab_pgen_1 at the fast corners and lets a TSPC output glitch, so every CLK and GATE pin takes its max_transition from the clock-slew bench, `make clock-slew` (scripts/clock_slew.py). It runs benches/clock_slew_sweep.sp once at each of the five corners on the extracted netlists, two runs at a time. One instance of each flop and of ab_pgen_1 driving ab_dlxtp_p_1 is taken through every CLK transition of the platform's index, 0.01 ns to 1.5 ns, in turn, four cycles each with D relaxed. CLK is a straight ramp whose 20 % to 80 % time is the transition, as in the characteriser. The P net carries one latch's GATE and a capacitor of 23.39 fF, so that its load is P's max_capacitance of 0.02508 pF with the latch's GATE capacitance of 1.69213 fF from the typical Liberty. The bench refuses to run when the Liberty gives other figures than the deck.
+
+| Cell | A transition passes at a corner when |
+|---|---|
+| ab_dfxtp_tspc_1, ab_dfxtp_sft_1 | Q is within 10 % of its rail after the capture of a 1 and of a 0, and moves by at most 10 % of VDD for a whole cycle while D and Q are both 1, and again while both are 0 |
+| ab_pgen_1 | P at GATE peaks at 90 % of VDD or more after both capturing edges, and the latch captures a 1 and a 0 |
+
+Q is unloaded, which gives the largest glitch. A pin's max_transition is the greatest index point at which it and every smaller point pass at all five corners. GATE of ab_dlxtp_p_1 takes the index point at or above the slowest P edge (20 % to 80 %, rising or falling) that the pair gave at any corner with CLK up to ab_pgen_1's max_transition. benches/clock_slew_latch.sp then runs the latch alone at each corner with a GATE pulse of that transition whose width at 50 % is the pair's least width at that corner, and the latch must capture a 1 and a 0. A pin with no passing point is an error and gets no value. A latch that fails its check is a miss, and so is a corner whose pulse cannot be drawn because its ramps are longer than its width. Errors and misses make `make clock-slew` exit with 1. The results go to build/clock_slew/max_transition.toml, which tech/max_transition.toml copies, and build/clock_slew/report.md gives the figures of every cell, corner and transition.
+
+The run of `make clock-slew` on 2026-12-20 at commit 2a36887 gave:
+
+| Cell | Pin | max_transition | Bound by |
+|---|---|---|---|
+| ab_dfxtp_tspc_1 | CLK | 1.5 ns | the end of the index, with a largest glitch of 5.15 % of VDD at ff_125 and 0.01 ns |
+| ab_dfxtp_sft_1 | CLK | 0.44449 ns | 0.6667 ns at ff_125, where Q stays at 0.02 % of VDD after the capture of a 1 |
+| ab_pgen_1 | CLK | none | 0.01 ns at ff_m40, where P peaks at 89.95 % of VDD |
+| ab_dlxtp_p_1 | GATE | none | ab_pgen_1's CLK, which has none |
+
+At P's max_capacitance the pulse misses the 90 % peak at ff_m40 at every transition up to 0.44449 ns (89.17 % to 89.95 %) and at ff_125 from 0.05855 ns on (87.86 % to 89.84 %). The least peaks at tt_025, ss_125 and ss_m40 are 95.02 %, 96.97 % and 100.38 %. The sharpest edge misses by 0.05 % of VDD. Scratch runs of the same schedule at ff_m40, whose results are not kept, gave 89.96 % with the time step limited to 5 ps instead of 50 ps, and 89.97 % with phases of 4 ns instead of 1.5 ns. The latch in the pair captures both values at every point. In a scratch run with P loaded to 0.0209 pF, the load below the last of its grid, both fast corners peaked at 93.16 % or more at every transition (results not kept). ab_dfxtp_sft_1 captures nothing but 0 from 0.6667 ns on at ff_125 and passes everywhere else.
+
+The sweep took 71 s of wall time on two cores of this machine (`taskset -c 0,1 make clock-slew`, 118 s of one core), 73 s with the build and extraction. No latch run was made, because ab_pgen_1 has no max_transition. The latch deck has been run by hand only (`python3 scripts/clock_slew.py latch`), and each run takes about 7 s of one core. Setting up the kit's models grows faster than the number of devices in a run, so 13 copies of every cell in one transient spent 40 s before the transient began, and the deck runs the transitions one after the other on one copy instead.
+
 ## Checks of the measures
 
 tests/scripts/test_char.sh runs `ablat char` on a buffer made of two ideal switches and fixed capacitors, whose figures can be worked out by hand. Y charges through 1 kohm and discharges through 2 kohm into 10 fF inside the cell and 20.9 fF of load, so the delay is ln 2 times RC and the transition ln 4 times RC. The supply delivers (10 fF + 20.9 fF) V^2 as Y rises, of which 10 fF V^2 is internal, and nothing as Y falls. A swapped edge or a factor of two would fail each line.
