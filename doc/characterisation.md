@@ -77,7 +77,7 @@ The run of `make clock-slew` on 2026-12-20 at commit 2a36887 gave:
 | ab_pgen_1 | CLK | none | 0.01 ns at ff_m40, where P peaks at 89.95 % of VDD |
 | ab_dlxtp_p_1 | GATE | none | ab_pgen_1's CLK, which has none |
 
-At P's max_capacitance the pulse misses the 90 % peak at ff_m40 at every transition up to 0.44449 ns (89.17 % to 89.95 %) and at ff_125 from 0.05855 ns on (87.86 % to 89.84 %). The least peaks at tt_025, ss_125 and ss_m40 are 95.02 %, 96.97 % and 100.38 %. The sharpest edge misses by 0.05 % of VDD. Scratch runs of the same schedule at ff_m40, whose results are not kept, gave 89.96 % with the time step limited to 5 ps instead of 50 ps, and 89.97 % with phases of 4 ns instead of 1.5 ns. The latch in the pair captures both values at every point. In a scratch run with P loaded to 0.0209 pF, the load below the last of its grid, both fast corners peaked at 93.16 % or more at every transition (results not kept). ab_dfxtp_sft_1 captures nothing but 0 from 0.6667 ns on at ff_125 and passes everywhere else.
+At P's max_capacitance the pulse misses the 90 % peak at ff_m40 at every transition up to 0.44449 ns (89.17 % to 89.95 %) and at ff_125 from 0.05855 ns on (87.86 % to 89.84 %). The least peaks at tt_025, ss_125 and ss_m40 are 95.02 %, 96.97 % and 100.38 %. The sharpest edge misses by 0.05 % of VDD. Scratch runs of the same schedule at ff_m40, whose results are not kept, gave 89.96 % with the time step limited to 5 ps instead of 50 ps, and 89.97 % with phases of 4 ns instead of 1.5 ns. At ff_125 the same 4 ns phases raised the peaks at 0.01 ns by up to 0.26 % of VDD, so the edge of the passing range there depends on how long CLK stays low, and the bench's 1.5 ns is the harder case. The latch in the pair captures both values at every point. In a scratch run with P loaded to 0.0209 pF, the load below the last of its grid, both fast corners peaked at 93.16 % or more at every transition (results not kept). ab_dfxtp_sft_1 captures nothing but 0 from 0.6667 ns on at ff_125 and passes everywhere else.
 
 The sweep took 71 s of wall time on two cores of this machine (`taskset -c 0,1 make clock-slew`, 118 s of one core), 73 s with the build and extraction. No latch run was made, because ab_pgen_1 has no max_transition. The latch deck has been run by hand only (`python3 scripts/clock_slew.py latch`), and each run takes about 7 s of one core. Setting up the kit's models grows faster than the number of devices in a run, so 13 copies of every cell in one transient spent 40 s before the transient began, and the deck runs the transitions one after the other on one copy instead.
 
