@@ -177,16 +177,25 @@ expect_exit wrong_supply 1 "supply 1.6 V, but tt_025 has 1.8 V" judge wrong_supp
 # GATE: the index point at or above the slowest P edge
 variant gate_at_point
 set_figure gate_at_point tt_025 sweep pair_s10_rise1 5.855e-11
+set_figure gate_at_point tt_025 latch latch_gate_rise 5.855e-11
+set_figure gate_at_point tt_025 latch latch_gate_fall 5.855e-11
 expect_exit gate_at_point 0 "" judge gate_at_point
 expect_limit gate_at_point ab_dlxtp_p_1 GATE 0.05855
 variant gate_above_point
 set_figure gate_above_point tt_025 sweep pair_s10_rise1 5.856e-11
-set_figure gate_above_point tt_025 latch latch_gate_rise 8.782e-11
-set_figure gate_above_point tt_025 latch latch_gate_fall 8.782e-11
-expect_exit gate_above_point 1 "miss: ab_dlxtp_p_1 GATE at ff_125: a GATE pulse of 0.08782 ns cannot be 107.0 ps wide at 50 %, because each of its ramps takes 146.4 ps" judge gate_above_point
+set_figure gate_above_point tt_025 latch latch_gate_rise 5.856e-11
+set_figure gate_above_point tt_025 latch latch_gate_fall 5.856e-11
+expect_exit gate_above_point 0 "ab_dlxtp_p_1 GATE = 0.08782 ns" judge gate_above_point
 expect_limit gate_above_point ab_dlxtp_p_1 GATE 0.08782
+# a corner whose own slowest P edge is too slow for its least width
+variant gate_too_slow
+set_figure gate_too_slow ff_125 sweep pair_s10_rise1 7e-11
+expect_exit gate_too_slow 0 "not run: ab_dlxtp_p_1 GATE at ff_125: a GATE pulse of 0.07 ns cannot be 107.0 ps wide at 50 %, because each of its ramps takes 116.7 ps" judge gate_too_slow
+expect_limit gate_too_slow ab_dlxtp_p_1 GATE 0.08782
 variant gate_ff_fall
 set_figure gate_ff_fall ff_125 sweep pair_s10_fall3 5.6e-11
+set_figure gate_ff_fall ff_125 latch latch_gate_rise 5.6e-11
+set_figure gate_ff_fall ff_125 latch latch_gate_fall 5.6e-11
 expect_exit gate_ff_fall 0 "GATE = 0.05855 ns: .* fall after edge 3 at ff_125 .* 56.0 ps" judge gate_ff_fall
 variant gate_beyond_index
 set_figure gate_beyond_index tt_025 sweep pair_s10_rise1 1.6e-9
@@ -196,9 +205,7 @@ expect_limit gate_beyond_index ab_dlxtp_p_1 GATE none
 # only the pair's points within ab_pgen_1's limit give the GATE pulse
 variant gate_within_limit
 set_figure gate_within_limit ff_125 sweep pair_s296_rise1 9e-11
-set_figure gate_within_limit tt_025 latch latch_gate_rise 1.3172e-10
-set_figure gate_within_limit tt_025 latch latch_gate_fall 1.3172e-10
-expect_exit gate_within_limit 1 "miss: ab_dlxtp_p_1 GATE at tt_025: a GATE pulse of 0.13172 ns cannot be 160.0 ps wide" judge gate_within_limit
+expect_exit gate_within_limit 0 "not run: ab_dlxtp_p_1 GATE at ff_125: a GATE pulse of 0.09 ns cannot be 107.0 ps wide" judge gate_within_limit
 expect_limit gate_within_limit ab_dlxtp_p_1 GATE 0.13172
 variant gate_beyond_limit
 set_figure gate_beyond_limit ff_125 sweep pair_s59_peak3 1.7549
@@ -219,11 +226,11 @@ expect_no_outputs width_mismatch
 
 # the GATE source of the latch deck against the pulse asked for, 0.1 ps either way
 variant stimulus_within
-set_figure stimulus_within ff_125 latch latch_gate_fall 5.8641e-11
+set_figure stimulus_within ff_125 latch latch_gate_fall 4.5091e-11
 expect_exit stimulus_within 0 "" judge stimulus_within
 variant stimulus_past
-set_figure stimulus_past ff_125 latch latch_gate_fall 5.8661e-11
-expect_exit stimulus_past 1 "latch_gate_fall is 58.66 ps, but the pulse asked for 58.55 ps" judge stimulus_past
+set_figure stimulus_past ff_125 latch latch_gate_fall 4.5111e-11
+expect_exit stimulus_past 1 "latch_gate_fall is 45.11 ps, but the pulse asked for 45.00 ps" judge stimulus_past
 
 # the latch alone
 variant latch_miss
@@ -249,7 +256,7 @@ print("the deck agrees with", sys.argv[1])' "$1"
 expect_exit liberty_committed 0 "agrees" check_loads lib/ablat__tt_025C_1v80.lib
 expect_exit liberty_good 0 "agrees" check_loads "$cases/liberty/good.lib"
 expect_exit liberty_gate_cap 1 "gate_cap is 1.69213f, but .*gate_cap.lib gives 1.7 fF" check_loads "$cases/liberty/gate_cap.lib"
-expect_exit liberty_max_cap 1 "p_max_cap is 25.08f, but .*max_cap.lib gives 20.9 fF" check_loads "$cases/liberty/max_cap.lib"
+expect_exit liberty_max_cap 1 "p_max_cap is 20.9f, but .*max_cap.lib gives 25.08 fF" check_loads "$cases/liberty/max_cap.lib"
 expect_exit liberty_no_pin 1 "cell ab_pgen_1, pin P: not found" check_loads "$cases/liberty/no_pin.lib"
 expect_exit liberty_no_capacitance 1 "cell ab_dlxtp_p_1, pin GATE: no capacitance" check_loads "$cases/liberty/no_capacitance.lib"
 expect_exit liberty_truncated 1 "cell ab_pgen_1: unbalanced braces" check_loads "$cases/liberty/truncated.lib"

@@ -385,6 +385,13 @@ impl Bench<'_> {
         Ok(chosen)
     }
 
+    /// The set-up's period, or a longer one where the search's edges need it:
+    /// the edges of a trial lie a quarter period apart or more.
+    fn plan(&self, style: Style, search: &Search) -> Plan {
+        let ramp = search.clock_slew.max(search.data_slew) * NS / SLEW_SHARE;
+        Plan { style, period: (self.setup.period_ns * NS).max(4.5 * ramp) }
+    }
+
     fn place(&self, search: &Search) -> String {
         format!(
             "{} {}: {:?} of {} {}, clock {} ns, data {} ns",
@@ -409,19 +416,15 @@ impl Bench<'_> {
         if searches.is_empty() {
             return Ok(Found::default());
         }
-        let longest = searches.iter().map(|search| search.clock_slew.max(search.data_slew)).fold(0.0, f64::max) * NS / SLEW_SHARE;
-        // The edges of a trial lie a quarter period apart or more.
-        let period = (self.setup.period_ns * NS).max(4.5 * longest);
-        let plan = Plan { style, period };
-
         let title = format!("ablat char {part:?} {} {}", self.cell, self.corner.name).to_lowercase();
         let deck = folder.join(format!("{}_{part:?}.cir", self.corner.name).to_lowercase());
-        write_file(&deck, &self.deck(&title, models, &plan, &searches[0])?)?;
+        write_file(&deck, &self.deck(&title, models, &self.plan(style, &searches[0]), &searches[0])?)?;
         session.command(&format!("source {}", deck.display()))?;
         session.select(&title)?;
 
         let mut results = Vec::new();
         for search in &searches {
+            let plan = self.plan(style, search);
             results.push(match search.role {
                 Role::Setup | Role::Hold => self.sweep(session, &plan, search, &folder.join("sweep.raw"))?,
                 Role::High | Role::Low => self.bisect(session, &plan, search, &folder.join("width.raw"))?,

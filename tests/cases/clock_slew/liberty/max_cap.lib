@@ -6,7 +6,7 @@ library ("case") {
         }
         pin ("P") {
             direction : "output";
-            max_capacitance : 0.0209000;
+            max_capacitance : 0.0250800;
         }
     }
     cell ("ab_dlxtp_p_1") {

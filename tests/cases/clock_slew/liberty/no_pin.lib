@@ -6,7 +6,7 @@ library ("case") {
         }
         pin ("Q") {
             direction : "output";
-            max_capacitance : 0.0250800;
+            max_capacitance : 0.0209000;
         }
     }
     cell ("ab_dlxtp_p_1") {
