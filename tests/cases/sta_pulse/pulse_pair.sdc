@@ -1,0 +1,8 @@
+create_clock -name clk -period 2.0 [get_ports clk]
+set_propagated_clock [all_clocks]
+set_input_transition 0.05855 [get_ports clk]
+set_input_transition 0.05855 [get_ports d]
+set_input_delay 0.5 -clock clk [get_ports d]
+set_output_delay 0.5 -clock clk [get_ports q]
+set_load 0.0 [get_ports q]
+set_load 0.00871574 [get_nets pulse]
