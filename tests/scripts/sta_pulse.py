@@ -49,6 +49,7 @@ class Path:
         self.arrival = []
         self.required = []
         self.borrow = {}
+        self.slack = None
 
     def pin(self, section, name, edge):
         """The numbers of the one line of pin NAME with EDGE in a section, or None."""
@@ -100,10 +101,12 @@ def parse_path(lines, what):
             phase = "required"
         elif phase == "required" and description == "data required time":
             phase = "summary"
+        elif phase == "summary" and description.startswith("slack ("):
+            path.slack = values[-1]
         elif phase in ("arrival", "required"):
             (path.arrival if phase == "arrival" else path.required).append((values, match.group(2), description))
-    if not path.arrival or not path.required or phase not in ("summary", "borrow"):
-        raise BenchError(f"{what}: the path has no arrival or no required part")
+    if not path.arrival or not path.required or path.slack is None:
+        raise BenchError(f"{what}: the path has no arrival, required part or slack")
     return path
 
 
@@ -430,6 +433,9 @@ def main(argv):
     if figures.setup is not None:
         parts = ", ".join(f"{name} {value:g}" for name, value in figures.setup.borrow.items())
         print(f"OpenSTA borrowing: {parts}")
+    for name, path in (("setup", figures.setup), ("hold", figures.hold)):
+        if path is not None:
+            print(f"OpenSTA {name} slack {path.slack:.6f} ns")
     lines = [
         judge("capture edge", figures.capture, expected["capture"],
               f"{figures.capture_clock[0]} at {figures.capture_clock[1]:g}" if figures.capture_clock else f"no setup path from {LAUNCH}/GATE to {CAPTURE}/D",

@@ -49,6 +49,7 @@ class Report(unittest.TestCase):
         self.assertEqual((figures.d_edge, figures.d_slew, figures.gate_fall_slew), ("^", 0.02, 0.03))
         self.assertEqual((figures.rise_load, figures.fall_load), (0.0121, 0.012077))
         self.assertEqual(figures.setup.borrow["library setup time"], -0.03)
+        self.assertEqual((figures.setup.slack, figures.hold.slack), (1.96, -0.15))
 
     def test_no_setup_path(self):
         figures = sta_pulse.read_report(case("report_single_arc.txt"))
@@ -80,7 +81,10 @@ class Report(unittest.TestCase):
     def test_cut_off(self):
         text = case("report_toy.txt")
         cut = text.index("                                       2.120000   data required time")
-        self.assertUnread(text[:cut] + "=== hold\n=== end\n", "no arrival or no required part")
+        self.assertUnread(text[:cut] + "=== hold\n=== end\n", "no arrival, required part or slack")
+
+    def test_no_slack(self):
+        self.assertUnread(case("report_toy.txt").replace("slack (VIOLATED)", "slack"), "no arrival, required part or slack")
 
     def test_empty_path(self):
         self.assertUnread("=== setup\n=== hold\n=== end\n", "no path and no 'No paths found.'")
