@@ -74,6 +74,24 @@ The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at comm
 
 signoff's arcs check simulates our tables again at its own grid points. In its run of 2026-12-20 at commit ec331c1, every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items. signoff leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
 
+## Static timing of the pulsed pair
+
+P of ab_pgen_1 is written as a `pulse_clock : "rise_triggered_high_pulse"` pin with no function and two arcs from CLK, a positive_unate one that holds only cell_rise and rise_transition and a negative_unate one that holds only cell_fall and fall_transition. OpenSTA 3.1.0 then gives GATE of every latch on P an opening edge at the CLK rise plus the CLK to P rise delay and a closing edge at the same CLK rise plus the CLK to P fall delay. A path from one latch to the next is checked for setup at the next rising edge of CLK plus the rise delay, and the capturing latch may borrow up to the pulse width less its setup time. OpenSTA prints that limit as a nominal pulse width of zero, because both edges come from one CLK edge, plus the clock latency difference of the GATE fall over the GATE rise, less the library setup time. Clock uncertainty and reconvergence pessimism would be taken off as well, and the fixture has neither. The hold check of the same path is made against the pulse's falling edge, the CLK rise plus the fall delay. Two latches in series on one P net are therefore a race, and the launching latch's GATE to Q delay must exceed the pulse width plus the hold time, or D of the second latch needs delay.
+
+tests/scripts/test_sta_pulse.sh runs `sta` on tests/cases/sta_pulse, a netlist of one ab_pgen_1 whose P opens two ab_dlxtp_p_1, the first one's Q driving the second one's D. The SDC sets a 2.0 ns clock, a CLK transition of 0.05855 ns and a set_load of 8.71574 fF on P, which with the two GATE rise capacitances of the tt_025 Liberty (1.69213 fF each) puts P's load at 0.0121 pF. Both are points of ab_pgen_1's index, so the hand calculation takes the P tables' entries as they stand. OpenSTA takes the GATE fall capacitance for the falling edge, which leaves P 0.023 fF below the index point, and the test accepts a load within 0.05 fF of a point. Every figure must agree with the hand calculation within 0.5 ps, much less than a swapped edge or a factor of 2 would move it.
+
+The toy library of the fixture has one-point tables, with P rising 0.12 ns and falling 0.30 ns after CLK and a latch setup of 0.03 ns and hold of 0.01 ns against the GATE fall.
+
+| Figure | Hand calculation | Toy, by hand | Toy, OpenSTA |
+|---|---|---|---|
+| capture edge | period plus CLK to P rise | 2.0 + 0.12 = 2.120 ns | 2.120000 ns |
+| borrow limit | CLK to P fall less rise, less setup | 0.30 - 0.12 - 0.03 = 0.150 ns | 0.150000 ns |
+| hold edge | CLK to P fall | 0.300 ns | 0.300000 ns |
+
+OpenSTA gives a setup slack of 1.96 ns and a hold slack of -0.15 ns on this path, the race above with a toy GATE to Q of 0.04 ns. The same test holds the two wrong forms of P to their failures. With both delays in one positive_unate arc OpenSTA finds no setup path and takes the hold edge from the CLK fall (1.300 ns against 0.300 ns). Without pulse_clock it finds no setup path, while the hold edge stays right. A garbled Liberty, a missing `sta` and an expected figure 0.6 ps away from OpenSTA's fail too. The figures are from `bash tests/scripts/test_sta_pulse.sh` on 2026-12-20 at commit 5d9adf3.
+
+The latch has no setup_falling or hold_falling yet, and OpenSTA checks nothing at a latch's D without them. The test then adds both as zero to a copy of the Liberty and says so, and the borrow limit is the whole pulse. At commit 5d9adf3 the project's Liberty had no arcs on P, so the test failed on it.
+
 ## The platform flop
 
 `make char-reference` extracts sky130_fd_sc_hs__dfxtp_1 from the platform's GDS with the options that signoff extract uses, characterises it at tt_025 and compares its tables point by point with the platform's own sky130_fd_sc_hs__tt_025C_1v80.lib (scripts/libcompare.py). Its run of 2026-12-20 at commit ec331c1 gave:
