@@ -17,7 +17,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
 from flopbench import BenchError  # noqa: E402
-from libcompare import interpolate  # noqa: E402
+from libcompare import check_braces, interpolate  # noqa: E402
 from liberty_check import numbers, read_cell  # noqa: E402
 
 GENERATOR = "ab_pgen_1"
@@ -198,6 +198,7 @@ def library_units(path):
             text = library.read()
     except OSError:
         raise BenchError(f"{path}: cannot read the Liberty")
+    check_braces(text, path)
     if not re.search(r'time_unit\s*:\s*"1ns"', text) or not re.search(r'capacitive_load_unit\s*\(\s*1(?:\.0*)?\s*,\s*"?pf"?\s*\)', text):
         raise BenchError(f"{path}: the library's units are not 1ns and 1 pf")
     return text
@@ -357,6 +358,11 @@ def run_sta(sta, liberty, case, work):
     errors = [line for line in report.splitlines() if line.startswith("Error")]
     if run.returncode != 0 or errors:
         raise BenchError(f"OpenSTA exits with {run.returncode}: {errors[0] if errors else 'no error line'}")
+
+    # OpenSTA only warns of a table that it cannot read, and leaves the arc without it.
+    warnings = [line for line in report.splitlines() if line.startswith("Warning")]
+    if warnings:
+        raise BenchError(f"OpenSTA warns: {warnings[0]}")
     return report
 
 

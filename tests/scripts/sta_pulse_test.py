@@ -162,7 +162,7 @@ class Liberty(unittest.TestCase):
             sta_pulse.pulse_delays(f"{CASES}/toy.lib", sdc)
 
     def test_garbled(self):
-        with self.assertRaises(BenchError):
+        with self.assertRaisesRegex(BenchError, "unbalanced braces"):
             sta_pulse.pulse_delays(f"{CASES}/garbled.lib", sta_pulse.read_sdc(f"{CASES}/pulse_pair.sdc"))
 
     def test_missing(self):

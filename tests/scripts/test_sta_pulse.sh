@@ -63,8 +63,11 @@ expect_exit no_pulse_clock 1 '^FAILED +capture edge: OpenSTA finds no setup path
 expect_exit no_pulse_clock_hold 0 '^ok +hold edge 0\.300000 ns' cat "$work/no_pulse_clock.out"
 
 # inputs that must fail
-expect_exit garbled 1 '^FAIL: OpenSTA exits with 1: Error: .*garbled\.lib line [0-9]+, syntax error' \
-    pair garbled --liberty $cases/garbled.lib $toy
+expect_exit garbled 1 '^FAIL: .*garbled\.lib:[0-9]+: unbalanced braces' pair garbled --liberty $cases/garbled.lib $toy
+expect_exit garbled_values 1 '^FAIL: OpenSTA exits with 1: Error: .*garbled_values\.lib line 73, syntax error' \
+    pair garbled_values --liberty $cases/garbled_values.lib $toy
+expect_exit unknown_template 1 '^FAIL: OpenSTA warns: .*unknown_template\.lib line 70, table template delay_template9x9 not found' \
+    pair unknown_template --liberty $cases/unknown_template.lib $toy
 expect_exit missing_sta 1 '^FAIL: no OpenSTA at ' pair missing_sta --liberty $cases/toy.lib --sta "$work/nokit/sta" $toy
 expect_exit missing_liberty 1 '^FAIL: .*none\.lib: cannot read the Liberty' pair missing_liberty --liberty $cases/none.lib $toy
 
