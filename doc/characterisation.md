@@ -88,9 +88,9 @@ The toy library of the fixture has one-point tables, with P rising 0.12 ns and f
 | borrow limit | CLK to P fall less rise, less setup | 0.30 - 0.12 - 0.03 = 0.150 ns | 0.150000 ns |
 | hold edge | CLK to P fall | 0.300 ns | 0.300000 ns |
 
-OpenSTA gives a setup slack of 1.96 ns and a hold slack of -0.15 ns on this path, the race above with a toy GATE to Q of 0.04 ns. The same test holds the two wrong forms of P to their failures. With both delays in one positive_unate arc OpenSTA finds no setup path and takes the hold edge from the CLK fall (1.300 ns against 0.300 ns). Without pulse_clock it finds no setup path, while the hold edge stays right. A Liberty with unbalanced braces, one that OpenSTA refuses, one that it reads with a warning, a missing `sta` and an expected figure 0.6 ps away from OpenSTA's fail too. The figures are from `bash tests/scripts/test_sta_pulse.sh` on 2026-12-20 at commit 5d9adf3.
+OpenSTA gives a setup slack of 1.96 ns and a hold slack of -0.15 ns on this path, the race above with a toy GATE to Q of 0.04 ns. The same test holds the two wrong forms of P to their failures. With both delays in one positive_unate arc OpenSTA finds no setup path and takes the hold edge from the CLK fall (1.300 ns against 0.300 ns). Without pulse_clock it finds no setup path, while the hold edge stays right. A Liberty with unbalanced braces, one that OpenSTA refuses, one that it reads with a warning, a missing `sta` and an expected figure 0.6 ps away from OpenSTA's fail too. The figures are from `bash tests/scripts/test_sta_pulse.sh` on 2026-12-20 at commit f8f70b1.
 
-The latch has no setup_falling or hold_falling yet, and OpenSTA checks nothing at a latch's D without them. The test then adds both as zero to a copy of the Liberty and says so, and the borrow limit is the whole pulse. At commit 5d9adf3 the project's Liberty had no arcs on P, so the test failed on it.
+The latch has no setup_falling or hold_falling yet, and OpenSTA checks nothing at a latch's D without them. The test then adds both as zero to a copy of the Liberty and says so, and the borrow limit is the whole pulse. In that run the project's tt_025 Liberty still had no arcs on P, so its case failed, and its figures have not been taken yet. The SDC's set_load holds only while GATE keeps its rise capacitance of 1.69213 fF, and a Liberty made again with another one must come with a new set_load of 0.0121 pF less twice that capacitance.
 
 ## The platform flop
 
