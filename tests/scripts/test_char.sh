@@ -34,7 +34,7 @@ fi
 # A sweep whose offsets all pass, and a bisection whose narrowest width passes, bracket nothing.
 sed 's/^offsets_ns = .*/offsets_ns = [0.2, 0.5]/' $setup >"$work/narrow.toml"
 sed 's/^narrowest_ns = .*/narrowest_ns = 0.05/' $setup >"$work/wide.toml"
-expect sweep "passes at every offset down to 0.2000 ns, so the sweep does not bracket" \
+expect sweep "passes at every offset down to 0.1025 ns, so the sweep does not bracket" \
     $ablat char ab_test_latch --corner tt_025 --setup "$work/narrow.toml" --out "$work/sweep"
 expect width "passes at the narrowest width 0.05 ns, so the bisection does not bracket" \
     $ablat char ab_test_latch --corner tt_025 --setup "$work/wide.toml" --out "$work/width"

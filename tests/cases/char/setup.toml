@@ -13,7 +13,7 @@ slew_ns = 0.0585
 load_pf = 0.0209
 
 [constraint]
-period_ns = 2.6
+period_ns = 2.8
 offsets_ns = [-0.6, 0.6]
 load_pf = 0.0121
 max_step_ps = 20

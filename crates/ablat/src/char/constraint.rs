@@ -326,9 +326,8 @@ pub fn settle(values: &mut Vec<f64>, verdicts: &mut Vec<bool>, pass: f64) -> Res
 }
 
 /// Offsets of the coarse sweep, and of a fine sweep between a failing and a passing offset.
-pub fn coarse(setup: &ConstraintSetup) -> Vec<f64> {
-    let [least, greatest] = setup.offsets_ns;
-    (0..OFFSETS).map(|step| (least + (greatest - least) * step as f64 / (OFFSETS - 1) as f64) * NS).collect()
+pub fn coarse(least: f64, greatest: f64) -> Vec<f64> {
+    (0..OFFSETS).map(|step| least + (greatest - least) * step as f64 / (OFFSETS - 1) as f64).collect()
 }
 
 pub fn fine(failed: f64, passed: f64) -> Vec<f64> {
@@ -385,11 +384,22 @@ impl Bench<'_> {
         Ok(chosen)
     }
 
-    /// The set-up's period, or a longer one where the search's edges need it:
-    /// the edges of a trial lie a quarter period apart or more.
+    /// The set-up's offsets, widened on each side by half the clock and data
+    /// ramps, because a slow edge moves setup and hold by about that much.
+    fn window(&self, search: &Search) -> (f64, f64) {
+        let extra = 0.5 * (search.clock_slew + search.data_slew) * NS / SLEW_SHARE;
+        let [least, greatest] = self.setup.offsets_ns;
+        (least * NS - extra, greatest * NS + extra)
+    }
+
+    /// The set-up's period, or a longer one where the search needs it: the
+    /// edges of a trial lie a quarter period apart or more, and the relaxed
+    /// offset of a quarter period lies a tenth beyond the window.
     fn plan(&self, style: Style, search: &Search) -> Plan {
         let ramp = search.clock_slew.max(search.data_slew) * NS / SLEW_SHARE;
-        Plan { style, period: (self.setup.period_ns * NS).max(4.5 * ramp) }
+        let (least, greatest) = self.window(search);
+        let reach = greatest.max(-least);
+        Plan { style, period: (self.setup.period_ns * NS).max(4.5 * ramp).max(4.4 * reach) }
     }
 
     fn place(&self, search: &Search) -> String {
@@ -443,7 +453,8 @@ impl Bench<'_> {
 
     /// A coarse and a fine sweep of one search.
     fn sweep(&self, session: &mut Session, plan: &Plan, search: &Search, raw: &Path) -> Result<f64, String> {
-        let offsets = coarse(self.setup);
+        let (least, greatest) = self.window(search);
+        let offsets = coarse(least, greatest);
         let passed = self.descending(session, plan, search, &offsets, raw)?;
         let (pass, fail) = boundary(&offsets, &passed).map_err(|error| format!("{}: coarse sweep {error}", self.place(search)))?;
         let mut values = fine(fail, pass);
@@ -675,18 +686,45 @@ mod tests {
 
     #[test]
     fn coarse_sweep_spans_the_offsets() {
+        let offsets = coarse(-0.6e-9, 0.6e-9);
+        assert_eq!(offsets.len(), OFFSETS);
+        assert!((offsets[0] + 0.6e-9).abs() < 1e-21 && (offsets[OFFSETS - 1] - 0.6e-9).abs() < 1e-21);
+        assert!(offsets.windows(2).all(|pair| pair[1] > pair[0]));
+    }
+
+    #[test]
+    fn slow_edges_widen_the_window_and_the_period() {
         let setup = ConstraintSetup {
-            period_ns: 2.6,
+            period_ns: 2.8,
             offsets_ns: [-0.6, 0.6],
             load_pf: 0.0121,
             max_step_ps: 20.0,
             width_slew_ns: 0.01,
             narrowest_ns: 0.02,
         };
-        let offsets = coarse(&setup);
-        assert_eq!(offsets.len(), OFFSETS);
-        assert!((offsets[0] + 0.6e-9).abs() < 1e-21 && (offsets[OFFSETS - 1] - 0.6e-9).abs() < 1e-21);
-        assert!(offsets.windows(2).all(|pair| pair[1] > pair[0]));
+        let grid = Grid { slews_ns: vec![0.01, 0.05855, 1.5], loads_pf: vec![0.0], settle_ns: 1.0 };
+        let corner = Corner { name: "tt_025".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let kind = Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into() };
+        let bench = Bench {
+            cell: "ab_test",
+            kind: &kind,
+            ports: &[],
+            netlist: Path::new("none"),
+            corner: &corner,
+            setup: &setup,
+            grid: &grid,
+            verilog_slew: 0.05855,
+        };
+        let sharp = search(Role::Setup, true);
+        let (least, greatest) = bench.window(&sharp);
+        assert!((least + 0.6e-9 + 0.01e-9 / 0.6).abs() < 1e-15 && (greatest - 0.6e-9 - 0.01e-9 / 0.6).abs() < 1e-15);
+        assert_eq!(bench.plan(Style::Flop, &sharp).period, 2.8e-9);
+
+        let slow = Search { clock_slew: 1.5, data_slew: 1.5, ..sharp };
+        let (least, greatest) = bench.window(&slow);
+        assert!((greatest - 3.1e-9).abs() < 1e-15 && (least + 3.1e-9).abs() < 1e-15);
+        let plan = bench.plan(Style::Flop, &slow);
+        assert!(plan.relaxed(Role::Setup) > 1.09 * greatest, "{}", plan.period);
     }
 
     #[test]
