@@ -10,7 +10,7 @@ ab_dfxtp_tspc_1, ab_dfxtp_sft_1 and ab_pgen_1 driving ab_dlxtp_p_1 at every CLK 
 .param flat=1.5n lead=0.75n
 
 * P's max_capacitance in the Liberty, less ab_dlxtp_p_1's GATE capacitance in the typical Liberty
-.param p_max_cap=20.9f gate_cap=1.69213f
+.param p_max_cap=20.9f gate_cap=1.68994f
 
 * ramp, period and start of each block, in the order they run
 .param ramp_s10={0.01n/0.6} period_s10={2*ramp_s10+2*flat} start_s10={2.5n}

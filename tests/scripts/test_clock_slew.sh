@@ -255,7 +255,7 @@ print("the deck agrees with", sys.argv[1])' "$1"
 }
 expect_exit liberty_committed 0 "agrees" check_loads lib/ablat__tt_025C_1v80.lib
 expect_exit liberty_good 0 "agrees" check_loads "$cases/liberty/good.lib"
-expect_exit liberty_gate_cap 1 "gate_cap is 1.69213f, but .*gate_cap.lib gives 1.7 fF" check_loads "$cases/liberty/gate_cap.lib"
+expect_exit liberty_gate_cap 1 "gate_cap is 1.68994f, but .*gate_cap.lib gives 1.7 fF" check_loads "$cases/liberty/gate_cap.lib"
 expect_exit liberty_max_cap 1 "p_max_cap is 20.9f, but .*max_cap.lib gives 25.08 fF" check_loads "$cases/liberty/max_cap.lib"
 expect_exit liberty_no_pin 1 "cell ab_pgen_1, pin P: not found" check_loads "$cases/liberty/no_pin.lib"
 expect_exit liberty_no_capacitance 1 "cell ab_dlxtp_p_1, pin GATE: no capacitance" check_loads "$cases/liberty/no_capacitance.lib"

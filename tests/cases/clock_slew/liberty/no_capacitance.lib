@@ -11,7 +11,7 @@ library ("case") {
     cell ("ab_dlxtp_p_1") {
         pin ("GATE") {
             direction : "input";
-            rise_capacitance : 0.00169213;
+            rise_capacitance : 0.00168994;
             fall_capacitance : 0.00168064;
         }
     }

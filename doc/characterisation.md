@@ -1,21 +1,23 @@
 # Characterisation
 
-`ablat char` writes the Liberty and Verilog views of the library from the netlists that `signoff extract` writes, with the kit's combined models. It is driven by tech/char.toml, which names each cell's kind and pins, the grids of input transition and load, and where the netlists and LEF are found. The corners come from the specification, signoff/ablat.limits.toml.
+`ablat char` writes the Liberty and Verilog views of the library from the netlists that `signoff extract` writes, with the kit's combined models. It is driven by tech/char.toml, which names each cell's kind and pins, the grids of input transition and load, the constraint searches, and where the netlists and LEF are found. The corners come from the specification, signoff/ablat.limits.toml, and each clock pin's max_transition from the clock-slew bench below.
 
 ```
-make char        # every cell at tt_025 and ss_125 into build/char/lib and build/char/verilog
+make clock-slew  # max_transition of every CLK and GATE pin, into build/clock_slew
+make char        # every cell at every corner into build/char/lib and build/char/verilog
 make lib         # copies them to lib/ and verilog/, which signoff's rebuilt check compares
+make corners     # make lib at all five corners
 make char-reference   # the platform flop, characterised and compared with the platform's Liberty
 make char-bench  # seconds of one core
 ```
 
 ## How a corner is run
 
-Each ngspice session runs in pipe mode with one thread and takes a share of the cells. For each corner it writes one deck that holds every cell of its share once for each load of the grid, each copy with its own supply source and input sources, and sources that deck once, so the models are parsed once a corner. The circuit is then selected by the title that `setcirc` lists beside its number. For each input transition of the grid, the input sources are set with `alter` and one transient runs every copy through its cell's sequence at once. The waveforms come back as a binary raw file and are measured in Rust.
+The work of each cell at each corner is split into jobs: the delay, energy and leakage tables, the setup and hold sweeps, and the pulse width bisections. Each job runs in an ngspice process of its own in pipe mode with one thread, which sources one deck and so parses the corner's models once. `ablat char --jobs N` runs N such processes at a time (`make char` takes the machine's cores), the sweeps first because they take longest. A job holds one cell only, so the figures do not depend on how many run at once, and every machine writes the same bytes. The plan had one session hold all five corners, but each later deck that a process sources takes longer, even after `remcirc` (5.6 s, 15.5 s and 27.6 s for three corners in one process), so no process loads a second corner.
+
+A table job writes one deck that holds the cell once for each load of the grid, each copy with its own supply source and input sources. The circuit is selected by the title that `setcirc` lists beside its number. For each input transition of the grid, the input sources are set with `alter` and one transient runs every copy through the cell's sequence at once. The waveforms come back as a binary raw file and are measured in Rust.
 
 Leakage is measured first, because every energy is taken net of it. A cell that stores nothing (ab_pgen_1) has one operating point in each input state, which ngspice solves with `op`. A flop or latch is taken through its sequence once more with every step held for 1 ms, and the leakage of each state is read over the last tenth of its hold, which must agree with the tenth before it within 1 % and 1 pW.
-
-`make char` runs four sessions whatever the machine. The cells that share a transient share its time steps, so another split moves the figures by a little (at most 0.24 %, on a leakage state, in a scratch run with one and two sessions), and a fixed split gives the same bytes on every machine. A two-core machine then runs four sessions at a time.
 
 The sequence depends on the kind of cell. A step changes one input, waits one slot (the full input ramp plus 3 ns at tt_025, 6 ns elsewhere) and says what the output must do.
 
@@ -23,7 +25,7 @@ The sequence depends on the kind of cell. A step changes one input, waits one sl
 |---|---|---|
 | flop | ab_dfxtp_tspc_1, ab_dfxtp_sft_1 | 16 steps: captures of 0, 1 and 0 on the CLK rise, D moved both ways while CLK is low and while it is high, and a CLK rise and fall that move nothing with D and Q high and again with both low; all eight states of CLK, D and Q |
 | latch | ab_dlxtp_p_1 | 14 steps: D to Q through the open latch in both directions, GATE to Q in both directions, D moved both ways while GATE is low, and a GATE rise and fall that move nothing with D and Q high and again with both low |
-| pulse | ab_pgen_1 | 4 steps: two CLK rises, each of which must give one pulse on P, and two falls |
+| pulse | ab_pgen_1 | 4 steps: two CLK rises, each of which must give one pulse on P that peaks at 90 % of VDD or more, and two falls |
 
 The output must move through exactly one edge of the expected direction in an arc step, cross 50 % neither way in any other step, and end every step within 10 % of its rail. Anything else is an error that names the cell, corner, transition, load and step, and no table is written.
 
@@ -38,24 +40,40 @@ The output must move through exactly one edge of the expected direction in an ar
 | Internal energy of an input pin | the same, with no load, in the steps that move no output, one `internal_power` group for each state of the other inputs (for CLK of a flop, `when` D and `when` !D) |
 | Pin capacitance | charge through the input source over the step divided by VDD, at the middle transition of the grid, the greatest over those states; `capacitance` is the greater of rise and fall |
 | Leakage | power of every source (VPWR and the inputs held high) in each state; the output is part of the state only while the cell stores it, so the states of the latch cover every input combination; `cell_leakage_power` is the mean of the states |
-| Pulse width | P at 50 %, at the sharpest CLK and no load, for the Verilog model of ab_pgen_1; a pulse that peaks below 90 % of VDD is an error |
+| CLK to P of ab_pgen_1 | the pulse's rise and fall from the one CLK rise, each at 50 %, as two arcs (below) |
 
-Every CLK rise of ab_pgen_1 moves P, so its CLK energy holds the pulse, and P itself has no internal power yet. The arcs of P and their energy into a load come with the pulse arcs.
+P of ab_pgen_1 is a `pulse_clock : "rise_triggered_high_pulse"` pin with no function. Both of its edges follow the CLK rise, so it has two arcs from CLK: a positive_unate one that holds only cell_rise, rise_transition and rise_power, and a negative_unate one that holds only cell_fall, fall_transition and fall_power. The energy of the CLK rise is split at the middle of the pulse, the load's charge going with the rise, and CLK's own rise_power is zero so that the pulse is not counted twice. Its Verilog model rises and falls after the two delays at the Verilog point, and its specify path is edge-sensitive, `(posedge CLK => (P +: 1'b1))`, because a plain path would time the fall from the CLK fall. The initial level of P then reaches the port through the path's fall delay.
+
+### Setup, hold and pulse width
+
+A constraint search runs its trials on successive clock cycles of one transient, on one copy of the cell, with 12.1 fF on its output. A trial is a reset cycle and a test cycle. At the reset edge the data pin is at the level opposite the one that the test edge should capture, so the output always leaves the test edge from the other level.
+
+| Search | Data pin in the test cycle | Taken from |
+|---|---|---|
+| setup (rise_constraint: D rising) | moves to the new level at the offset before the capturing edge, and back half a period after it | D at 50 % to the capturing edge at 50 % |
+| hold (rise_constraint: D rising) | takes the level to capture three quarters of a period before the edge, and moves away at the offset after it | the capturing edge at 50 % to D at 50 % |
+| least high or low width | takes its new level three quarters of a period before the edge; the clock's high or low level lasts the width under test | clock at 50 % to clock at 50 % |
+
+The capturing edge is the CLK rise of a flop and of ab_pgen_1, and the GATE fall of the latch, whose tables are setup_falling and hold_falling. A trial passes when the output is at the other level at the start of the test cycle, crosses 50 % exactly once to the captured level, ends within 10 % of that rail half a period after the edge, and does so within 110 % of the delay of the relaxed trial. The delay is taken from the capturing edge, and for the latch from the D edge in a setup search and from the GATE rise in a width search. For ab_pgen_1 a trial passes when P peaks at 90 % of VDD or more with one rise and one fall, the rise within 110 % of the relaxed delay and the fall within 10 % of it either way. The first trial of every transient is relaxed: the data pin moves a quarter period from the edge, or the clock level lasts half a period. A relaxed trial that fails is an error.
+
+A setup or hold takes two transients. The coarse one tries 16 offsets evenly from -0.6 ns to 0.6 ns, widened on each side by half the full clock and data ramps, because a slow edge moves setup and hold by about that much. The result is the least offset at which the trial and every greater offset pass. The fine transient tries 16 offsets that split the coarse step below it into 17, and the result is again the least offset with every greater one passing. A coarse sweep that passes at every offset or at none is an error, never a table value. Within a transient the offsets are tried from the greatest down: a violation can leave an inner node of ab_dfxtp_sft_1 between the rails, and the reset edge after it then fails to clear it, so a failure may spoil the next trial, which is then a smaller offset that fails anyway. The period is 2.8 ns, or four and a half times the longer ramp, or 4.4 times the widened window, whichever is longest.
+
+Setup and hold tables are 3 by 3 (D transition by clock transition) at the first point of the cell's index, the Verilog point (0.05855 ns) and its last. Long positive holds are written as measured. The least widths are scalar, min_pulse_width_high and min_pulse_width_low, as the platform's flop has them, taken at a 0.01 ns clock transition by bisection from half the period down to 20 ps in 12 steps, the greater over the two captured levels. The narrowest width must fail, or the bisection is an error. The latch's GATE has a high width only.
+
+The searches keep ngspice's default truncation tolerance and a fixed 20 ps time step. In scratch runs on ab_dfxtp_sft_1 at ss_m40, whose results are not kept, the relaxed clock-to-Q moved by under 1 % against the tables' settings (chgtol of 0.1 fC and trtol of 1, 5 ps step), at a sixth of the time, and a 5 ps step gave the same setup and hold in the first row of the tables as the 20 ps step. Putting both output levels of one grid point in one transient as two copies took longer than two transients.
 
 Each transient limits its time step to a quarter of its full input ramp, but to no less than 5 ps and no more than 50 ps. An unloaded output moves in about 15 ps while holding only a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the step control ran over its edge. In scratch runs on the platform flop, whose results are not kept, that made its unloaded 20 % to 80 % time up to four times the platform's, and a fixed step of 5 ps mended it at three times the run time. The decks set chgtol to 0.1 fC (and trtol to 1) instead. Against the fixed 5 ps step this moved every delay of the platform flop by at most 0.15 ps, every transition by at most 1.2 ps and every energy by at most 2.1 %, in half the time. The leakage holds use steps of up to 20 us with Gear integration, because trapezoidal steps of 20 ns already rang by a few hundred picoamps. Shorter holds were not enough. With 1 us, ab_dfxtp_tspc_1 gave 0.79 nW with CLK, D and Q low, where signoff's operating point gives 0.56 nW, because n3 still charges through the nFET from qn. With 10 us, the supply current of ab_pgen_1 with CLK low still rose by 7 % in the last microsecond, because pb rests below VDD through an nFET while the pFET that restores it is off, and drifts for milliseconds. That is why a cell that stores nothing takes its operating point instead.
 
-The grids of input transition and load are points of the platform's own index, so that the platform flop can be compared without interpolation. The pulse generator has its own grids. Their load ends at 25 fF, because a heavier P net gives a runt pulse, and their CLK transition ends at 0.13172 ns, near the 150 ps of the pair's sizing bench, until a clock-slew bench sets max_transition. The library's default_max_transition is the widest index, 1.5 ns, and every input pin has its own max_transition at the end of its grid.
+The input transitions of a cell are points of the platform's own index (0.01 ns to 1.5 ns, 13 points), so that the platform flop can be compared without interpolation. Each cell's index ends at its clock pin's max_transition from tech/max_transition.toml, and the grid names how many points to take, spread evenly by position and always holding the Verilog point. Every input of the cell shares that index, so D's max_transition is the clock's. The pulse generator has its own loads, which end at P's max_capacitance of 0.0209 pF, the greatest load at which its pulse peaks at 90 % of VDD at GATE at every corner (the clock-slew bench below). The library's default_max_transition is the widest index of any table.
 
-| Grid | Input transition (ns) | Load (pF) |
-|---|---|---|
-| tt_025 | 0.01 to 1.5, 7 points | 0 to 0.15525, 7 points |
-| other corners | 0.01 to 1.5, 5 points | 0 to 0.15525, 5 points |
-| ab_pgen_1 at tt_025 | 0.01 to 0.13172, 7 points | 0 to 0.02508, 7 points |
-| ab_pgen_1 elsewhere | 0.01 to 0.13172, 5 points | 0 to 0.02508, 5 points |
+| Cell | max_transition | Transitions at tt_025 (ns) | Elsewhere (ns) | Loads (pF) |
+|---|---|---|---|---|
+| ab_dfxtp_tspc_1 | 1.5 | 0.01, 0.02602, 0.05855, 0.13172, 0.29634, 0.6667, 1.5 | 0.01, 0.05855, 0.13172, 0.44449, 1.5 | 0 to 0.15525, 7 points at tt_025, 5 elsewhere |
+| ab_dfxtp_sft_1 | 0.44449 | 0.01, 0.02602, 0.05855, 0.08782, 0.13172, 0.29634, 0.44449 | 0.01, 0.02602, 0.05855, 0.19757, 0.44449 | as above |
+| ab_pgen_1 | 1.5 | as ab_dfxtp_tspc_1 | as ab_dfxtp_tspc_1 | 0 to 0.0209, 7 points at tt_025, 5 elsewhere |
+| ab_dlxtp_p_1 | 0.13172 | 0.01 to 0.13172, all 7 points | 0.01, 0.02602, 0.05855, 0.08782, 0.13172 | 0 to 0.15525 |
 
-The Verilog specify delays are the typical Liberty's cell_rise and cell_fall at 0.05855 ns and 0.0209 pF, and each file says so in its second line.
-
-Setup, hold, minimum pulse width, the two CLK to P arcs of ab_pgen_1 and the max_transition of the clock pins are not characterised yet, and neither are ss_m40, ff_m40 and ff_125. Each has a row on the pending list.
+The Verilog views come from the typical Liberty at 0.05855 ns and 0.0209 pF, and each file says so in its second line: delays as specify paths, setup and hold as `$setuphold` at that transition of both pins, and the least widths as `$width`.
 
 ## Clock-slew bench
 
