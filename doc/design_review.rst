@@ -24,7 +24,7 @@ Findings of the first review
      - OpenSTA times the pair wrongly with a single CLK to P arc (hold slack +1.97 ns where the true slack is -0.03 ns).
      - high
      - P is a ``pulse_clock`` pin (``rise_triggered_high_pulse``) with no function and two arcs from the CLK rise, a positive_unate arc with only cell_rise and a negative_unate arc with only cell_fall.
-     - Not covered yet. The OpenSTA test on one generator and two latches (``char:opensta_fixture``) and the check of the CLK to P fall arc against ngspice at five corners (``char:pulse_arcs``).
+     - tests/scripts/test_sta_pulse.sh runs OpenSTA on one ab_pgen_1 and two ab_dlxtp_p_1 and holds the capture edge, borrow limit and hold edge to a hand calculation within 0.5 ps, on a toy library and on the tt_025 Liberty (its run of 2026-12-20 at commit c8b8031, doc/characterisation.md). The toy library with one arc on P, or without ``pulse_clock``, fails it as the review found. The check of the CLK to P fall arc against ngspice at five corners is ``char:pulse_arcs``.
    * - 3
      - A pulse that peaked at 1.11 V of 1.6 V passed the capture margin and never captured.
      - high
@@ -54,12 +54,12 @@ Findings of the first review
      - Characterisation overruns its budget, because every ngspice process parses the models again and the grids need long transients.
      - high
      - One ngspice session loads each corner's models once and runs several cells in one transient with its own maximum step. Delay grids are 7 by 7 at tt_025 and 5 by 5 elsewhere.
-     - Partly. ``ablat char`` loads each corner's models once a session and runs every load of the cells of its share in one transient for each input transition (doc/characterisation.md). ``make char-bench`` of 2026-12-20 at commit ec331c1 gave 45.0 s of one core for ab_dfxtp_sft_1 at tt_025 and 34.8 s at ss_m40, against a target of 30 s, and 250.4 s for the four central cells at tt_025 and ss_125. The miss and the constraint grids that wait for it are on the pending list (``char:benchmark``).
+     - Partly. ``ablat char`` runs each cell's tables, sweeps and bisections at each corner as jobs, each in an ngspice process that loads the corner's models once, with every load of the cell in one transient for each input transition and one copy of the cell for each search (doc/characterisation.md). Setup and hold take a coarse and a fine transient of 16 offsets each on 3 by 3 grids. The four central cells at five corners took 2,560 s of one core at commit 341be21, about 21 minutes on two cores, against a target of 30 s a flop and corner (``char:benchmark``).
    * - 9
      - The hold row took the latch's own hold against the GATE fall, which is far shorter than the pair's hold against CLK.
      - medium
      - For the pair, the hold is the one that OpenSTA builds from both cells' arcs against CLK. For the merged flip-flops it is their Liberty hold.
-     - Before layout only. The sizing bench measures the pair's hold against the CLK edge directly, as the earliest change of D after CLK that leaves the captured value in place. The OpenSTA fixture test and row hold after extraction are not built yet (``char:opensta_fixture``, ``ablat:spec:hold``).
+     - Partly. The sizing bench measures the pair's hold against the CLK edge directly, before layout. The OpenSTA fixture test (tests/scripts/test_sta_pulse.sh) shows OpenSTA checking the pair's hold against the P fall, the CLK rise plus the CLK to P fall delay, from both cells' arcs. Row hold after extraction is not built yet (``ablat:spec:hold``).
    * - 10
      - OpenSTA reports flip-flop clock pins under Sequential, so its Clock group could not match a hand check of clock power.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
      - Slow clock edges at the fast corners give runt pulses and output glitches that no row judged.
      - high
      - Every clock and GATE pin has a max_transition from a clock-slew bench at all five corners, and the Liberty slew index ends there. Capture and the Q glitch are judged at that slew, and a failed measure or an unbracketed search is an error.
-     - Partly, before layout. The sizing bench runs the pair at a sharp CLK and at a 150 ps CLK edge, the max_transition we intend for CLK, and meets peak, capture and margin at both. Rows slew_capture, slew_margin and glitch after extraction and the clock-slew bench are not built yet (``char:max_transition``). ``ablat char`` fails a measure whose output does not cross, crosses more than once or ends its edge past the step (tests/scripts/test_char.sh and the unit tests of crates/ablat/src/char). It has no search yet, so no test of one that does not bracket (``char:self_tests``).
+     - Partly. ``make clock-slew`` runs the extracted cells at every CLK transition of the platform's index at all five corners and sets max_transition (ab_dfxtp_tspc_1 and ab_pgen_1 1.5 ns, ab_dfxtp_sft_1 0.44449 ns, GATE of ab_dlxtp_p_1 0.13172 ns, at commit 0bca1a2), and each cell's Liberty index ends there. The pulse missed 90 % of VDD at ff_m40 at P's old max_capacitance of 0.02508 pF, which is now 0.0209 pF. ``ablat char`` fails a measure whose output does not cross, crosses more than once or ends its edge past the step, and a sweep or bisection that does not bracket (tests/scripts/test_char.sh, the unit tests of crates/ablat/src/char). Rows slew_capture, slew_margin and glitch after extraction are not built yet (``ablat:spec:slew_capture``, ``ablat:spec:slew_margin``, ``ablat:spec:glitch``).
    * - 12
      - The capture margin is smaller at the skewed corners (35.9 % at fs_m40 against 39.6 % at ss_m40), which the specification does not list.
      - medium
@@ -196,13 +196,13 @@ Review of the characteriser
    * - 6
      - Each later deck that one ngspice process sources takes longer (7.0 s, 20.3 s, 37.9 s for three corners), about 14 % of a two-corner run and several times the loading cost at five corners.
      - medium
-     - None in this part. The characterisation issue asks for one session that loads each corner's models once and selects them by ``setcirc``. The cost is stated in doc/characterisation.md for the five-corner part to weigh against a fresh process for each corner.
-     - ``make char-bench`` (``char:benchmark``).
+     - In the five-corner part, every job runs in a fresh ngspice process that loads one corner only, so no process sources a second deck.
+     - doc/characterisation.md, How a corner is run.
    * - 7
      - The pulse check accepted runt pulses (P at 60 % of VDD into 50 fF at ff still crossed 50 % twice). The grid of ab_pgen_1 was said to end for the CLK transition, where the load is the limit. ab_dfxtp_sft_1 failed to capture a 1 with a 1.5 ns CLK at ff_125, where its grid and max_transition still reach.
      - medium
      - A pulse that peaks below 90 % of VDD is an error. The grid's reason is reworded. The max_transition of every clock pin waits for the clock-slew bench.
-     - The Pulse check in crates/ablat/src/char/mod.rs. ``char:max_transition`` for the rest.
+     - The Pulse check in crates/ablat/src/char/mod.rs. ``make clock-slew`` sets CLK of ab_dfxtp_sft_1 to 0.44449 ns, below the 0.6667 ns at which it captures no 1 at ff_125 (commit 0bca1a2).
    * - 8
      - A fixed 5 ps step was imposed on every load, and the tool cannot check its own convergence (a scratch run at 1 ps aborted with a time step too small).
      - low
@@ -216,10 +216,10 @@ Review of the characteriser
    * - 10
      - Fixing ``make char`` at four sessions buys nothing that is needed, since signoff's rebuilt check allows 1 %, and on two cores it parses the models twice as often.
      - low
-     - None. The same inputs give the same bytes on any machine only with a fixed split, and the extra parsing is a few seconds on two cores.
-     - Not covered by a test. The runs of ``make char`` and ``make char-bench`` at one commit wrote the same bytes.
+     - In the five-corner part a job holds one cell, so the figures no longer depend on the split, and ``make char`` takes the machine's cores.
+     - Not covered by a test.
    * - 11
      - ab_pgen_1 has no power model for its load. Its CLK energy is measured with P unloaded, and OpenSTA counts P's switching at its default activity.
      - note
-     - The document says so. P's internal power into a load comes with the pulse arcs.
-     - ``char:pulse_arcs``.
+     - P has two arcs from CLK, each with its edge's internal power into the load, split at the middle of the pulse, and CLK's rise energy is zero.
+     - doc/characterisation.md, Figures.

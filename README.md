@@ -26,16 +26,17 @@ make          # builds every cell into build/
 make test     # runs every test
 ```
 
-`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 and then ab_dfxtp_sft_1 beside sky130_fd_sc_hs__dfxtp_1, all extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md and build/compare_sft/table.md). `make pair-sizing` runs the pre-layout sizing bench of ab_pgen_1 with four ab_dlxtp_p_1 at the five corners and at a sharp and a 150 ps CLK edge (build/pair_sizing/table.md; 32 minutes of one core, 6 minutes 22 seconds on this eight-core machine on 2026-12-20). It exits with 1 while any of its limits is missed, and each miss is on the pending list. `make clock-slew` runs the clock-slew bench on the extracted cells at the five corners and writes the max_transition of every CLK and GATE pin to build/clock_slew/max_transition.toml, with a report of every cell, corner and CLK transition beside it (71 s of wall time on two cores of this machine on 2026-12-20, at commit 2a36887). tech/max_transition.toml is a copy of that file. The command exits with 1 while a pin has no passing transition or the latch alone misses its check, and ab_pgen_1 and ab_dlxtp_p_1 have no value yet (the characterisation document, section Clock-slew bench). The whole sign-off is run as CI runs it:
+`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 and then ab_dfxtp_sft_1 beside sky130_fd_sc_hs__dfxtp_1, all extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md and build/compare_sft/table.md). `make pair-sizing` runs the pre-layout sizing bench of ab_pgen_1 with four ab_dlxtp_p_1 at the five corners and at a sharp and a 150 ps CLK edge (build/pair_sizing/table.md; 32 minutes of one core, 6 minutes 22 seconds on this eight-core machine on 2026-12-20). It exits with 1 while any of its limits is missed, and each miss is on the pending list. `make clock-slew` runs the clock-slew bench on the extracted cells at the five corners and writes the max_transition of every CLK and GATE pin to build/clock_slew/max_transition.toml, with a report of every cell, corner and CLK transition beside it (72 s of wall time, two runs at a time, on this machine on 2026-12-20, at commit 0bca1a2). tech/max_transition.toml is a copy of that file. The command exits with 1 while a pin has no passing transition or the latch alone misses its check (the characterisation document, section Clock-slew bench). The whole sign-off is run as CI runs it:
 
 ```
 signoff extract signoff/ablat.toml
+make clock-slew
 make char
 make chain
 signoff run signoff/ablat.toml
 ```
 
-`make char` characterises every cell at tt_025 and ss_125 with `ablat char` into build/char/lib and build/char/verilog, and `make lib` copies those files to lib/ and verilog/, which signoff's rebuilt check holds to a fresh build. `make char-reference` runs the same characterisation on sky130_fd_sc_hs__dfxtp_1, extracted from the platform's GDS, and compares its tables with the platform's Liberty. doc/characterisation.md gives the method, that comparison and the run time.
+`make char` characterises every cell at the five corners with `ablat char` into build/char/lib and build/char/verilog, each cell's transition index ending at the max_transition that `make clock-slew` sets, and `make lib` copies those files to lib/ and verilog/, which signoff's rebuilt check holds to a fresh build. `make corners` does the same for all five corners whatever CORNERS holds. The four central cells at five corners take about 2,560 s of one core (the characterisation document, section Run time). `make char-reference` runs the same characterisation on sky130_fd_sc_hs__dfxtp_1, extracted from the platform's GDS, and compares its tables with the platform's Liberty. doc/characterisation.md gives the method, that comparison and the run time.
 
 `make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout. It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs the chain and the pin access block. The block has six ablat cells among 94 instances with the platform's taps and fill, and its routed GDS matches its netlist in 122 devices (`make chain` and `signoff run signoff/ablat.toml --only routed`, 13 s of wall time for `make chain` on this machine, 2026-12-20). The platform's KLayout technology file for sky130hs names its DEF layers with keys that KLayout 0.30 ignores, so the stream uses the one of sky130hd, whose SKY130 layer map is the same.
 
@@ -48,7 +49,7 @@ signoff run signoff/ablat.toml
 | crates/geometry | the geometry core (GDS, .mag and LEF writers) |
 | crates/ablat | the command-line tool, generators and characteriser |
 | tech/template.toml | the row template |
-| tech/char.toml | the characterisation set-up: each cell's kind and pins, and the grids |
+| tech/char.toml | the characterisation set-up: each cell's kind and pins, the grids and the constraint searches |
 | tech/max_transition.toml | the max_transition of each CLK and GATE pin, copied from `make clock-slew` |
 | cells/ | hand-written CDL |
 | lef/, lib/, verilog/ | committed generated LEF, Liberty and Verilog |
@@ -64,7 +65,7 @@ signoff run signoff/ablat.toml
 
 ## Known limits
 
-- The Liberty covers tt_025 and ss_125, with delays, transitions, energy, capacitance and leakage but no setup, hold or pulse width, and ab_pgen_1's P has no arcs yet. Run on the platform's own flop, `ablat char` misses the platform's tables by a median of 3.55 % in clock-to-Q delay and 8.74 % in output transition, against a goal of 3 % (doc/characterisation.md, `make char-reference` at commit ec331c1).
+- The Liberty covers the five corners, with delays, transitions, energy, capacitance, leakage, setup, hold and least pulse widths, and P of ab_pgen_1 as a pulse_clock with two arcs. One delay of ab_dlxtp_p_1 at ff_m40 is 5.3 % from signoff's simulation, and characterisation takes far longer than its target of 30 s of one core a flop and corner (both on the pending list). Run on the platform's own flop, `ablat char` misses the platform's tables by a median of 3.55 % in clock-to-Q delay and 8.74 % in output transition, against a goal of 3 % (doc/characterisation.md, `make char-reference` at commit ec331c1).
 
 - lef21 3.0.0-pre.2 writes the macro line as `MACRO name ;`, and ablat corrects that line after writing the LEF (crates/geometry/src/lef.rs). We draw no PATH shapes, which lef21 refuses to write. OpenROAD's `read_lef` and signoff's lef check both accept the corrected LEF.
 - VPB and VNB are labels on the nwell and the substrate in the GDS, as in the kit's cells, and have no PORT in the LEF. The platform's technology LEF has no well layers, and the met1 squares that the platform's own LEFs give these pins lie on the rails' metal, which signoff's lef check refuses.

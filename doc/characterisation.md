@@ -77,27 +77,29 @@ The Verilog views come from the typical Liberty at 0.05855 ns and 0.0209 pF, and
 
 ## Clock-slew bench
 
-A slow CLK edge narrows the pulse of ab_pgen_1 at the fast corners and lets a TSPC output glitch, so every CLK and GATE pin takes its max_transition from the clock-slew bench, `make clock-slew` (scripts/clock_slew.py). It runs benches/clock_slew_sweep.sp once at each of the five corners on the extracted netlists, two runs at a time. One instance of each flop and of ab_pgen_1 driving ab_dlxtp_p_1 is taken through every CLK transition of the platform's index, 0.01 ns to 1.5 ns, in turn, four cycles each with D relaxed. CLK is a straight ramp whose 20 % to 80 % time is the transition, as in the characteriser. The P net carries one latch's GATE and a capacitor of 23.39 fF, so that its load is P's max_capacitance of 0.02508 pF with the latch's GATE capacitance of 1.69213 fF from the typical Liberty. The bench refuses to run when the Liberty gives other figures than the deck.
+A slow CLK edge narrows the pulse of ab_pgen_1 at the fast corners and lets a TSPC output glitch, so every CLK and GATE pin takes its max_transition from the clock-slew bench, `make clock-slew` (scripts/clock_slew.py). It runs benches/clock_slew_sweep.sp once at each of the five corners on the extracted netlists, two runs at a time. One instance of each flop and of ab_pgen_1 driving ab_dlxtp_p_1 is taken through every CLK transition of the platform's index, 0.01 ns to 1.5 ns, in turn, four cycles each with D relaxed. CLK is a straight ramp whose 20 % to 80 % time is the transition, as in the characteriser. The P net carries one latch's GATE and a capacitor, so that its load is P's max_capacitance of 0.0209 pF with the latch's GATE capacitance of 1.68994 fF from the typical Liberty. The bench refuses to run when the Liberty gives other figures than the deck.
 
 | Cell | A transition passes at a corner when |
 |---|---|
 | ab_dfxtp_tspc_1, ab_dfxtp_sft_1 | Q is within 10 % of its rail after the capture of a 1 and of a 0, and moves by at most 10 % of VDD for a whole cycle while D and Q are both 1, and again while both are 0 |
 | ab_pgen_1 | P at GATE peaks at 90 % of VDD or more after both capturing edges, and the latch captures a 1 and a 0 |
 
-Q is unloaded, which gives the largest glitch. A pin's max_transition is the greatest index point at which it and every smaller point pass at all five corners. GATE of ab_dlxtp_p_1 takes the index point at or above the slowest P edge (20 % to 80 %, rising or falling) that the pair gave at any corner with CLK up to ab_pgen_1's max_transition. benches/clock_slew_latch.sp then runs the latch alone at each corner with a GATE pulse of that transition whose width at 50 % is the pair's least width at that corner, and the latch must capture a 1 and a 0. A pin with no passing point is an error and gets no value. A latch that fails its check is a miss, and so is a corner whose pulse cannot be drawn because its ramps are longer than its width. Errors and misses make `make clock-slew` exit with 1. The results go to build/clock_slew/max_transition.toml, which tech/max_transition.toml copies, and build/clock_slew/report.md gives the figures of every cell, corner and transition.
+Q is unloaded, which gives the largest glitch. A pin's max_transition is the greatest index point at which it and every smaller point pass at all five corners. GATE of ab_dlxtp_p_1 takes the index point at or above the slowest P edge (20 % to 80 %, rising or falling) that the pair gave at any corner with CLK up to ab_pgen_1's max_transition. benches/clock_slew_latch.sp then runs the latch alone at each corner with a GATE pulse as slow as that corner's slowest P edge and as narrow as the pair's least width there, and the latch must capture a 1 and a 0. The real P is no trapezoid, and its slowest edge and least width can come from different CLK transitions, so at some corners no straight-ramp pulse has both. The latch alone is then not run there, which the report and the written file say, and the pair, whose latch captured with the real P, stands for it. A pin with no passing point is an error and gets no value, and a latch that fails its check is a miss. Both make `make clock-slew` exit with 1. The results go to build/clock_slew/max_transition.toml, which tech/max_transition.toml copies, and build/clock_slew/report.md gives the figures of every cell, corner and transition.
 
-The run of `make clock-slew` on 2026-12-20 at commit 2a36887 gave:
+The run of `make clock-slew` on 2026-12-20 at commit 0bca1a2 gave:
 
 | Cell | Pin | max_transition | Bound by |
 |---|---|---|---|
-| ab_dfxtp_tspc_1 | CLK | 1.5 ns | the end of the index, with a largest glitch of 5.15 % of VDD at ff_125 and 0.01 ns |
+| ab_dfxtp_tspc_1 | CLK | 1.5 ns | the end of the index |
 | ab_dfxtp_sft_1 | CLK | 0.44449 ns | 0.6667 ns at ff_125, where Q stays at 0.02 % of VDD after the capture of a 1 |
-| ab_pgen_1 | CLK | none | 0.01 ns at ff_m40, where P peaks at 89.95 % of VDD |
-| ab_dlxtp_p_1 | GATE | none | ab_pgen_1's CLK, which has none |
+| ab_pgen_1 | CLK | 1.5 ns | the end of the index; its least peak is 93.16 % of VDD, at ff_125 and 0.44449 ns |
+| ab_dlxtp_p_1 | GATE | 0.13172 ns | the P rise at ss_m40 with a 1.5 ns CLK, 107.1 ps from 20 % to 80 % |
 
-At P's max_capacitance the pulse misses the 90 % peak at ff_m40 at every transition up to 0.44449 ns (89.17 % to 89.95 %) and at ff_125 from 0.05855 ns on (87.86 % to 89.84 %). The least peaks at tt_025, ss_125 and ss_m40 are 95.02 %, 96.97 % and 100.38 %. The sharpest edge misses by 0.05 % of VDD. Scratch runs of the same schedule at ff_m40, whose results are not kept, gave 89.96 % with the time step limited to 5 ps instead of 50 ps, and 89.97 % with phases of 4 ns instead of 1.5 ns. At ff_125 the same 4 ns phases raised the peaks at 0.01 ns by up to 0.26 % of VDD, so the edge of the passing range there depends on how long CLK stays low, and the bench's 1.5 ns is the harder case. The latch in the pair captures both values at every point. In a scratch run with P loaded to 0.0209 pF, the load below the last of its grid, both fast corners peaked at 93.16 % or more at every transition (results not kept). ab_dfxtp_sft_1 captures nothing but 0 from 0.6667 ns on at ff_125 and passes everywhere else.
+The latch alone captured both values at tt_025, ss_125 and ss_m40, and was not run at ff_m40 and ff_125, where the slowest P edges (74.3 and 77.0 ps) need ramps longer than the least widths (111.5 and 112.4 ps), a row on the pending list (char:gate_alone). ab_dfxtp_sft_1 captures nothing but 0 from 0.6667 ns on at ff_125 and passes everywhere else. The glitches of ab_dfxtp_tspc_1 are greatest at the sharpest edges, at most 5.15 % of VDD (Q low, ff_125, 0.01 ns).
 
-The sweep took 71 s of wall time on two cores of this machine (`taskset -c 0,1 make clock-slew`, 118 s of one core), 73 s with the build and extraction. No latch run was made, because ab_pgen_1 has no max_transition. The latch deck has been run by hand only (`python3 scripts/clock_slew.py latch`), and each run takes about 7 s of one core. Setting up the kit's models grows faster than the number of devices in a run, so 13 copies of every cell in one transient spent 40 s before the transient began, and the deck runs the transitions one after the other on one copy instead.
+P's max_capacitance was 0.02508 pF, the last load of the pulse grid, until the bench's first run at commit 2a36887: at that load the pulse peaked at 89.95 % of VDD at ff_m40 with a 0.01 ns CLK and at 87.86 % to 89.84 % at ff_125 from 0.05855 ns on, and ab_pgen_1 had no passing point. Scratch runs of that schedule, whose results are not kept, gave 89.96 % at ff_m40 with a 5 ps step instead of 50 ps and 89.97 % with phases of 4 ns instead of 1.5 ns, so the miss is not the time step or the schedule. The grid now ends at 0.0209 pF, and a group of latches on one P must stay below it.
+
+The sweep took 72 s of wall time and 121 s of one core at commit 0bca1a2, with three latch runs. Setting up the kit's models grows faster than the number of devices in a run, so 13 copies of every cell in one transient spent 40 s before the transient began, and the deck runs the transitions one after the other on one copy instead.
 
 ## Checks of the measures
 
@@ -114,13 +116,23 @@ tests/scripts/test_char.sh runs `ablat char` on a buffer made of two ideal switc
 
 The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at commit ec331c1. The same test fails a buffer whose output never rises, one whose output rises only after its step has ended, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
 
-signoff's arcs check simulates our tables again at its own grid points. In its run of 2026-12-20 at commit ec331c1, every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items. signoff leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
+tests/cases/char/ab_test_latch.spice is a latch of the same kind: while GATE is above 0.9 V a switch of 1 kohm joins D to a store of 50 fF, and two more switches drive Q to its rails as the store crosses 0.9 V. D arriving with the 0.0585 ns ramp of the test's grid reaches the store's 50 % point 41.83 ps after its own, by the RC response to a ramp, so setup is 41.83 ps and hold -41.83 ps, both for D rising and falling. A GATE pulse must last 50 fF times 1 kohm times ln 2, 34.66 ps, for the store to cross from one rail to 50 %. The searches keep the least passing offset, so a setup or hold may lie up to one fine step (5.5 ps) above the hand value, and 2 ps more either way is allowed for the simulation at the hold boundary, where the store stops within 10 mV of the switching point.
+
+| Figure of ab_test_latch | By hand | ablat char |
+|---|---|---|
+| setup_falling, D rising and falling | 41.83 ps | 46.50 ps |
+| hold_falling, D rising and falling | -41.83 ps | -35.56 ps |
+| min_pulse_width_high of GATE | 34.66 ps | 34.82 ps |
+
+The figures are from tests/scripts/test_char.sh on 2026-12-20 at commit 341be21. The same test narrows the sweep to offsets that all pass and the bisection to a narrowest width that passes, and each must stop with its error. The unit tests of crates/ablat/src/char/constraint.rs hold the boundary of a sweep with passes above and below a failure in both orders, sweeps that pass or fail everywhere, the fine sweep's result when all, none or some of its offsets pass, delays at, just inside and just past 110 % of the relaxed one, a pulse's fall 10 % either side, the greater of two unequal widths in both orders, overlapping edges and the trial shapes of each search.
+
+signoff's arcs check simulates our tables again at its own grid points, and works each cell at one point of each setup and hold table and disturbs it 30 % short. In its run of 2026-12-20 at commit 0bca1a2 (`signoff run signoff/ablat.toml --only logic,liberty,arcs`), 298 of its 299 items passed at the five corners, among them every setup and hold item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1. The one that failed is D to Q rising of ab_dlxtp_p_1 at ff_m40, 58.55 ps and 155.2 fF, where our table gives 971.7 ps and signoff's ngspice 922.8 ps (+5.3 %, against 5 % allowed), whose cause we have not found (row ablat:arcs:ab_dlxtp_p_1/ff_m40/delay/D-Q/rise). signoff notes that it does not simulate min_pulse_width, nor ab_pgen_1, for which a bench stands in. It leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
 
 ## Static timing of the pulsed pair
 
 P of ab_pgen_1 is written as a `pulse_clock : "rise_triggered_high_pulse"` pin with no function and two arcs from CLK, a positive_unate one that holds only cell_rise and rise_transition and a negative_unate one that holds only cell_fall and fall_transition. OpenSTA 3.1.0 then gives GATE of every latch on P an opening edge at the CLK rise plus the CLK to P rise delay and a closing edge at the same CLK rise plus the CLK to P fall delay. A path from one latch to the next is checked for setup at the next rising edge of CLK plus the rise delay, and the capturing latch may borrow up to the pulse width less its setup time. OpenSTA prints that limit as a nominal pulse width of zero, because both edges come from one CLK edge, plus the clock latency difference of the GATE fall over the GATE rise, less the library setup time. Clock uncertainty and reconvergence pessimism would be taken off as well, and the fixture has neither. The hold check of the same path is made against the pulse's falling edge, the CLK rise plus the fall delay. Two latches in series on one P net are therefore a race, and the launching latch's GATE to Q delay must exceed the pulse width plus the hold time, or D of the second latch needs delay.
 
-tests/scripts/test_sta_pulse.sh runs `sta` on tests/cases/sta_pulse, a netlist of one ab_pgen_1 whose P opens two ab_dlxtp_p_1, the first one's Q driving the second one's D. The SDC sets a 2.0 ns clock, a CLK transition of 0.05855 ns and a set_load of 8.71574 fF on P, which with the two GATE rise capacitances of the tt_025 Liberty (1.69213 fF each) puts P's load at 0.0121 pF. Both are points of ab_pgen_1's index, so the hand calculation takes the P tables' entries as they stand. OpenSTA takes the GATE fall capacitance for the falling edge, which leaves P 0.023 fF below the index point, and the test accepts a load within 0.05 fF of a point. Every figure must agree with the hand calculation within 0.5 ps, much less than a swapped edge or a factor of 2 would move it.
+tests/scripts/test_sta_pulse.sh runs `sta` on tests/cases/sta_pulse, a netlist of one ab_pgen_1 whose P opens two ab_dlxtp_p_1, the first one's Q driving the second one's D. The SDC sets a 2.0 ns clock, a CLK transition of 0.05855 ns and a set_load of 8.71574 fF on P, which with the two GATE rise capacitances of the tt_025 Liberty puts P's load at the index point of 0.0121 pF (1.69213 fF each when the set_load was chosen; 1.68994 fF at commit 0bca1a2 leave it 0.004 fF below). Both are points of ab_pgen_1's index, so the hand calculation takes the P tables' entries as they stand. OpenSTA takes the GATE fall capacitance for the falling edge, which leaves P 0.021 fF below the index point, and the test accepts a load within 0.05 fF of a point. Every figure must agree with the hand calculation within 0.5 ps, much less than a swapped edge or a factor of 2 would move it.
 
 The toy library of the fixture has one-point tables, with P rising 0.12 ns and falling 0.30 ns after CLK and a latch setup of 0.03 ns and hold of 0.01 ns against the GATE fall.
 
@@ -132,7 +144,15 @@ The toy library of the fixture has one-point tables, with P rising 0.12 ns and f
 
 OpenSTA gives a setup slack of 1.96 ns and a hold slack of -0.15 ns on this path, the race above with a toy GATE to Q of 0.04 ns. The same test holds the two wrong forms of P to their failures. With both delays in one positive_unate arc OpenSTA finds no setup path and takes the hold edge from the CLK fall (1.300 ns against 0.300 ns). Without pulse_clock it finds no setup path, while the hold edge stays right. A Liberty with unbalanced braces, one that OpenSTA refuses, one that it reads with a warning, a missing `sta` and an expected figure 0.6 ps away from OpenSTA's fail too. The figures are from `bash tests/scripts/test_sta_pulse.sh` on 2026-12-20 at commit f8f70b1.
 
-The latch has no setup_falling or hold_falling yet, and OpenSTA checks nothing at a latch's D without them. The test then adds both as zero to a copy of the Liberty and says so, and the borrow limit is the whole pulse. In that run the project's tt_025 Liberty still had no arcs on P, so its case failed, and its figures have not been taken yet. The SDC's set_load holds only while GATE keeps its rise capacitance of 1.69213 fF, and a Liberty made again with another one must come with a new set_load of 0.0121 pF less twice that capacitance.
+On the project's own tt_025 Liberty of commit 0bca1a2, the same test gave:
+
+| Figure | Hand calculation from the tables | OpenSTA |
+|---|---|---|
+| capture edge | 2.0 + cell_rise 0.103657 = 2.103657 ns | 2.103649 ns |
+| borrow limit | cell_fall 0.276293 - cell_rise 0.103657 - setup 0.199536 = -0.026900 ns | -0.026924 ns |
+| hold edge | cell_fall 0.276293 ns | 0.276260 ns |
+
+The figures are from `bash tests/scripts/test_sta_pulse.sh` on 2026-12-20 at commit c8b8031. The latch's setup against the GATE fall (0.1995 ns at a D transition of 0.049 ns and a GATE fall of 0.035 ns) is longer than the pulse (0.1726 ns), so OpenSTA allows the latch no borrowing at all: D must arrive before GATE opens. Against CLK that is still a negative setup of the pair, D being due 0.077 ns after the CLK rise. The path's setup slack is 1.716 ns and its hold slack 0.104 ns. The SDC's set_load holds only while GATE keeps a rise capacitance of about 1.69 fF, and a Liberty made again with another one must come with a new set_load of 0.0121 pF less twice that capacitance. The test fails when P's load lies more than 0.05 fF from an index point.
 
 ## The platform flop
 
