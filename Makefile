@@ -6,6 +6,7 @@
 #   make lib     refresh the committed Liberty and Verilog from build/char/
 #   make char-reference  sky130_fd_sc_hs__dfxtp_1 characterised and compared with the platform's Liberty
 #   make char-bench  seconds of one core for one flop at one corner and for every cell at both corners
+#   make pulse-arcs  ab_pgen_1's CLK to P arcs in every committed Liberty against ngspice
 #   make compare ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 each beside sky130_fd_sc_hs__dfxtp_1, all extracted
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
 #   make chain   the chain block, placed and routed into build/chain/
@@ -29,7 +30,7 @@ CHAR_JOBS ?= 4
 PLATFORM_LIB = $(PLATFORM)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 LIBRARY = python3 -c 'import sys, tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"][sys.argv[1]])'
 
-.PHONY: all cells lef char lib char-reference char-bench verify verify-mag extract signoff compare reference pair-sizing chain pinaccess block test clean
+.PHONY: all cells lef char lib char-reference char-bench pulse-arcs verify verify-mag extract signoff compare reference pair-sizing chain pinaccess block test clean
 
 all: cells
 
@@ -64,6 +65,11 @@ char-reference: reference $(ABLAT)
 
 char-bench: extract reference
 	bash scripts/char_bench.sh $(BUILD)/char_bench $(CHAR_JOBS) $(shell $(LIBRARY) cells)
+
+# signoff's arcs check leaves out the CLK to P fall arc of ab_pgen_1, so we simulate it at every corner
+pulse-arcs: extract
+	rm -rf $(BUILD)/pulse_arcs
+	python3 scripts/pulse_arc_check.py --out $(BUILD)/pulse_arcs --netlist build/extracted/ab_pgen_1.spice lib/ablat__*.lib
 
 verify-mag: cells
 	bash scripts/verify_mag.sh $(BUILD)

@@ -46,6 +46,7 @@ class Library:
         # the platform's library is 72 MB and the parser keeps every token.
         first = FIRST_CELL.search(text)
         head = parse(text[:first.start()] + "}", f"{path} (header)").one("library", None, f"{path}: ")
+        self.head = head
         self.units = units(head, path)
         self.templates = {group.arguments[0]: group for group in head.find("lu_table_template") if group.arguments}
 

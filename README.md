@@ -35,7 +35,7 @@ make chain
 signoff run signoff/ablat.toml
 ```
 
-`make char` characterises every cell at tt_025 and ss_125 with `ablat char` into build/char/lib and build/char/verilog, and `make lib` copies those files to lib/ and verilog/, which signoff's rebuilt check holds to a fresh build. `make char-reference` runs the same characterisation on sky130_fd_sc_hs__dfxtp_1, extracted from the platform's GDS, and compares its tables with the platform's Liberty. doc/characterisation.md gives the method, that comparison and the run time.
+`make char` characterises every cell at tt_025 and ss_125 with `ablat char` into build/char/lib and build/char/verilog, and `make lib` copies those files to lib/ and verilog/, which signoff's rebuilt check holds to a fresh build. `make char-reference` runs the same characterisation on sky130_fd_sc_hs__dfxtp_1, extracted from the platform's GDS, and compares its tables with the platform's Liberty. doc/characterisation.md gives the method, that comparison and the run time. `make pulse-arcs` simulates ab_pgen_1 at every corner of lib/ and holds the CLK to P arcs of its Liberty to ngspice within 5 % or 2 ps, because signoff's arcs check does not simulate the fall arc.
 
 `make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout. It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs the chain and the pin access block. The block has six ablat cells among 94 instances with the platform's taps and fill, and its routed GDS matches its netlist in 122 devices (`make chain` and `signoff run signoff/ablat.toml --only routed`, 13 s of wall time for `make chain` on this machine, 2026-12-20). The platform's KLayout technology file for sky130hs names its DEF layers with keys that KLayout 0.30 ignores, so the stream uses the one of sky130hd, whose SKY130 layer map is the same.
 
