@@ -379,14 +379,13 @@ def judge(corner, measured):
     for table in TABLES:
         sense = next(sense for sense, tables in ARCS.items() if table in tables)
         label = f"{corner.name:8s} {sense} {table:16s}"
-        if table not in corner.values:
+        value, reference = corner.values.get(table), measured.get(table)
+        if value is None or reference is None:
+            liberty = "no table" if value is None else f"{value / PS:.2f} ps"
+            ngspice = "no figure" if reference is None else f"{reference / PS:.2f} ps"
+            lines.append(f"FAIL  {label} Liberty {liberty:>11s}  ngspice {ngspice:>11s}")
             passed = False
             continue
-        if table not in measured:
-            lines.append(f"FAIL  {label} no ngspice figure")
-            passed = False
-            continue
-        value, reference = corner.values[table], measured[table]
         if not reference > 0:
             lines.append(f"FAIL  {label} ngspice gives {reference / PS:.2f} ps")
             passed = False

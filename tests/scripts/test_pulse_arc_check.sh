@@ -63,6 +63,7 @@ run one_corner_fails 1 "^pulse_arc_check: FAIL at tt_025," fall_past_high tt_025
 
 # Liberty files and figures that must fail
 run no_fall_table 1 "negative_unate arc, cell_fall: 0 tables, expected one" exact no_fall_table
+run no_fall_table_line 1 "^FAIL  tt_025   negative_unate cell_fall +Liberty +no table  ngspice +200.00 ps$" exact no_fall_table
 run no_negative_arc 1 "cell_fall: 0 negative_unate timing groups related to CLK" exact no_negative_arc
 run single_arc 1 "positive_unate arc: holds cell_fall and fall_transition" exact single_arc
 run no_pulse_clock 1 "pin P: no pulse_clock, expected rise_triggered_high_pulse" exact no_pulse_clock
@@ -74,7 +75,7 @@ run wrong_voltage 1 "operating_conditions tt_025: 1.7 V and 25 C, but" exact wro
 run unknown_corner 1 "corner tt_099: 0 entries in" exact unknown_corner
 run same_corner_twice 1 "no_pulse_clock.lib gives a corner that another Liberty gave already" exact tt_025 ss_125 no_pulse_clock
 run same_file_twice 1 "ss_125.lib: given 2 times" exact tt_025 ss_125 ss_125
-run no_figure 1 "^FAIL  tt_025   negative_unate cell_fall +no ngspice figure" no_cell_fall tt_025
+run no_figure 1 "^FAIL  tt_025   negative_unate cell_fall +Liberty +200.00 ps  ngspice +no figure$" no_cell_fall tt_025
 run no_corner_figures 1 "no figures for ss_125" fall_inside_high tt_025 ss_125
 run garbled_figures 1 "garbled.figures:4: expected a corner, a table and a time in ns" garbled tt_025
 
