@@ -74,6 +74,34 @@ The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at comm
 
 signoff's arcs check simulates our tables again at its own grid points. In its run of 2026-12-20 at commit ec331c1, every delay and slew item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1 passed at tt_025 and ss_125, as did the capacitance, energy and leakage items. signoff leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
 
+## The pulse generator's arcs
+
+signoff's arcs check does not simulate the CLK to P fall arc of ab_pgen_1, so `make pulse-arcs` checks both CLK to P arcs itself at every corner in lib/. scripts/pulse_arc_check.py reads cell_rise and rise_transition of the positive_unate arc and cell_fall and fall_transition of the negative_unate arc, simulates the extracted cell once a corner, and fails unless each value is within 5 % of ngspice or within 2 ps, whichever is larger. That is the bound signoff allows its own arcs, and the error is taken as (Liberty - ngspice) / ngspice. A missing table, arc or sense, a P pin without `pulse_clock : "rise_triggered_high_pulse"` or with a function, a Liberty that cannot be read, a corner whose voltage or temperature differs from the specification, and an ngspice run that fails or gives no clean pulse are failures as well.
+
+Every table is read at one grid point, a CLK transition of 0.05855 ns and 0.0121 pF on P. Both are inner points of the pulse grids at every corner (the middle of the five-point grids, the fifth and the third of the seven at tt_025), and 12.1 fF is close to the load that the generator was sized for, four GATE pins of 1.7 fF and 5 fF of wire.
+
+The testbench drives CLK with a straight ramp whose rail-to-rail time is the index value over the library's 20 % to 80 % span (0.05855 ns / 0.6), and P drives one capacitor. VDD and temperature come from the Liberty's operating conditions and the process section of the kit's combined models from the specification. CLK rises, falls and rises again, 3 ns apart, and the second rise is measured, because from the operating point with CLK low pb rests below VPWR (ab_pgen_1's topology note, Operation). The time step is at most 1 ps. Each corner runs in its own ngspice process in build/pulse_arcs/CORNER, two at a time.
+
+tests/scripts/test_pulse_arc_check.sh feeds the check ngspice figures from a file and hand-written Liberty files (tests/cases/pulse_arcs). It passes cell_fall 4.9 % above and below ngspice and fails it 5.1 % above and below, passes fall_transition 1.9 ps above and below a 20 ps figure and fails it at 2.1 ps, and fails a Liberty without the cell_fall table, one without the negative_unate arc, one whose single arc holds all four tables, a garbled or missing Liberty, a missing ngspice and one that fails. It also simulates a stand-in of ideal switches, resistors and capacitors whose pulse can be worked out by hand. Its switches close at 80 % of CLK, 0.3 of the ramp after the 50 % point, so a wrong ramp moves both delays.
+
+| Stand-in figure at tt_025 | By hand | ngspice, as measured by the check |
+|---|---|---|
+| cell_rise | 44.59 ps | 44.53 ps |
+| rise_transition | 30.64 ps | 30.63 ps |
+| cell_fall | 267.85 ps | 267.43 ps |
+| fall_transition | 61.27 ps | 61.27 ps |
+
+The stand-in figures are from the run of tests/scripts/test_pulse_arc_check.sh of 2026-12-20 at commit 4efb58c.
+
+`make pulse-arcs` at commit 4efb58c on 2026-12-20 failed at tt_025 and ss_125, as it must while the committed Liberty has no P arcs. Its ngspice figures are below.
+
+| Corner | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|
+| tt_025 | 103.66 ps | 42.13 ps | 276.15 ps | 34.98 ps |
+| ss_125 | 151.43 ps | 56.34 ps | 418.81 ps | 54.36 ps |
+
+We read the tt_025 fall of that run by hand from build/pulse_arcs/tt_025/waves.txt. CLK passes 0.9 V between 7194.875 ps (0.89462 V) and 7195.875 ps (0.91307 V), at 7195.166 ps by linear interpolation. P falls through 0.9 V between 7470.458 ps (0.92796 V) and 7471.458 ps (0.89549 V), at 7471.319 ps. That gives a cell_fall of 276.15 ps, the figure the check printed. The same deck with a step of at most 0.25 ps, measured by ngspice's own `meas` in a scratch run that is not kept, gave 103.63 ps, 42.12 ps, 276.13 ps and 34.97 ps, so the 1 ps step moves no figure by more than 0.03 ps.
+
 ## The platform flop
 
 `make char-reference` extracts sky130_fd_sc_hs__dfxtp_1 from the platform's GDS with the options that signoff extract uses, characterises it at tt_025 and compares its tables point by point with the platform's own sky130_fd_sc_hs__tt_025C_1v80.lib (scripts/libcompare.py). Its run of 2026-12-20 at commit ec331c1 gave:
