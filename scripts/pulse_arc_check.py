@@ -30,8 +30,8 @@ CLOCK = "CLK"
 OUTPUT = "P"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
-# The point is inside both indices of every committed grid: the middle of the
-# five-point grids and the fifth and third points of tt_025's seven. 12.1 fF is
+# The characteriser keeps the Verilog specify transition, 0.05855 ns, in every
+# slew index, and 12.1 fF is an inner point of every pulse load grid. It is
 # about the load the generator was sized for, four GATE pins and their wire.
 SLEW_NS = 0.05855
 LOAD_PF = 0.0121

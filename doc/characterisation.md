@@ -78,7 +78,7 @@ signoff's arcs check simulates our tables again at its own grid points. In its r
 
 signoff's arcs check does not simulate the CLK to P fall arc of ab_pgen_1, so `make pulse-arcs` checks both CLK to P arcs itself at every corner in lib/. scripts/pulse_arc_check.py reads cell_rise and rise_transition of the positive_unate arc and cell_fall and fall_transition of the negative_unate arc, simulates the extracted cell once a corner, and fails unless each value is within 5 % of ngspice or within 2 ps, whichever is larger. That is the bound signoff allows its own arcs, and the error is taken as (Liberty - ngspice) / ngspice. A missing table, arc or sense, a P pin without `pulse_clock : "rise_triggered_high_pulse"` or with a function, a Liberty that cannot be read, a corner whose voltage or temperature differs from the specification, and an ngspice run that fails or gives no clean pulse are failures as well.
 
-Every table is read at one grid point, a CLK transition of 0.05855 ns and 0.0121 pF on P. Both are inner points of the pulse grids at every corner (the middle of the five-point grids, the fifth and the third of the seven at tt_025), and 12.1 fF is close to the load that the generator was sized for, four GATE pins of 1.7 fF and 5 fF of wire.
+Every table is read at one grid point, a CLK transition of 0.05855 ns and 0.0121 pF on P. Both are inner points of the pulse grids at every corner, because the characteriser keeps the transition of the Verilog specify delays in every slew index and 12.1 fF is a point of both pulse load grids. 12.1 fF is also close to the load that the generator was sized for, four GATE pins of 1.7 fF and 5 fF of wire.
 
 The testbench drives CLK with a straight ramp whose rail-to-rail time is the index value over the library's 20 % to 80 % span (0.05855 ns / 0.6), and P drives one capacitor. VDD and temperature come from the Liberty's operating conditions and the process section of the kit's combined models from the specification. CLK rises, falls and rises again, 3 ns apart, and the second rise is measured, because from the operating point with CLK low pb rests below VPWR (ab_pgen_1's topology note, Operation). The first rise of the run below gives a cell_rise 6.9 ps shorter at tt_025 (96.72 ps) and 6.6 ps shorter at ss_125, read from its waveforms in a scratch measurement, so a characteriser that times the first rise from its operating point fails this check at tt_025. The time step is at most 1 ps. Each corner runs in its own ngspice process in build/pulse_arcs/CORNER, two at a time.
 
