@@ -57,6 +57,30 @@ The Verilog specify delays are the typical Liberty's cell_rise and cell_fall at 
 
 Setup, hold, minimum pulse width, the two CLK to P arcs of ab_pgen_1 and the max_transition of the clock pins are not characterised yet, and neither are ss_m40, ff_m40 and ff_125. Each has a row on the pending list.
 
+## Clock-slew bench
+
+A slow CLK edge narrows the pulse of ab_pgen_1 at the fast corners and lets a TSPC output glitch, so every CLK and GATE pin takes its max_transition from the clock-slew bench, `make clock-slew` (scripts/clock_slew.py). It runs benches/clock_slew_sweep.sp once at each of the five corners on the extracted netlists, two runs at a time. One instance of each flop and of ab_pgen_1 driving ab_dlxtp_p_1 is taken through every CLK transition of the platform's index, 0.01 ns to 1.5 ns, in turn, four cycles each with D relaxed. CLK is a straight ramp whose 20 % to 80 % time is the transition, as in the characteriser. The P net carries one latch's GATE and a capacitor of 23.39 fF, so that its load is P's max_capacitance of 0.02508 pF with the latch's GATE capacitance of 1.69213 fF from the typical Liberty. The bench refuses to run when the Liberty gives other figures than the deck.
+
+| Cell | A transition passes at a corner when |
+|---|---|
+| ab_dfxtp_tspc_1, ab_dfxtp_sft_1 | Q is within 10 % of its rail after the capture of a 1 and of a 0, and moves by at most 10 % of VDD for a whole cycle while D and Q are both 1, and again while both are 0 |
+| ab_pgen_1 | P at GATE peaks at 90 % of VDD or more after both capturing edges, and the latch captures a 1 and a 0 |
+
+Q is unloaded, which gives the largest glitch. A pin's max_transition is the greatest index point at which it and every smaller point pass at all five corners. GATE of ab_dlxtp_p_1 takes the index point at or above the slowest P edge (20 % to 80 %, rising or falling) that the pair gave at any corner with CLK up to ab_pgen_1's max_transition. benches/clock_slew_latch.sp then runs the latch alone at each corner with a GATE pulse of that transition whose width at 50 % is the pair's least width at that corner, and the latch must capture a 1 and a 0. A pin with no passing point is an error and gets no value. A latch that fails its check is a miss, and so is a corner whose pulse cannot be drawn because its ramps are longer than its width. Errors and misses make `make clock-slew` exit with 1. The results go to build/clock_slew/max_transition.toml, which tech/max_transition.toml copies, and build/clock_slew/report.md gives the figures of every cell, corner and transition.
+
+The run of `make clock-slew` on 2026-12-20 at commit 2a36887 gave:
+
+| Cell | Pin | max_transition | Bound by |
+|---|---|---|---|
+| ab_dfxtp_tspc_1 | CLK | 1.5 ns | the end of the index, with a largest glitch of 5.15 % of VDD at ff_125 and 0.01 ns |
+| ab_dfxtp_sft_1 | CLK | 0.44449 ns | 0.6667 ns at ff_125, where Q stays at 0.02 % of VDD after the capture of a 1 |
+| ab_pgen_1 | CLK | none | 0.01 ns at ff_m40, where P peaks at 89.95 % of VDD |
+| ab_dlxtp_p_1 | GATE | none | ab_pgen_1's CLK, which has none |
+
+At P's max_capacitance the pulse misses the 90 % peak at ff_m40 at every transition up to 0.44449 ns (89.17 % to 89.95 %) and at ff_125 from 0.05855 ns on (87.86 % to 89.84 %). The least peaks at tt_025, ss_125 and ss_m40 are 95.02 %, 96.97 % and 100.38 %. The sharpest edge misses by 0.05 % of VDD. Scratch runs of the same schedule at ff_m40, whose results are not kept, gave 89.96 % with the time step limited to 5 ps instead of 50 ps, and 89.97 % with phases of 4 ns instead of 1.5 ns. At ff_125 the same 4 ns phases raised the peaks at 0.01 ns by up to 0.26 % of VDD, so the edge of the passing range there depends on how long CLK stays low, and the bench's 1.5 ns is the harder case. The latch in the pair captures both values at every point. In a scratch run with P loaded to 0.0209 pF, the load below the last of its grid, both fast corners peaked at 93.16 % or more at every transition (results not kept). ab_dfxtp_sft_1 captures nothing but 0 from 0.6667 ns on at ff_125 and passes everywhere else.
+
+The sweep took 71 s of wall time on two cores of this machine (`taskset -c 0,1 make clock-slew`, 118 s of one core), 73 s with the build and extraction. No latch run was made, because ab_pgen_1 has no max_transition. The latch deck has been run by hand only (`python3 scripts/clock_slew.py latch`), and each run takes about 7 s of one core. Setting up the kit's models grows faster than the number of devices in a run, so 13 copies of every cell in one transient spent 40 s before the transient began, and the deck runs the transitions one after the other on one copy instead.
+
 ## Checks of the measures
 
 tests/scripts/test_char.sh runs `ablat char` on a buffer made of two ideal switches and fixed capacitors, whose figures can be worked out by hand. Y charges through 1 kohm and discharges through 2 kohm into 10 fF inside the cell and 20.9 fF of load, so the delay is ln 2 times RC and the transition ln 4 times RC. The supply delivers (10 fF + 20.9 fF) V^2 as Y rises, of which 10 fF V^2 is internal, and nothing as Y falls. A swapped edge or a factor of two would fail each line.
@@ -101,6 +125,24 @@ The stand-in figures are from the run of tests/scripts/test_pulse_arc_check.sh o
 | ss_125 | 151.43 ps | 56.34 ps | 418.81 ps | 54.36 ps |
 
 We read the tt_025 fall of that run by hand from build/pulse_arcs/tt_025/waves.txt. CLK passes 0.9 V between 7194.875 ps (0.89462 V) and 7195.875 ps (0.91307 V), at 7195.166 ps by linear interpolation. P falls through 0.9 V between 7470.458 ps (0.92796 V) and 7471.458 ps (0.89549 V), at 7471.319 ps. That gives a cell_fall of 276.15 ps, the figure the check printed. The same deck with a step of at most 0.25 ps, measured by ngspice's own `meas` in a scratch run that is not kept, gave 103.63 ps, 42.12 ps, 276.13 ps and 34.97 ps, so the 1 ps step moves no figure by more than 0.03 ps.
+
+## Static timing of the pulsed pair
+
+P of ab_pgen_1 is written as a `pulse_clock : "rise_triggered_high_pulse"` pin with no function and two arcs from CLK, a positive_unate one that holds only cell_rise and rise_transition and a negative_unate one that holds only cell_fall and fall_transition. OpenSTA 3.1.0 then gives GATE of every latch on P an opening edge at the CLK rise plus the CLK to P rise delay and a closing edge at the same CLK rise plus the CLK to P fall delay. A path from one latch to the next is checked for setup at the next rising edge of CLK plus the rise delay, and the capturing latch may borrow up to the pulse width less its setup time. OpenSTA prints that limit as a nominal pulse width of zero, because both edges come from one CLK edge, plus the clock latency difference of the GATE fall over the GATE rise, less the library setup time. Clock uncertainty and reconvergence pessimism would be taken off as well, and the fixture has neither. The hold check of the same path is made against the pulse's falling edge, the CLK rise plus the fall delay. Two latches in series on one P net are therefore a race, and the launching latch's GATE to Q delay must exceed the pulse width plus the hold time, or D of the second latch needs delay.
+
+tests/scripts/test_sta_pulse.sh runs `sta` on tests/cases/sta_pulse, a netlist of one ab_pgen_1 whose P opens two ab_dlxtp_p_1, the first one's Q driving the second one's D. The SDC sets a 2.0 ns clock, a CLK transition of 0.05855 ns and a set_load of 8.71574 fF on P, which with the two GATE rise capacitances of the tt_025 Liberty (1.69213 fF each) puts P's load at 0.0121 pF. Both are points of ab_pgen_1's index, so the hand calculation takes the P tables' entries as they stand. OpenSTA takes the GATE fall capacitance for the falling edge, which leaves P 0.023 fF below the index point, and the test accepts a load within 0.05 fF of a point. Every figure must agree with the hand calculation within 0.5 ps, much less than a swapped edge or a factor of 2 would move it.
+
+The toy library of the fixture has one-point tables, with P rising 0.12 ns and falling 0.30 ns after CLK and a latch setup of 0.03 ns and hold of 0.01 ns against the GATE fall.
+
+| Figure | Hand calculation | Toy, by hand | Toy, OpenSTA |
+|---|---|---|---|
+| capture edge | period plus CLK to P rise | 2.0 + 0.12 = 2.120 ns | 2.120000 ns |
+| borrow limit | CLK to P fall less rise, less setup | 0.30 - 0.12 - 0.03 = 0.150 ns | 0.150000 ns |
+| hold edge | CLK to P fall | 0.300 ns | 0.300000 ns |
+
+OpenSTA gives a setup slack of 1.96 ns and a hold slack of -0.15 ns on this path, the race above with a toy GATE to Q of 0.04 ns. The same test holds the two wrong forms of P to their failures. With both delays in one positive_unate arc OpenSTA finds no setup path and takes the hold edge from the CLK fall (1.300 ns against 0.300 ns). Without pulse_clock it finds no setup path, while the hold edge stays right. A Liberty with unbalanced braces, one that OpenSTA refuses, one that it reads with a warning, a missing `sta` and an expected figure 0.6 ps away from OpenSTA's fail too. The figures are from `bash tests/scripts/test_sta_pulse.sh` on 2026-12-20 at commit f8f70b1.
+
+The latch has no setup_falling or hold_falling yet, and OpenSTA checks nothing at a latch's D without them. The test then adds both as zero to a copy of the Liberty and says so, and the borrow limit is the whole pulse. In that run the project's tt_025 Liberty still had no arcs on P, so its case failed, and its figures have not been taken yet. The SDC's set_load holds only while GATE keeps its rise capacitance of 1.69213 fF, and a Liberty made again with another one must come with a new set_load of 0.0121 pF less twice that capacitance.
 
 ## The platform flop
 
