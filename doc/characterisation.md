@@ -122,7 +122,7 @@ signoff's arcs check does not simulate the CLK to P fall arc of ab_pgen_1, so `m
 
 Every table is read at one grid point, a CLK transition of 0.05855 ns and 0.0121 pF on P. Both are inner points of the pulse grids at every corner, because the characteriser keeps the transition of the Verilog specify delays in every slew index and 12.1 fF is a point of both pulse load grids. 12.1 fF is also close to the load that the generator was sized for, four GATE pins of 1.7 fF and 5 fF of wire.
 
-The testbench drives CLK with a straight ramp whose rail-to-rail time is the index value over the library's 20 % to 80 % span (0.05855 ns / 0.6), and P drives one capacitor. VDD and temperature come from the Liberty's operating conditions and the process section of the kit's combined models from the specification. CLK rises, falls and rises again, 3 ns apart, and the second rise is measured, because from the operating point with CLK low pb rests below VPWR (ab_pgen_1's topology note, Operation). The first rise of the run below gives a cell_rise 6.9 ps shorter at tt_025 (96.72 ps) and 6.6 ps shorter at ss_125, read from its waveforms in a scratch measurement, so a characteriser that times the first rise from its operating point fails this check at tt_025. The time step is at most 1 ps. Each corner runs in its own ngspice process in build/pulse_arcs/CORNER, two at a time.
+The testbench drives CLK with a straight ramp whose rail-to-rail time is the index value over the library's 20 % to 80 % span (0.05855 ns / 0.6), and P drives one capacitor. VDD and temperature come from the Liberty's operating conditions and the process section of the kit's combined models from the specification. CLK rises, falls and rises again, 3 ns apart, and the second rise is measured, because from the operating point with CLK low pb rests below VPWR (ab_pgen_1's topology note, Operation). The first rise of the same testbench gives a cell_rise 6.9 ps shorter at tt_025 (96.72 ps against 103.66 ps) and 6.6 ps shorter at ss_125, read from the waveforms of `make pulse-arcs` at commit 4efb58c in a scratch measurement, so a characteriser that times the first rise from its operating point fails this check at tt_025. The time step is at most 1 ps. Each corner runs in its own ngspice process in build/pulse_arcs/CORNER, two at a time.
 
 tests/scripts/test_pulse_arc_check.sh feeds the check ngspice figures from a file and hand-written Liberty files (tests/cases/pulse_arcs). It passes cell_fall 4.9 % above and below ngspice and fails it 5.1 % above and below, passes fall_transition 1.9 ps above and below a 20 ps figure and fails it at 2.1 ps, and fails a Liberty without the cell_fall table, one without the negative_unate arc, one whose single arc holds all four tables, a garbled or missing Liberty, a missing ngspice and one that fails. It also simulates a stand-in of ideal switches, resistors and capacitors whose pulse can be worked out by hand. Its switches close at 80 % of CLK, 0.3 of the ramp after the 50 % point, so a wrong ramp moves both delays.
 
@@ -135,12 +135,15 @@ tests/scripts/test_pulse_arc_check.sh feeds the check ngspice figures from a fil
 
 The stand-in figures are from the run of tests/scripts/test_pulse_arc_check.sh of 2026-12-20 at commit 4efb58c.
 
-`make pulse-arcs` at commit 4efb58c on 2026-12-20 failed at tt_025 and ss_125, as it must while the committed Liberty has no P arcs. Its ngspice figures are below.
+`make pulse-arcs` on 2026-12-20 at commit de6292d passed at all five corners. Every value of the committed Liberty lies within 0.51 ps and 0.8 % of ngspice, so the characteriser and this independent testbench agree far inside the bound.
 
-| Corner | cell_rise | rise_transition | cell_fall | fall_transition |
+| Corner | cell_rise, Liberty / ngspice | rise_transition | cell_fall | fall_transition |
 |---|---|---|---|---|
-| tt_025 | 103.66 ps | 42.13 ps | 276.15 ps | 34.98 ps |
-| ss_125 | 151.43 ps | 56.34 ps | 418.81 ps | 54.36 ps |
+| tt_025 | 103.66 / 103.66 ps | 42.27 / 42.13 ps | 276.29 / 276.15 ps | 35.25 / 34.98 ps |
+| ss_125 | 151.01 / 151.43 ps | 56.68 / 56.34 ps | 419.05 / 418.81 ps | 54.61 / 54.36 ps |
+| ss_m40 | 155.50 / 155.54 ps | 65.55 / 65.04 ps | 454.87 / 454.70 ps | 44.63 / 44.36 ps |
+| ff_m40 | 77.09 / 77.09 ps | 36.24 / 36.21 ps | 197.30 / 197.17 ps | 26.13 / 26.01 ps |
+| ff_125 | 79.35 / 79.83 ps | 35.31 / 35.04 ps | 201.99 / 201.73 ps | 32.34 / 32.11 ps |
 
 We read the tt_025 fall of that run by hand from build/pulse_arcs/tt_025/waves.txt. CLK passes 0.9 V between 7194.875 ps (0.89462 V) and 7195.875 ps (0.91307 V), at 7195.166 ps by linear interpolation. P falls through 0.9 V between 7470.458 ps (0.92796 V) and 7471.458 ps (0.89549 V), at 7471.319 ps. That gives a cell_fall of 276.15 ps, the figure the check printed. The same deck with a step of at most 0.25 ps, measured by ngspice's own `meas` in a scratch run that is not kept, gave 103.63 ps, 42.12 ps, 276.13 ps and 34.97 ps, so the 1 ps step moves no figure by more than 0.03 ps.
 
