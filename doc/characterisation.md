@@ -128,6 +128,37 @@ The figures are from tests/scripts/test_char.sh on 2026-12-20 at commit 341be21.
 
 signoff's arcs check simulates our tables again at its own grid points, and works each cell at one point of each setup and hold table and disturbs it 30 % short. In its run of 2026-12-20 at commit 0bca1a2 (`signoff run signoff/ablat.toml --only logic,liberty,arcs`), 298 of its 299 items passed at the five corners, among them every setup and hold item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1. The one that failed is D to Q rising of ab_dlxtp_p_1 at ff_m40, 58.55 ps and 155.2 fF, where our table gives 971.7 ps and signoff's ngspice 922.8 ps (+5.3 %, against 5 % allowed), whose cause we have not found (row ablat:arcs:ab_dlxtp_p_1/ff_m40/delay/D-Q/rise). signoff notes that it does not simulate min_pulse_width, nor ab_pgen_1, for which a bench stands in. It leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
 
+## The pulse generator's arcs
+
+signoff's arcs check does not simulate the CLK to P fall arc of ab_pgen_1, so `make pulse-arcs` checks both CLK to P arcs itself at every corner in lib/. scripts/pulse_arc_check.py reads cell_rise and rise_transition of the positive_unate arc and cell_fall and fall_transition of the negative_unate arc, simulates the extracted cell once a corner, and fails unless each value is within 5 % of ngspice or within 2 ps, whichever is larger. That is the bound signoff allows its own arcs, and the error is taken as (Liberty - ngspice) / ngspice. A missing table, arc or sense, a P pin without `pulse_clock : "rise_triggered_high_pulse"` or with a function, a Liberty that cannot be read, a corner whose voltage or temperature differs from the specification, and an ngspice run that fails or gives no clean pulse are failures as well.
+
+Every table is read at one grid point, a CLK transition of 0.05855 ns and 0.0121 pF on P. Both are inner points of the pulse grids at every corner, because the characteriser keeps the transition of the Verilog specify delays in every slew index and 12.1 fF is a point of both pulse load grids. 12.1 fF is also close to the load that the generator was sized for, four GATE pins of 1.7 fF and 5 fF of wire.
+
+The testbench drives CLK with a straight ramp whose rail-to-rail time is the index value over the library's 20 % to 80 % span (0.05855 ns / 0.6), and P drives one capacitor. VDD and temperature come from the Liberty's operating conditions and the process section of the kit's combined models from the specification. CLK rises, falls and rises again, 3 ns apart, and the second rise is measured, because from the operating point with CLK low pb rests below VPWR (ab_pgen_1's topology note, Operation). The first rise of the same testbench gives a cell_rise 6.9 ps shorter at tt_025 (96.72 ps against 103.66 ps) and 6.6 ps shorter at ss_125, read from the waveforms of `make pulse-arcs` at commit 4efb58c in a scratch measurement, so a characteriser that times the first rise from its operating point fails this check at tt_025. The time step is at most 1 ps. Each corner runs in its own ngspice process in build/pulse_arcs/CORNER, two at a time.
+
+tests/scripts/test_pulse_arc_check.sh feeds the check ngspice figures from a file and hand-written Liberty files (tests/cases/pulse_arcs). It passes cell_fall 4.9 % above and below ngspice and fails it 5.1 % above and below, passes fall_transition 1.9 ps above and below a 20 ps figure and fails it at 2.1 ps, and fails a Liberty without the cell_fall table, one without the negative_unate arc, one whose single arc holds all four tables, a garbled or missing Liberty, a missing ngspice and one that fails. It also simulates a stand-in of ideal switches, resistors and capacitors whose pulse can be worked out by hand. Its switches close at 80 % of CLK, 0.3 of the ramp after the 50 % point, so a wrong ramp moves both delays.
+
+| Stand-in figure at tt_025 | By hand | ngspice, as measured by the check |
+|---|---|---|
+| cell_rise | 44.59 ps | 44.53 ps |
+| rise_transition | 30.64 ps | 30.63 ps |
+| cell_fall | 267.85 ps | 267.43 ps |
+| fall_transition | 61.27 ps | 61.27 ps |
+
+The stand-in figures are from the run of tests/scripts/test_pulse_arc_check.sh of 2026-12-20 at commit 4efb58c.
+
+`make pulse-arcs` on 2026-12-20 at commit de6292d passed at all five corners. Every value of the committed Liberty lies within 0.51 ps and 0.8 % of ngspice, so the characteriser and this independent testbench agree far inside the bound.
+
+| Corner | cell_rise, Liberty / ngspice | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|
+| tt_025 | 103.66 / 103.66 ps | 42.27 / 42.13 ps | 276.29 / 276.15 ps | 35.25 / 34.98 ps |
+| ss_125 | 151.01 / 151.43 ps | 56.68 / 56.34 ps | 419.05 / 418.81 ps | 54.61 / 54.36 ps |
+| ss_m40 | 155.50 / 155.54 ps | 65.55 / 65.04 ps | 454.87 / 454.70 ps | 44.63 / 44.36 ps |
+| ff_m40 | 77.09 / 77.09 ps | 36.24 / 36.21 ps | 197.30 / 197.17 ps | 26.13 / 26.01 ps |
+| ff_125 | 79.35 / 79.83 ps | 35.31 / 35.04 ps | 201.99 / 201.73 ps | 32.34 / 32.11 ps |
+
+We read the tt_025 fall of that run by hand from build/pulse_arcs/tt_025/waves.txt. CLK passes 0.9 V between 7194.875 ps (0.89462 V) and 7195.875 ps (0.91307 V), at 7195.166 ps by linear interpolation. P falls through 0.9 V between 7470.458 ps (0.92796 V) and 7471.458 ps (0.89549 V), at 7471.319 ps. That gives a cell_fall of 276.15 ps, the figure the check printed. The same deck with a step of at most 0.25 ps, measured by ngspice's own `meas` in a scratch run that is not kept, gave 103.63 ps, 42.12 ps, 276.13 ps and 34.97 ps, so the 1 ps step moves no figure by more than 0.03 ps.
+
 ## Static timing of the pulsed pair
 
 P of ab_pgen_1 is written as a `pulse_clock : "rise_triggered_high_pulse"` pin with no function and two arcs from CLK, a positive_unate one that holds only cell_rise and rise_transition and a negative_unate one that holds only cell_fall and fall_transition. OpenSTA 3.1.0 then gives GATE of every latch on P an opening edge at the CLK rise plus the CLK to P rise delay and a closing edge at the same CLK rise plus the CLK to P fall delay. A path from one latch to the next is checked for setup at the next rising edge of CLK plus the rise delay, and the capturing latch may borrow up to the pulse width less its setup time. OpenSTA prints that limit as a nominal pulse width of zero, because both edges come from one CLK edge, plus the clock latency difference of the GATE fall over the GATE rise, less the library setup time. Clock uncertainty and reconvergence pessimism would be taken off as well, and the fixture has neither. The hold check of the same path is made against the pulse's falling edge, the CLK rise plus the fall delay. Two latches in series on one P net are therefore a race, and the launching latch's GATE to Q delay must exceed the pulse width plus the hold time, or D of the second latch needs delay.
