@@ -30,4 +30,4 @@ bench() {
 
 bench "ab_dfxtp_sft_1 tt_025" 1 ab_dfxtp_sft_1 --corner tt_025 --jobs 1
 bench "ab_dfxtp_sft_1 ss_m40" 1 ab_dfxtp_sft_1 --corner ss_m40 --jobs 1
-bench "central cells, five corners" $((count * 5)) $cells --corner tt_025 ss_125 ss_m40 ff_m40 ff_125 --jobs "$jobs"
+bench "central cells at five corners" $((count * 5)) $cells --corner tt_025 ss_125 ss_m40 ff_m40 ff_125 --jobs "$jobs"

@@ -65,6 +65,7 @@ expect garbled "has no .subckt ab_test_garbled" $ablat char ab_test_garbled --co
 expect corner "nokit is not a corner of the specification" $ablat char ab_test_buffer --corner nokit --setup $setup --out "$work/corner"
 expect cell "ab_test_none is not a cell of the set-up" $ablat char ab_test_none --corner tt_025 --setup $setup --out "$work/cell"
 expect space "must have no white space" $ablat char ab_test_buffer --corner tt_025 --setup $setup --out "$work/with space"
+expect comma "must have no white space or comma" $ablat char ab_test_buffer --corner tt_025 --setup $setup --out "$work/with,comma"
 expect setup "tests/cases/char/none.toml" $ablat char ab_test_buffer --corner tt_025 --setup tests/cases/char/none.toml --out "$work/setup"
 
 [ "$failed" -eq 0 ] || exit 1

@@ -68,9 +68,9 @@ pub fn run(options: &Options) -> Result<Vec<String>, String> {
         .jobs
         .unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1))
         .clamp(1, queue.len());
-    // ngspice's source and write commands split a path at white space.
-    if options.out.to_string_lossy().contains(char::is_whitespace) {
-        return Err(format!("{:?}: the output folder must have no white space in its path", options.out.display().to_string()));
+    // ngspice's source and write commands split a path at white space and commas.
+    if options.out.to_string_lossy().contains(|c: char| c.is_whitespace() || c == ',') {
+        return Err(format!("{:?}: the output folder must have no white space or comma in its path", options.out.display().to_string()));
     }
     std::fs::create_dir_all(&options.out).map_err(|error| format!("{}: {error}", options.out.display()))?;
     let work = options.out.canonicalize().map_err(|error| format!("{}: {error}", options.out.display()))?.join("work");
