@@ -212,14 +212,12 @@ We have not found the cause. The measure meets the hand calculation above, so we
 
 ## Run time
 
-`make char-bench` gives the user and system time of `ablat char` and its ngspice sessions. Its run of 2026-12-20 at commit ec331c1 on this machine gave:
+`make char-bench` gives the user and system time of `ablat char` and its ngspice processes. Its run of 2026-12-20 at commit 4a8bc11 on this machine, with other work sharing it, gave:
 
 | Run | Seconds of one core | Per cell and corner |
 |---|---|---|
-| ab_dfxtp_sft_1 at tt_025, one session | 45.0 | 45.0 |
-| ab_dfxtp_sft_1 at ss_m40, one session | 34.8 | 34.8 |
-| the four central cells at tt_025 and ss_125, four sessions | 250.4 | 31.3 |
+| ab_dfxtp_sft_1 at tt_025, one job at a time | 130.7 | 130.7 |
+| ab_dfxtp_sft_1 at ss_m40, one job at a time | 158.6 | 158.6 |
+| the four central cells at five corners, four jobs at a time | 2421.5 | 121.1 |
 
-Every figure misses the target of 30 s of one core per flop and corner, by 4 % to 50 % (row char:benchmark on the pending list). The run at tt_025 has seven input transitions to the five of ss_m40, and its slots are the full ramp plus 3 ns, most of which is quiet once the output has settled. Loading a corner's models takes 5 to 7 s in a fresh ngspice, but each later deck that a process sources takes longer, even after `remcirc`. Three corners of the buffer of the test took 5.6 s, 15.5 s and 27.6 s in one process. By the reviewer's estimate that is about 14 % of the run of the central cells at two corners, and it grows with each further corner.
-
-Both runs of the central cells, by `make char` and by the benchmark, wrote byte-identical Liberty and Verilog. On two of this machine's cores (`taskset -c 0,1 make char` in a fresh clone at commit 90ad960), `make char` took 163 s of wall time with its extraction, against the plan's budget of 18 minutes for every cell at five corners.
+The plan asks for the constraint grids to be sized from a benchmark of one pulsed flip-flop at ss_m40, with a target of 30 s of one core a flop and corner. The first runs of the searches on ab_dfxtp_sft_1 at ss_m40 set the method, all scratch runs whose results are not kept. With every search of a corner as a copy of the cell in one transient, the coarse transient alone ran for over 10 minutes, because each copy's edges force small steps on all the others. With one copy a transient and the default truncation tolerance, the sweeps took 186 s while the step was limited to a quarter of the sharpest ramp (5 ps), and 92 s with a fixed 20 ps step, while the table and bisection jobs took 43 s and 15 s. On a single coarse transient the tables' tolerances took 2.3 times as long as the default one. The period went from 4 ns to 2.6 ns (now 2.8 ns), because at 4 ns most of the 3,500 time points of a coarse transient fell in the quiet time between edges. The 3 by 3 grids were kept at every corner, since the whole library fits the CI budget on two cores, but the target is missed by a factor of four to five (row char:benchmark on the pending list). In the run of all four cells at five corners with seven jobs at a time at commit 341be21 (6 min 13 s of wall time, 2,560 s of one core), the longest jobs were the sweeps of ab_dfxtp_tspc_1 at about 174 s a corner, whose CLK index reaches 1.5 ns, so that its slowest trials need a period of 13.6 ns, then those of ab_dfxtp_sft_1 at about 118 s; every table job took 12 s to 50 s and every bisection job 8 s to 17 s.
