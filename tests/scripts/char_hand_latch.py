@@ -13,10 +13,6 @@ RAMP = 0.0585e-9 / 0.6
 # side, the fine sweep steps by a 17th of its step and keeps the least passing
 # offset, so a setup or hold lies at or up to one fine step above the hand value.
 STEP = (1.2e-9 + 2 * RAMP) / 15 / 17
-# At the hold boundary the store stops within 10 mV of the switching point, so
-# the searches' default truncation tolerance can move the boundary by a ps or
-# two (a scratch run at a 1 ps step left the store 8.5 mV short at -41.03 ps).
-SIMULATION = 2e-12
 
 
 def ramp_delay():
@@ -50,7 +46,7 @@ def main(path):
         for table in ("rise_constraint", "fall_constraint"):
             value = liberty_check.numbers(timing.one(table).attributes["values"], table)[0] * 1e-9
             hand = wanted.pop((kind, table))
-            ok = hand - SIMULATION <= value <= hand + STEP + SIMULATION
+            ok = hand - 0.5e-12 <= value <= hand + STEP + 0.5e-12
             print(f"{'ok' if ok else 'FAIL'}: {kind} {table} {value * 1e12:.2f} ps, by hand {hand * 1e12:.2f} ps")
             failed |= not ok
     for kind, table in wanted:

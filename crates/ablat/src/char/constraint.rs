@@ -125,6 +125,8 @@ pub fn pwl(edges: &[(f64, bool)], start: bool, ramp: f64, stop: f64, vdd: f64) -
 pub struct Plan {
     pub style: Style,
     pub period: f64,
+    /// The longer full ramp of the clock and the data pin
+    pub ramp: f64,
 }
 
 impl Plan {
@@ -257,9 +259,10 @@ pub struct Outcome {
 /// at the wrong level fails: a violation in the trial before it can leave an
 /// inner node between the rails, which the reset edge then fails to clear.
 pub fn observe(plan: &Plan, search: &Search, trial: &Trial, time: &[f64], output: &[f64], vdd: f64) -> Outcome {
-    // A latch opens again half a period after its test edge, which ends every window.
+    // A latch opens again half a period after its test edge, and the data pin
+    // moves back then, so every window ends before their ramps start.
     let start = trial.edge - 0.5 * plan.period;
-    let end = trial.edge + 0.5 * plan.period - 1e-12;
+    let end = trial.edge + 0.5 * (plan.period - plan.ramp) - 1e-12;
     let reference = plan.reference(search, trial);
     let missed = Outcome { right: false, delay: f64::NAN, fall: f64::NAN };
     let moves = measure::crossings(time, output, 0.5 * vdd, start, end);
@@ -334,20 +337,6 @@ pub fn fine(failed: f64, passed: f64) -> Vec<f64> {
     (1..=OFFSETS).map(|step| failed + (passed - failed) * step as f64 / (OFFSETS + 1) as f64).collect()
 }
 
-/// The searches that one session runs: the setup and hold sweeps, or the
-/// width bisections, which would otherwise carry each other's instances idle.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub enum Part {
-    Sweeps,
-    Widths,
-}
-
-impl Part {
-    fn holds(self, role: Role) -> bool {
-        matches!((self, role), (Part::Sweeps, Role::Setup | Role::Hold) | (Part::Widths, Role::High | Role::Low))
-    }
-}
-
 /// What the searches of one cell found, in ns.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Found {
@@ -399,7 +388,7 @@ impl Bench<'_> {
         let ramp = search.clock_slew.max(search.data_slew) * NS / SLEW_SHARE;
         let (least, greatest) = self.window(search);
         let reach = greatest.max(-least);
-        Plan { style, period: (self.setup.period_ns * NS).max(4.5 * ramp).max(4.4 * reach) }
+        Plan { style, period: (self.setup.period_ns * NS).max(4.5 * ramp).max(4.4 * reach), ramp }
     }
 
     fn place(&self, search: &Search) -> String {
@@ -418,16 +407,12 @@ impl Bench<'_> {
         )
     }
 
-    pub fn run(&self, session: &mut Session, models: &Path, folder: &Path, part: Part) -> Result<Found, String> {
+    pub fn run(&self, session: &mut Session, models: &Path, folder: &Path) -> Result<Found, String> {
         let style = Style::of(self.kind).ok_or(format!("{}: a cell of this kind has no clock", self.cell))?;
         let slews = self.slews()?;
-        let searches: Vec<Search> =
-            style.searches(&slews, self.setup.width_slew_ns).into_iter().filter(|search| part.holds(search.role)).collect();
-        if searches.is_empty() {
-            return Ok(Found::default());
-        }
-        let title = format!("ablat char {part:?} {} {}", self.cell, self.corner.name).to_lowercase();
-        let deck = folder.join(format!("{}_{part:?}.cir", self.corner.name).to_lowercase());
+        let searches = style.searches(&slews, self.setup.width_slew_ns);
+        let title = format!("ablat char searches {} {}", self.cell, self.corner.name);
+        let deck = folder.join(format!("{}_searches.cir", self.corner.name));
         write_file(&deck, &self.deck(&title, models, &self.plan(style, &searches[0]), &searches[0])?)?;
         session.command(&format!("source {}", deck.display()))?;
         session.select(&title)?;
@@ -443,12 +428,8 @@ impl Bench<'_> {
 
         session.command("destroy all")?;
         session.command("remcirc")?;
-        match part {
-            Part::Sweeps => self.tables(&slews, &searches, &results),
-            Part::Widths => {
-                Ok(Found { constraints: Vec::new(), high: width(&searches, &results, Role::High), low: width(&searches, &results, Role::Low) })
-            }
-        }
+        let constraints = if style == Style::Pulse { Vec::new() } else { self.tables(&slews, &searches, &results)? };
+        Ok(Found { constraints, high: width(&searches, &results, Role::High), low: width(&searches, &results, Role::Low) })
     }
 
     /// A coarse and a fine sweep of one search.
@@ -576,7 +557,7 @@ impl Bench<'_> {
     }
 
     /// Setup and hold tables of the data pin and the clock's least widths.
-    fn tables(&self, slews: &[f64], searches: &[Search], results: &[f64]) -> Result<Found, String> {
+    fn tables(&self, slews: &[f64], searches: &[Search], results: &[f64]) -> Result<Vec<Constraint>, String> {
         let value = |role: Role, rising: bool, clock_slew: f64, data_slew: f64| -> Result<f64, String> {
             searches
                 .iter()
@@ -602,11 +583,10 @@ impl Bench<'_> {
             Kind::Latch { enable, .. } => (enable, ConstraintType::SetupFalling, ConstraintType::HoldFalling),
             _ => return Err(format!("{}: a cell of this kind has no data pin", self.cell)),
         };
-        let constraints = vec![
+        Ok(vec![
             Constraint { related_pin: related.clone(), timing_type: setup_type, rise: table(Role::Setup, true)?, fall: table(Role::Setup, false)? },
             Constraint { related_pin: related.clone(), timing_type: hold_type, rise: table(Role::Hold, true)?, fall: table(Role::Hold, false)? },
-        ];
-        Ok(Found { constraints, high: None, low: None })
+        ])
     }
 }
 
@@ -623,7 +603,7 @@ mod tests {
     const PERIOD: f64 = 2.6e-9;
 
     fn flop() -> Plan {
-        Plan { style: Style::Flop, period: PERIOD }
+        Plan { style: Style::Flop, period: PERIOD, ramp: 0.01e-9 / 0.6 }
     }
 
     fn search(role: Role, rising: bool) -> Search {
@@ -789,7 +769,7 @@ mod tests {
         assert!(high.contains(&(plan.edge(0), true)) && high.contains(&(plan.edge(0) + 0.1e-9, false)), "{high:?}");
         let (_, low) = plan.clock(&search(Role::Low, true), &[0.1e-9]);
         assert!(low.contains(&(plan.edge(0) - 0.1e-9, false)) && !low.contains(&(plan.edge(0) - 1.3e-9, false)), "{low:?}");
-        let latch = Plan { style: Style::Latch, period: PERIOD };
+        let latch = Plan { style: Style::Latch, period: PERIOD, ramp: 0.01e-9 / 0.6 };
         let (start, gate) = latch.clock(&search(Role::High, true), &[0.1e-9]);
         assert!(start);
         assert!(gate.contains(&(latch.edge(0) - 0.1e-9, true)) && gate.contains(&(latch.edge(0), false)), "{gate:?}");
@@ -816,7 +796,7 @@ mod tests {
 
     #[test]
     fn pulse_trial_needs_a_full_pulse() {
-        let plan = Plan { style: Style::Pulse, period: PERIOD };
+        let plan = Plan { style: Style::Pulse, period: PERIOD, ramp: 0.01e-9 / 0.6 };
         let high = search(Role::High, true);
         let trial = Trial { edge: plan.edge(0), value: 1.3e-9 };
         let (time, values) = output(false, &[(plan.edge(0) + 0.1e-9, true), (plan.edge(0) + 0.3e-9, false)]);

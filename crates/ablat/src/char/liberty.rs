@@ -712,13 +712,13 @@ pub(crate) mod tests {
                     Arc {
                         cell_fall: None,
                         fall_transition: None,
-                        fall_energy: None,
                         ..arc("CLK", TimingType::Combinational, Sense::PositiveUnate, &SLEWS, &LOADS, 0.09)
                     },
                     Arc {
                         cell_rise: None,
                         rise_transition: None,
                         rise_energy: None,
+                        fall_energy: None,
                         ..arc("CLK", TimingType::Combinational, Sense::NegativeUnate, &SLEWS, &LOADS, 0.235)
                     },
                 ],
@@ -909,7 +909,9 @@ pub(crate) mod tests {
 
         let pulse = group(&text, "cell (\"ab_pgen_1\")", "pin (\"P\")");
         assert!(!pulse.contains("function") && pulse.contains("pulse_clock : \"rise_triggered_high_pulse\";"), "{pulse}");
-        assert!(pulse.contains("internal_power ()"), "{pulse}");
+        assert_eq!(pulse.matches("internal_power ()").count(), 1, "{pulse}");
+        let energy = &pulse[pulse.find("internal_power ()").unwrap()..];
+        assert!(energy.contains("rise_power") && energy.contains("fall_power"), "{energy}");
         let rising = &pulse[pulse.find("timing_sense : \"positive_unate\"").unwrap()..];
         let rising = &rising[..rising.find("timing ()").unwrap()];
         assert!(rising.contains("cell_rise") && rising.contains("rise_transition"), "{rising}");
@@ -1051,7 +1053,7 @@ pub(crate) mod tests {
     #[test]
     fn non_finite_value_is_refused() {
         let mut library = library();
-        library.cells[2].outputs[0].arcs[1].fall_energy.as_mut().unwrap().values[2][3] = f64::NAN;
+        library.cells[2].outputs[0].arcs[0].fall_energy.as_mut().unwrap().values[2][3] = f64::NAN;
         refused(&library, &["ab_pgen_1", "fall_power", "NaN"]);
 
         let mut library = self::library();

@@ -51,15 +51,11 @@ pub fn run(options: &Options) -> Result<Vec<String>, String> {
     let corners: Vec<Corner> = options.corners.iter().map(|name| setup.corner(name).cloned()).collect::<Result<_, _>>()?;
 
     let mut queue = VecDeque::new();
-    for part in [Some(constraint::Part::Sweeps), None, Some(constraint::Part::Widths)] {
+    for searches in [true, false] {
         for corner in 0..corners.len() {
             for (cell, entry) in cells.iter().enumerate() {
-                let clocked = constraint::Style::of(&entry.kind).is_some();
-                let data = matches!(entry.kind, Kind::Flop { .. } | Kind::Latch { .. });
-                match part {
-                    Some(constraint::Part::Sweeps) if !data => {}
-                    Some(constraint::Part::Widths) if !clocked => {}
-                    _ => queue.push_back(Job { cell, corner, part }),
+                if !searches || constraint::Style::of(&entry.kind).is_some() {
+                    queue.push_back(Job { cell, corner, searches });
                 }
             }
         }
@@ -91,7 +87,7 @@ pub fn run(options: &Options) -> Result<Vec<String>, String> {
     });
 
     let mut pieces = done.into_inner().map_err(|_| "a job thread panicked".to_string())?;
-    pieces.sort_by_key(|(job, _)| (job.corner, job.cell, job.part.map(|part| part as usize + 1).unwrap_or(0)));
+    pieces.sort_by_key(|(job, _)| (job.corner, job.cell, job.searches));
     let errors: Vec<String> = pieces.iter().filter_map(|(_, result)| result.as_ref().err().cloned()).collect();
     if !errors.is_empty() {
         return Err(errors.join("\nablat: "));
@@ -147,12 +143,12 @@ fn write_file(path: &Path, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
-/// One cell's work at one corner: its tables (part None) or one part of its searches.
+/// One cell's work at one corner: its tables, or its setup, hold and width searches.
 #[derive(Clone, Copy, Debug)]
 struct Job {
     cell: usize,
     corner: usize,
-    part: Option<constraint::Part>,
+    searches: bool,
 }
 
 enum Piece {
@@ -164,14 +160,14 @@ enum Piece {
 /// process took longer than the one before, so no process loads two corners.
 fn run_job(setup: &Setup, cells: &[CellSetup], corners: &[Corner], work: &Path, job: &Job) -> Result<Piece, String> {
     let (cell, corner) = (&cells[job.cell], &corners[job.corner]);
-    let part = job.part.map(|part| format!("{part:?}").to_lowercase()).unwrap_or("tables".into());
+    let part = if job.searches { "searches" } else { "tables" };
     let folder = work.join(&corner.name).join(format!("{}_{part}", cell.name));
-    match job.part {
-        None => {
+    match job.searches {
+        false => {
             let mut measured = characterise(setup, &[(job.cell, cell)], std::slice::from_ref(corner), &folder)?;
             Ok(Piece::Tables(measured.pop().ok_or(format!("{} {}: no tables", cell.name, corner.name))?.2))
         }
-        Some(part) => {
+        true => {
             let ports = setup::subckt_ports(&cell.netlist, &cell.name)?;
             let bench = constraint::Bench {
                 cell: &cell.name,
@@ -184,7 +180,7 @@ fn run_job(setup: &Setup, cells: &[CellSetup], corners: &[Corner], work: &Path, 
                 verilog_slew: setup.verilog.slew_ns,
             };
             let mut session = Session::start(&folder)?;
-            let found = bench.run(&mut session, &setup.models, &folder, part)?;
+            let found = bench.run(&mut session, &setup.models, &folder)?;
             session.finish()?;
             Ok(Piece::Limits(found))
         }
@@ -712,9 +708,11 @@ impl Tally {
             };
             // A pulse's rise and fall both follow the clock's rise, so each edge
             // is its own arc, as STA needs for a pulse_clock pin.
+            // OpenSTA 3.1.0 averages internal_power groups of one related pin,
+            // so the pulse's two energies stay in one group, on the rise arc.
             if matches!(cell.kind, Kind::Pulse { .. }) {
-                arcs.push(rise);
-                arcs.push(Arc { sense: Sense::NegativeUnate, cell_rise: None, rise_transition: None, rise_energy: None, ..fall });
+                arcs.push(Arc { fall_energy: fall.fall_energy.clone(), ..rise });
+                arcs.push(Arc { sense: Sense::NegativeUnate, cell_rise: None, rise_transition: None, rise_energy: None, fall_energy: None, ..fall });
             } else {
                 arcs.push(Arc { cell_rise: rise.cell_rise, rise_transition: rise.rise_transition, rise_energy: rise.rise_energy, ..fall });
             }
