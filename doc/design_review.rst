@@ -223,3 +223,78 @@ Review of the characteriser
      - note
      - P has two arcs from CLK, each with its edge's internal power into the load, split at the middle of the pulse, and CLK's rise energy is zero.
      - doc/characterisation.md, Figures.
+
+Review of the characteriser's second part
+-----------------------------------------
+
+The second part of ``ablat char`` departs from the plan in a few places: every cell's tables and searches at each corner run in ngspice processes of their own instead of one session for all corners, each cell's transition index ends at its clock max_transition and its data pin shares it, P's max_capacitance came down to 0.0209 pF, and the clock-slew bench does not run the latch alone where no straight-ramp pulse matches the pair's. One reviewer who had no part in the work reviewed it at commit c8b8031 against the plan, with scratch simulations, OpenSTA runs and a timed characterisation of its own, none of which are kept. The fixes below went in at the commit named in their row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - D of ab_dlxtp_p_1 and ab_dfxtp_sft_1 is a source and drain terminal of the feed-through, not only a gate, and the characteriser drives it from an ideal source. Behind the clock-slew bench's two-inverter driver at tt_025, the latch captured nothing at its Liberty setup of 94.9 ps, nor 20 ps earlier, and passed only 40 ps earlier; ab_dfxtp_sft_1 needed 30 ps more than its -110.3 ps. The driver saw 69 ps of delay and a 59 ps edge into D where STA computes 47 ps and 24 ps from its 2.19 fF.
+     - high
+     - None in this part. A gate-only input stage on D, or D's arcs and constraints taken through a driver, is a design or method change, and a bench row that captures at the Liberty setup through a driver of the platform's strength comes with the capture bench.
+     - Not covered yet (``char:data_driver``).
+   * - 2
+     - ``make char`` took 26 min 49 s of wall time on two cores (2,289 s of one core) for the four central cells, against the plan's 18 minutes for ten cells.
+     - high
+     - The width bisections now run in the process of the sweeps, which saves one model load a cell and corner. The other proposals (a coarse window centred on the neighbouring point, a shorter period) are not taken, and the CI run's step times are the figure that counts.
+     - CI step times. ``char:benchmark`` for the target.
+   * - 3
+     - D shares CLK's and GATE's index, so its max_transition is 0.13172 ns on the latch, which the platform's xor2_1 already exceeds at about 6.8 fF. The latch works at 0.29634 ns on D in the reviewer's run, and tables extrapolated there miss the measured setup by -18.3 ps.
+     - high
+     - None in this part. A data pin's own index up to 1.5 ns needs transients in which D and the clock have different transitions.
+     - Not covered yet (``char:data_index``).
+   * - 4
+     - Bilinear interpolation of the 3 by 3 setup and hold tables is optimistic by up to 56 ps between 0.05855 ns and the last point, where most of the CRC's slews lie (setup fall of ab_dfxtp_tspc_1 at 0.29634 ns on both pins: 213.9 ps by the tables, 270.3 ps measured).
+     - medium
+     - None in this part; five points a side cost about twice the search time, which the CI budget does not hold today.
+     - Not covered yet (``char:constraint_grid``).
+   * - 5
+     - OpenSTA 3.1.0 averages the internal_power groups of one related pin, so with P's rise and fall energy in two groups it counted half the pulse's energy.
+     - medium
+     - One internal_power group related to CLK holds both, on the rise arc.
+     - The writer test of the pulse cell's one group with both tables.
+   * - 6
+     - The latch's ratioed current with GATE and D high (41.4 uW at tt_025, 65 to 71 uW at the ff corners) is a leakage state, which OpenSTA weights with P's duty of 0.5, about 8 to 9 times the true average of a narrow pulse.
+     - medium
+     - None in the Liberty. The block report is to state the correction or take the current as GATE energy.
+     - Not covered yet (``block:report``).
+   * - 7
+     - The pending row on missing setup and hold had nothing failing under it, and D to Q rising of ab_dlxtp_p_1 at ff_m40 (58.55 ps, 155.2 fF) is 5.3 % from signoff's ngspice. The reviewer's runs reproduce the table at a 1 ps step and with default tolerances, and signoff's deck uses Gear integration with trtol 0.15 and reltol 1e-3.
+     - medium
+     - The stale row is removed. The cause of the 5.3 % is not found.
+     - ``ablat:arcs:ab_dlxtp_p_1/ff_m40/delay/D-Q/rise``.
+   * - 8
+     - OpenSTA checks no minimum pulse width on the pair's CLK or GATE, so the Liberty widths guard nothing there. With ideal clocks it gives the pulse zero width.
+     - low
+     - None in this part. Today the least pulse exceeds GATE's min_pulse_width_high at every corner (0.166 against 0.114 ns at tt_025, 0.111 against 0.080 ns at ff_m40). The CRC flow must propagate clocks.
+     - Not covered yet (``char:pair_width``).
+   * - 9
+     - ab_pgen_1's CLK widths are judged on P's rise and fall delays at 12.1 fF, which lets the pulse narrow by about 25 %: at ss_m40 with 20.9 fF and its min_pulse_width_low, P rose 29 % late and was 16 % narrower, while the latch still captured.
+     - low
+     - None in this part; judging the width itself at max_capacitance comes with the capture bench.
+     - Not covered yet (``char:pair_width``).
+   * - 10
+     - The Verilog model of ab_pgen_1 keeps the delays of the Verilog point, and OpenSTA's SDF gives the fall path a single value that the standard applies to both edges.
+     - low
+     - None. No flow of the project annotates SDF, and the characterisation document says the model's delays are those of the Verilog point.
+     - doc/characterisation.md, Figures.
+   * - 11
+     - A trial's window ran to half a period after the edge, past the start of the next ramps of GATE and D.
+     - low
+     - The window ends half the longer ramp earlier. The test latch's hold moved from -35.56 ps to -41.03 ps, against -41.83 ps by hand.
+     - tests/scripts/test_char.sh, the test latch.
+   * - 12
+     - The characterisation document and the pending list still described the first part.
+     - low
+     - Both brought up to date.
+     - doc/characterisation.md, signoff/pending.

@@ -13,7 +13,7 @@ make char-bench  # seconds of one core
 
 ## How a corner is run
 
-The work of each cell at each corner is split into jobs: the delay, energy and leakage tables, the setup and hold sweeps, and the pulse width bisections. Each job runs in an ngspice process of its own in pipe mode with one thread, which sources one deck and so parses the corner's models once. `ablat char --jobs N` runs N such processes at a time (`make char` takes the machine's cores), the sweeps first because they take longest. A job holds one cell only, so the figures do not depend on how many run at once, and every machine writes the same bytes. The plan had one session hold all five corners, but each later deck that a process sources takes longer, even after `remcirc` (5.6 s, 15.5 s and 27.6 s for three corners in one process), so no process loads a second corner.
+The work of each cell at each corner is split into two jobs: the delay, energy and leakage tables, and the searches, which are the setup and hold sweeps and then the pulse width bisections. Each job runs in an ngspice process of its own in pipe mode with one thread, which sources one deck and so parses the corner's models once. `ablat char --jobs N` runs N such processes at a time (`make char` takes the machine's cores), the searches first because they take longest. A job holds one cell only, so the figures do not depend on how many run at once, and every machine writes the same bytes. The plan had one session hold all five corners, but each later deck that a process sources takes longer, even after `remcirc` (5.6 s, 15.5 s and 27.6 s for three corners in one process), so no process loads a second corner.
 
 A table job writes one deck that holds the cell once for each load of the grid, each copy with its own supply source and input sources. The circuit is selected by the title that `setcirc` lists beside its number. For each input transition of the grid, the input sources are set with `alter` and one transient runs every copy through the cell's sequence at once. The waveforms come back as a binary raw file and are measured in Rust.
 
@@ -42,7 +42,7 @@ The output must move through exactly one edge of the expected direction in an ar
 | Leakage | power of every source (VPWR and the inputs held high) in each state; the output is part of the state only while the cell stores it, so the states of the latch cover every input combination; `cell_leakage_power` is the mean of the states |
 | CLK to P of ab_pgen_1 | the pulse's rise and fall from the one CLK rise, each at 50 %, as two arcs (below) |
 
-P of ab_pgen_1 is a `pulse_clock : "rise_triggered_high_pulse"` pin with no function. Both of its edges follow the CLK rise, so it has two arcs from CLK: a positive_unate one that holds only cell_rise, rise_transition and rise_power, and a negative_unate one that holds only cell_fall, fall_transition and fall_power. The energy of the CLK rise is split at the middle of the pulse, the load's charge going with the rise, and CLK's own rise_power is zero so that the pulse is not counted twice. Its Verilog model rises and falls after the two delays at the Verilog point, and its specify path is edge-sensitive, `(posedge CLK => (P +: 1'b1))`, because a plain path would time the fall from the CLK fall. The initial level of P then reaches the port through the path's fall delay.
+P of ab_pgen_1 is a `pulse_clock : "rise_triggered_high_pulse"` pin with no function. Both of its edges follow the CLK rise, so it has two arcs from CLK: a positive_unate one that holds only cell_rise and rise_transition, and a negative_unate one that holds only cell_fall and fall_transition. The energy of the CLK rise is split at the middle of the pulse, the load's charge going with the rise, and both halves are written in one internal_power group related to CLK, as rise_power and fall_power, because OpenSTA 3.1.0 averages the groups of one related pin and gave half the pulse's energy with two. CLK's own rise_power is zero so that the pulse is not counted twice. Its Verilog model rises and falls after the two delays at the Verilog point, and its specify path is edge-sensitive, `(posedge CLK => (P +: 1'b1))`, because a plain path would time the fall from the CLK fall. The initial level of P then reaches the port through the path's fall delay.
 
 ### Setup, hold and pulse width
 
@@ -54,7 +54,7 @@ A constraint search runs its trials on successive clock cycles of one transient,
 | hold (rise_constraint: D rising) | takes the level to capture three quarters of a period before the edge, and moves away at the offset after it | the capturing edge at 50 % to D at 50 % |
 | least high or low width | takes its new level three quarters of a period before the edge; the clock's high or low level lasts the width under test | clock at 50 % to clock at 50 % |
 
-The capturing edge is the CLK rise of a flop and of ab_pgen_1, and the GATE fall of the latch, whose tables are setup_falling and hold_falling. A trial passes when the output is at the other level at the start of the test cycle, crosses 50 % exactly once to the captured level, ends within 10 % of that rail half a period after the edge, and does so within 110 % of the delay of the relaxed trial. The delay is taken from the capturing edge, and for the latch from the D edge in a setup search and from the GATE rise in a width search. For ab_pgen_1 a trial passes when P peaks at 90 % of VDD or more with one rise and one fall, the rise within 110 % of the relaxed delay and the fall within 10 % of it either way. The first trial of every transient is relaxed: the data pin moves a quarter period from the edge, or the clock level lasts half a period. A relaxed trial that fails is an error.
+The capturing edge is the CLK rise of a flop and of ab_pgen_1, and the GATE fall of the latch, whose tables are setup_falling and hold_falling. A trial passes when the output is at the other level at the start of the test cycle, crosses 50 % exactly once to the captured level, ends within 10 % of that rail, and does so within 110 % of the delay of the relaxed trial. The trial is read from half a period before the edge to half a period after it, less half the longer ramp, so that it ends before the next ramps of the clock and the data pin begin. The delay is taken from the capturing edge, and for the latch from the D edge in a setup search and from the GATE rise in a width search. For ab_pgen_1 a trial passes when P peaks at 90 % of VDD or more with one rise and one fall, the rise within 110 % of the relaxed delay and the fall within 10 % of it either way. The first trial of every transient is relaxed: the data pin moves a quarter period from the edge, or the clock level lasts half a period. A relaxed trial that fails is an error.
 
 A setup or hold takes two transients. The coarse one tries 16 offsets evenly from -0.6 ns to 0.6 ns, widened on each side by half the full clock and data ramps, because a slow edge moves setup and hold by about that much. The result is the least offset at which the trial and every greater offset pass. The fine transient tries 16 offsets that split the coarse step below it into 17, and the result is again the least offset with every greater one passing. A coarse sweep that passes at every offset or at none is an error, never a table value. Within a transient the offsets are tried from the greatest down: a violation can leave an inner node of ab_dfxtp_sft_1 between the rails, and the reset edge after it then fails to clear it, so a failure may spoil the next trial, which is then a smaller offset that fails anyway. The period is 2.8 ns, or four and a half times the longer ramp, or 4.4 times the widened window, whichever is longest.
 
@@ -116,15 +116,15 @@ tests/scripts/test_char.sh runs `ablat char` on a buffer made of two ideal switc
 
 The figures are from the run of tests/scripts/test_char.sh of 2026-12-20 at commit ec331c1. The same test fails a buffer whose output never rises, one whose output rises only after its step has ended, a missing netlist, a netlist with no .subckt line, an unknown corner, an unknown cell, a missing set-up file and an output folder whose path has a space. The unit tests of crates/ablat/src/char cover a waveform that never crosses 50 %, one that crosses three times, an edge of the wrong direction, windows that end just before and just after the 50 % and 80 % points, the integral over a window outside the waveform, and a raw file that is truncated, garbled, complex, non-finite or runs backwards.
 
-tests/cases/char/ab_test_latch.spice is a latch of the same kind: while GATE is above 0.9 V a switch of 1 kohm joins D to a store of 50 fF, and two more switches drive Q to its rails as the store crosses 0.9 V. D arriving with the 0.0585 ns ramp of the test's grid reaches the store's 50 % point 41.83 ps after its own, by the RC response to a ramp, so setup is 41.83 ps and hold -41.83 ps, both for D rising and falling. A GATE pulse must last 50 fF times 1 kohm times ln 2, 34.66 ps, for the store to cross from one rail to 50 %. The searches keep the least passing offset, so a setup or hold may lie up to one fine step (5.5 ps) above the hand value, and 2 ps more either way is allowed for the simulation at the hold boundary, where the store stops within 10 mV of the switching point.
+tests/cases/char/ab_test_latch.spice is a latch of the same kind: while GATE is above 0.9 V a switch of 1 kohm joins D to a store of 50 fF, and two more switches drive Q to its rails as the store crosses 0.9 V. D arriving with the 0.0585 ns ramp of the test's grid reaches the store's 50 % point 41.83 ps after its own, by the RC response to a ramp, so setup is 41.83 ps and hold -41.83 ps, both for D rising and falling. A GATE pulse must last 50 fF times 1 kohm times ln 2, 34.66 ps, for the store to cross from one rail to 50 %. The searches keep the least passing offset, so a setup or hold may lie up to one fine step (5.5 ps) above the hand value, and 0.5 ps either way is allowed besides.
 
 | Figure of ab_test_latch | By hand | ablat char |
 |---|---|---|
 | setup_falling, D rising and falling | 41.83 ps | 46.50 ps |
-| hold_falling, D rising and falling | -41.83 ps | -35.56 ps |
+| hold_falling, D rising and falling | -41.83 ps | -41.03 ps |
 | min_pulse_width_high of GATE | 34.66 ps | 34.82 ps |
 
-The figures are from tests/scripts/test_char.sh on 2026-12-20 at commit 341be21. The same test narrows the sweep to offsets that all pass and the bisection to a narrowest width that passes, and each must stop with its error. The unit tests of crates/ablat/src/char/constraint.rs hold the boundary of a sweep with passes above and below a failure in both orders, sweeps that pass or fail everywhere, the fine sweep's result when all, none or some of its offsets pass, delays at, just inside and just past 110 % of the relaxed one, a pulse's fall 10 % either side, the greater of two unequal widths in both orders, overlapping edges and the trial shapes of each search.
+The figures are from tests/scripts/test_char.sh on 2026-12-20 at commit 1842c22. The same test narrows the sweep to offsets that all pass and the bisection to a narrowest width that passes, and each must stop with its error. The unit tests of crates/ablat/src/char/constraint.rs hold the boundary of a sweep with passes above and below a failure in both orders, sweeps that pass or fail everywhere, the fine sweep's result when all, none or some of its offsets pass, delays at, just inside and just past 110 % of the relaxed one, a pulse's fall 10 % either side, the greater of two unequal widths in both orders, overlapping edges and the trial shapes of each search.
 
 signoff's arcs check simulates our tables again at its own grid points, and works each cell at one point of each setup and hold table and disturbs it 30 % short. In its run of 2026-12-20 at commit 0bca1a2 (`signoff run signoff/ablat.toml --only logic,liberty,arcs`), 298 of its 299 items passed at the five corners, among them every setup and hold item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1. The one that failed is D to Q rising of ab_dlxtp_p_1 at ff_m40, 58.55 ps and 155.2 fF, where our table gives 971.7 ps and signoff's ngspice 922.8 ps (+5.3 %, against 5 % allowed), whose cause we have not found (row ablat:arcs:ab_dlxtp_p_1/ff_m40/delay/D-Q/rise). signoff notes that it does not simulate min_pulse_width, nor ab_pgen_1, for which a bench stands in. It leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
 
