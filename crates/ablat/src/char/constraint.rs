@@ -1,10 +1,10 @@
-//! Setup, hold and least pulse widths. Every search of one cell at one corner
-//! runs in the same transients: each instance of the cell has its own clock
-//! and data sources and runs one trial per pair of cycles, a reset cycle that
-//! sets the output to the other level and a test cycle. The first trial of
-//! every transient is relaxed and gives the delay that the others are held to.
-//! A setup or hold takes a coarse and a fine sweep of 16 offsets, one
-//! transient each; a pulse width is bisected, one transient a step.
+//! Setup, hold and least pulse widths of one cell at one corner, on one copy
+//! of the cell. A search runs its trials on successive cycles of a transient,
+//! each trial a reset cycle that sets the output to the other level and a
+//! test cycle. The first trial of every transient is relaxed and gives the
+//! delay that the others are held to. A setup or hold takes a coarse and a
+//! fine sweep of 16 offsets, one transient each; a pulse width is bisected,
+//! one transient a step.
 
 use std::path::Path;
 
@@ -28,8 +28,8 @@ pub enum Role {
     Low,
 }
 
-/// One search of one instance: the data edge that it moves (setup, hold) or
-/// the level that the output takes (widths), and the two transitions in ns.
+/// One search: the data edge that it moves (setup, hold) or the level that
+/// the output takes (widths), and the two transitions in ns.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Search {
     pub role: Role,

@@ -220,4 +220,6 @@ We have not found the cause. The measure meets the hand calculation above, so we
 | ab_dfxtp_sft_1 at ss_m40, one job at a time | 158.6 | 158.6 |
 | the four central cells at five corners, four jobs at a time | 2421.5 | 121.1 |
 
-The plan asks for the constraint grids to be sized from a benchmark of one pulsed flip-flop at ss_m40, with a target of 30 s of one core a flop and corner. The first runs of the searches on ab_dfxtp_sft_1 at ss_m40 set the method, all scratch runs whose results are not kept. With every search of a corner as a copy of the cell in one transient, the coarse transient alone ran for over 10 minutes, because each copy's edges force small steps on all the others. With one copy a transient and the default truncation tolerance, the sweeps took 186 s while the step was limited to a quarter of the sharpest ramp (5 ps), and 92 s with a fixed 20 ps step, while the table and bisection jobs took 43 s and 15 s. On a single coarse transient the tables' tolerances took 2.3 times as long as the default one. The period went from 4 ns to 2.6 ns (now 2.8 ns), because at 4 ns most of the 3,500 time points of a coarse transient fell in the quiet time between edges. The 3 by 3 grids were kept at every corner, since the whole library fits the CI budget on two cores, but the target is missed by a factor of four to five (row char:benchmark on the pending list). In the run of all four cells at five corners with seven jobs at a time at commit 341be21 (6 min 13 s of wall time, 2,560 s of one core), the longest jobs were the sweeps of ab_dfxtp_tspc_1 at about 174 s a corner, whose CLK index reaches 1.5 ns, so that its slowest trials need a period of 13.6 ns, then those of ab_dfxtp_sft_1 at about 118 s; every table job took 12 s to 50 s and every bisection job 8 s to 17 s.
+The plan asks for the constraint grids to be sized from a benchmark of one pulsed flip-flop at ss_m40, with a target of 30 s of one core a flop and corner. The first runs of the searches on ab_dfxtp_sft_1 at ss_m40 set the method, all scratch runs whose results are not kept. With every search of a corner as a copy of the cell in one transient, the coarse transient alone ran for over 10 minutes, because each copy's edges force small steps on all the others. With one copy a transient and the default truncation tolerance, the sweeps took 186 s while the step was limited to a quarter of the sharpest ramp (5 ps), and 92 s with a fixed 20 ps step, while the table and bisection jobs took 43 s and 15 s. On a single coarse transient the tables' tolerances took 2.3 times as long as the default one. The period went from 4 ns to 2.6 ns (now 2.8 ns), because at 4 ns most of the 3,500 time points of a coarse transient fell in the quiet time between edges. The 3 by 3 grids were kept at every corner, because the whole of CI still fits its budget on two cores, but the target is missed by a factor of four to five (row char:benchmark on the pending list). In the run of all four cells at five corners with seven jobs at a time at commit 341be21 (6 min 13 s of wall time, 2,560 s of one core), the longest jobs were the sweeps of ab_dfxtp_tspc_1 at about 174 s a corner, whose CLK index reaches 1.5 ns, so that its slowest trials need a period of 13.6 ns, then those of ab_dfxtp_sft_1 at about 118 s; every table job took 12 s to 50 s and every bisection job 8 s to 17 s.
+
+In CI, on two cores of this machine (`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 4a8bc11, with other work on the other cores), `make clock-slew` took 132 s, `make char` 1,355 s and `make pulse-arcs` 28 s of wall time, and the whole run 2,839 s, against a budget of 60 minutes. `make test` took 751 s of it, `make compare` 323 s and the installation 165 s.
