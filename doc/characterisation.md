@@ -99,6 +99,8 @@ The latch alone captured both values at tt_025, ss_125 and ss_m40, and was not r
 
 P's max_capacitance was 0.02508 pF, the last load of the pulse grid, until the bench's first run at commit 2a36887: at that load the pulse peaked at 89.95 % of VDD at ff_m40 with a 0.01 ns CLK and at 87.86 % to 89.84 % at ff_125 from 0.05855 ns on, and ab_pgen_1 had no passing point. Scratch runs of that schedule, whose results are not kept, gave 89.96 % at ff_m40 with a 5 ps step instead of 50 ps and 89.97 % with phases of 4 ns instead of 1.5 ns, so the miss is not the time step or the schedule. The grid now ends at 0.0209 pF, and a group of latches on one P must stay below it.
 
+The bench's measures were read again by hand at one point. Its ff_125 deck of that run, run again with v(gate) written out (a scratch run, not kept), gave P's third pulse at a 0.44449 ns CLK a greatest sample of 1.81662 V (93.16 % of VDD), a width of 112.66 ps between its 50 % points and a 20 % to 80 % rise of 58.05 ps, interpolated between samples, where the bench's measures give 1.816618 V, 112.662 ps and 58.047 ps.
+
 The sweep took 72 s of wall time and 121 s of one core at commit 0bca1a2, with three latch runs. Setting up the kit's models grows faster than the number of devices in a run, so 13 copies of every cell in one transient spent 40 s before the transient began, and the deck runs the transitions one after the other on one copy instead.
 
 ## Checks of the measures
