@@ -1,7 +1,7 @@
 //! The characteriser. The work of each cell at each corner is split into
-//! jobs (the delay and energy tables, the setup and hold sweeps, the pulse
-//! width bisections), and each job runs in an ngspice process of its own,
-//! which loads the corner's models once. A table job runs one transient per
+//! two jobs, its delay and energy tables and its setup, hold and pulse width
+//! searches, and each job runs in an ngspice process of its own, which loads
+//! the corner's models once. A table job runs one transient per
 //! input transition, in which the cell runs its sequence into every load at
 //! once. The waveforms come back as binary raw files and are measured here,
 //! and every job's figures are then written as one Liberty file a corner.
@@ -592,7 +592,7 @@ impl Tally {
                     .map_err(|error| point(step_index, format!("{} {error}", self.plan.output)))?;
 
                 if load_index == 0 && step.pin_energy {
-                    // A pulse's whole energy is in its two arcs, and the clock pin keeps none of it.
+                    // A pulse's whole energy is in its arcs, and the clock pin keeps none of it.
                     let (_, values) = self.pin_energy[pin_index].iter_mut().find(|(key, _)| *key == step.key).expect("a key of the plan");
                     values[step.rising as usize][slew_index] = if matches!(step.expect, Expect::Pulse(_)) { 0.0 } else { energy / PF };
                 }
