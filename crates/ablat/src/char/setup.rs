@@ -339,6 +339,53 @@ mod tests {
         assert!(check_grid("g", &zero).is_err());
     }
 
+    const INDEX: [f64; 13] = [0.01, 0.01735, 0.02602, 0.03903, 0.05855, 0.08782, 0.13172, 0.19757, 0.29634, 0.44449, 0.6667, 1.0, 1.5];
+
+    #[test]
+    fn transitions_are_spread_up_to_the_top() {
+        assert_eq!(pick(&INDEX, 1.5, 7, 0.05855).unwrap(), vec![0.01, 0.02602, 0.05855, 0.13172, 0.29634, 0.6667, 1.5]);
+        assert_eq!(pick(&INDEX, 0.13172, 7, 0.05855).unwrap(), INDEX[..7].to_vec());
+        assert_eq!(pick(&INDEX, 0.01, 1, 0.05855).unwrap(), vec![0.01]);
+    }
+
+    #[test]
+    fn the_kept_point_replaces_its_nearest_inner_neighbour() {
+        // By position alone five points up to 1.5 ns would be 0.01, 0.03903, 0.13172, 0.44449 and 1.5.
+        assert_eq!(pick(&INDEX, 1.5, 5, 0.05855).unwrap(), vec![0.01, 0.05855, 0.13172, 0.44449, 1.5]);
+        assert_eq!(pick(&INDEX, 0.44449, 7, 0.05855).unwrap(), vec![0.01, 0.02602, 0.05855, 0.08782, 0.13172, 0.29634, 0.44449]);
+        // A point above the top is not kept.
+        assert_eq!(pick(&INDEX, 0.02602, 3, 0.05855).unwrap(), vec![0.01, 0.01735, 0.02602]);
+    }
+
+    #[test]
+    fn a_top_off_the_index_or_too_many_points_is_refused() {
+        assert!(pick(&INDEX, 0.3, 5, 0.05855).unwrap_err().contains("not a point of the slew index"));
+        assert!(pick(&INDEX, 0.02602, 4, 0.05855).unwrap_err().contains("4 transitions asked of the 3 index points"));
+        assert!(pick(&INDEX, 0.02602, 0, 0.05855).is_err());
+    }
+
+    #[test]
+    fn constraint_set_up_is_checked() {
+        let good = ConstraintSetup {
+            period_ns: 2.8,
+            offsets_ns: [-0.6, 0.6],
+            load_pf: 0.0121,
+            max_step_ps: 20.0,
+            width_slew_ns: 0.01,
+            narrowest_ns: 0.02,
+        };
+        assert!(check_constraint(good.clone()).is_ok());
+        // The offsets must lie within a quarter period: 0.7 ns here.
+        assert!(check_constraint(ConstraintSetup { offsets_ns: [-0.6, 0.69], ..good.clone() }).is_ok());
+        assert!(check_constraint(ConstraintSetup { offsets_ns: [-0.6, 0.71], ..good.clone() }).is_err());
+        assert!(check_constraint(ConstraintSetup { offsets_ns: [-0.71, 0.6], ..good.clone() }).is_err());
+        assert!(check_constraint(ConstraintSetup { offsets_ns: [0.6, -0.6], ..good.clone() }).is_err());
+        // The narrowest width must exceed the full ramp of 16.7 ps.
+        assert!(check_constraint(ConstraintSetup { narrowest_ns: 0.016, ..good.clone() }).is_err());
+        assert!(check_constraint(ConstraintSetup { max_step_ps: 4.0, ..good.clone() }).is_err());
+        assert!(check_constraint(ConstraintSetup { load_pf: -0.001, ..good }).is_err());
+    }
+
     #[test]
     fn environment_names_expand() {
         std::env::set_var("ABLAT_TEST_ROOT", "/kit");
