@@ -227,7 +227,7 @@ Review of the characteriser
 Review of the characteriser's second part
 -----------------------------------------
 
-The second part of ``ablat char`` departs from the plan in a few places: every cell's tables and searches at each corner run in ngspice processes of their own instead of one session for all corners, each cell's transition index ends at its clock max_transition and its data pin shares it, P's max_capacitance came down to 0.0209 pF, and the clock-slew bench does not run the latch alone where no straight-ramp pulse matches the pair's. One reviewer who had no part in the work reviewed it at commit c8b8031 against the plan, with scratch simulations, OpenSTA runs and a timed characterisation of its own, none of which are kept. The fixes below went in at the commit named in their row.
+The second part of ``ablat char`` departs from the plan in a few places: every cell's tables and searches at each corner run in ngspice processes of their own instead of one session for all corners, each cell's transition index ends at its clock max_transition and its data pin shares it, P's max_capacitance came down to 0.0209 pF, and the clock-slew bench does not run the latch alone where no straight-ramp pulse matches the pair's. One reviewer who had no part in the work reviewed it at commit c8b8031 against the plan, with scratch simulations, OpenSTA runs and a timed characterisation of its own, none of which are kept. The fixes of findings 2, 5 and 11 went in at commit 1842c22. The stale pending rows of findings 7 and 12 were removed at commit 5578510, and the characterisation document was brought up to date by commit 6e6c85a.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ The second part of ``ablat char`` departs from the plan in a few places: every c
    * - 11
      - A trial's window ran to half a period after the edge, past the start of the next ramps of GATE and D.
      - low
-     - The window ends half the longer ramp earlier. The test latch's hold moved from -35.56 ps to -41.03 ps, against -41.83 ps by hand.
+     - The window ends half the longer ramp earlier. The test latch's hold moved from -35.56 ps (tests/scripts/test_char.sh at commit 341be21) to -41.03 ps (at commit 1842c22), against -41.83 ps by hand.
      - tests/scripts/test_char.sh, the test latch.
    * - 12
      - The characterisation document and the pending list still described the first part.

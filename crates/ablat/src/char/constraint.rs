@@ -674,14 +674,7 @@ mod tests {
 
     #[test]
     fn slow_edges_widen_the_window_and_the_period() {
-        let setup = ConstraintSetup {
-            period_ns: 2.8,
-            offsets_ns: [-0.6, 0.6],
-            load_pf: 0.0121,
-            max_step_ps: 20.0,
-            width_slew_ns: 0.01,
-            narrowest_ns: 0.02,
-        };
+        let setup = crate::char::setup::tests::constraint_example();
         let grid = Grid { slews_ns: vec![0.01, 0.05855, 1.5], loads_pf: vec![0.0], settle_ns: 1.0 };
         let corner = Corner { name: "tt_025".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
         let kind = Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into() };

@@ -209,7 +209,8 @@ fn attach(cell: &mut Cell, found: constraint::Found) -> Result<(), String> {
     Ok(())
 }
 
-/// One session: every corner of the share, in the order given.
+/// One session: every corner of the share, in the order given. A table job
+/// gives it one cell and one corner.
 fn characterise(setup: &Setup, share: &[(usize, &CellSetup)], corners: &[Corner], folder: &Path) -> Result<Vec<(usize, usize, Cell)>, String> {
     let mut session = Session::start(folder)?;
     let mut result = Vec::new();
@@ -523,19 +524,19 @@ impl Tally {
 
                 // Each state's own leakage comes off on its side of the input's 50 % point,
                 // and the load's share is the charge that it has taken by the end of the step.
-                let measured = step.expect != Expect::Init;
-                let energy = if measured {
+                let energy_between = |from: f64, to: f64| -> Result<f64, String> {
                     let leakage = |state: String| {
                         self.supply_leakage.get(&state).copied().ok_or_else(|| point(step_index, format!("no leakage of state {state}")))
                     };
-                    let leakage_j = leakage(self.plan.state_before(step_index))? * (input_at - start)
-                        + leakage(self.plan.state(step_index))? * (end - input_at);
-                    let charge = -measure::integral(time, supply, start, end).map_err(|error| point(step_index, error))?;
-                    let swing = measure::value_at(time, output, end) - measure::value_at(time, output, start);
-                    measure::internal_energy(charge, vdd, leakage_j, load_pf * PF, swing)
-                } else {
-                    f64::NAN
+                    let switched = input_at.clamp(from, to);
+                    let leakage_j = leakage(self.plan.state_before(step_index))? * (switched - from)
+                        + leakage(self.plan.state(step_index))? * (to - switched);
+                    let charge = -measure::integral(time, supply, from, to).map_err(|error| point(step_index, error))?;
+                    let swing = measure::value_at(time, output, to) - measure::value_at(time, output, from);
+                    Ok(measure::internal_energy(charge, vdd, leakage_j, load_pf * PF, swing))
                 };
+                let measured = step.expect != Expect::Init;
+                let energy = if measured { energy_between(start, end)? } else { f64::NAN };
 
                 match step.expect {
                     Expect::Init => {}
@@ -570,17 +571,7 @@ impl Tally {
 
                         // The edge's energy splits at the middle of the pulse, the load's
                         // charge going with the rise.
-                        let leakage = |state: String| {
-                            self.supply_leakage.get(&state).copied().ok_or_else(|| point(step_index, format!("no leakage of state {state}")))
-                        };
-                        let (before, after) = (leakage(self.plan.state_before(step_index))?, leakage(self.plan.state(step_index))?);
-                        let mut energies = [0.0; 2];
-                        for (side, (from, to)) in [(1, (start, middle)), (0, (middle, end))] {
-                            let leakage_j = before * (input_at.clamp(from, to) - from) + after * (to - input_at.clamp(from, to));
-                            let charge = -measure::integral(time, supply, from, to).map_err(|error| point(step_index, error))?;
-                            let swing = measure::value_at(time, output, to) - measure::value_at(time, output, from);
-                            energies[side] = measure::internal_energy(charge, vdd, leakage_j, load_pf * PF, swing);
-                        }
+                        let energies = [energy_between(middle, end)?, energy_between(start, middle)?];
                         for (side, edge) in [(1, rise), (0, fall)] {
                             self.delay[arc][side][slew_index][load_index] = (edge.at - input_at) / NS;
                             self.transition[arc][side][slew_index][load_index] = edge.slew / NS;

@@ -313,8 +313,13 @@ pub fn subckt_ports(path: &Path, cell: &str) -> Result<Vec<String>, String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
+
+    /// The searches' set-up of tech/char.toml.
+    pub(crate) fn constraint_example() -> ConstraintSetup {
+        ConstraintSetup { period_ns: 2.8, offsets_ns: [-0.6, 0.6], load_pf: 0.0121, max_step_ps: 20.0, width_slew_ns: 0.01, narrowest_ns: 0.02 }
+    }
 
     #[test]
     fn lef_area_of_the_named_macro() {
@@ -366,14 +371,7 @@ mod tests {
 
     #[test]
     fn constraint_set_up_is_checked() {
-        let good = ConstraintSetup {
-            period_ns: 2.8,
-            offsets_ns: [-0.6, 0.6],
-            load_pf: 0.0121,
-            max_step_ps: 20.0,
-            width_slew_ns: 0.01,
-            narrowest_ns: 0.02,
-        };
+        let good = constraint_example();
         assert!(check_constraint(good.clone()).is_ok());
         // The offsets must lie within a quarter period: 0.7 ns here.
         assert!(check_constraint(ConstraintSetup { offsets_ns: [-0.6, 0.69], ..good.clone() }).is_ok());

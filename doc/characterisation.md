@@ -42,7 +42,7 @@ The output must move through exactly one edge of the expected direction in an ar
 | Leakage | power of every source (VPWR and the inputs held high) in each state; the output is part of the state only while the cell stores it, so the states of the latch cover every input combination; `cell_leakage_power` is the mean of the states |
 | CLK to P of ab_pgen_1 | the pulse's rise and fall from the one CLK rise, each at 50 %, as two arcs (below) |
 
-P of ab_pgen_1 is a `pulse_clock : "rise_triggered_high_pulse"` pin with no function. Both of its edges follow the CLK rise, so it has two arcs from CLK: a positive_unate one that holds only cell_rise and rise_transition, and a negative_unate one that holds only cell_fall and fall_transition. The energy of the CLK rise is split at the middle of the pulse, the load's charge going with the rise, and both halves are written in one internal_power group related to CLK, as rise_power and fall_power, because OpenSTA 3.1.0 averages the groups of one related pin and gave half the pulse's energy with two. CLK's own rise_power is zero so that the pulse is not counted twice. Its Verilog model rises and falls after the two delays at the Verilog point, and its specify path is edge-sensitive, `(posedge CLK => (P +: 1'b1))`, because a plain path would time the fall from the CLK fall. The initial level of P then reaches the port through the path's fall delay.
+P of ab_pgen_1 is a `pulse_clock : "rise_triggered_high_pulse"` pin with no function. Both of its edges follow the CLK rise, so it has two arcs from CLK: a positive_unate one that holds only cell_rise and rise_transition, and a negative_unate one that holds only cell_fall and fall_transition. The energy of the CLK rise is split at the middle of the pulse, the load's charge going with the rise, and both halves are written in one internal_power group related to CLK, as rise_power and fall_power, because OpenSTA 3.1.0 averages the groups of one related pin and gave half the pulse's energy with two (the reviewer's scratch run at commit c8b8031, not kept). CLK's own rise_power is zero so that the pulse is not counted twice. Its Verilog model rises and falls after the two delays at the Verilog point, and its specify path is edge-sensitive, `(posedge CLK => (P +: 1'b1))`, because a plain path would time the fall from the CLK fall. The initial level of P then reaches the port through the path's fall delay.
 
 ### Setup, hold and pulse width
 
