@@ -19,6 +19,7 @@ capture: ab_dfxtp_sft_1, and ab_pgen_1 driving ab_dlxtp_p_1, capture D at the Li
 .param setup_fall_one = {one_setup_fall_sharp}
 
 .include $ROOT/benches/pulse_fixtures.inc
+.include $ROOT/benches/capture_stimulus.inc
 
 .control
 set fixtures = ( sft full one )

@@ -22,6 +22,7 @@ margin: chain delay of ab_dfxtp_sft_1 and of ab_pgen_1 driving ab_dlxtp_p_1 that
 .param setup_fall_one = {one_setup_fall_sharp}
 
 .include $ROOT/benches/pulse_fixtures.inc
+.include $ROOT/benches/capture_stimulus.inc
 
 .control
 set fixtures = ( sft full one )
