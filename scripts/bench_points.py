@@ -84,6 +84,14 @@ def pin_capacitance(cell, pin, where):
     return max(values)
 
 
+def wire_capacitance(p_max, gate, where):
+    """The wire that brings LATCHES GATE pins up to P's max_capacitance, in pF."""
+    wire = p_max - LATCHES * gate
+    if wire < 0:
+        raise BenchError(f"{where}: {LATCHES} GATE pins of {gate:g} pF exceed P's max_capacitance of {p_max:g} pF")
+    return wire
+
+
 def flop_points(path, cell_name, clock_max):
     """Setup and hold of D against the CLK rise, D at the sharp point, CLK sharp and at its max_transition."""
     cell = read_cell(path, cell_name)
@@ -261,9 +269,7 @@ def corner_figures(path, work, sta, q_load):
     generator = read_cell(path, GENERATOR)
     p_max = attribute(generator.one("pin", "P", f"{path}: cell {GENERATOR}: "), "max_capacitance", f"{path}: cell {GENERATOR}, pin P")
     gate = pin_capacitance(read_cell(path, LATCH), "GATE", f"{path}: cell {LATCH}")
-    wire = p_max - LATCHES * gate
-    if wire < 0:
-        raise BenchError(f"{path}: {LATCHES} GATE pins of {gate:g} pF exceed P's max_capacitance of {p_max:g} pF")
+    wire = wire_capacitance(p_max, gate, path)
     figures["full_wire"] = wire * 1e-12
     for tag, latches, wire_pf in (("full", LATCHES, wire), ("one", 1, 0.0)):
         for clock, slew in (("sharp", SHARP_NS), ("max", clock_max["pgen"])):
