@@ -11,6 +11,7 @@
 #   make compare ab_dfxtp_tspc_1 and ab_dfxtp_sft_1 each beside sky130_fd_sc_hs__dfxtp_1, all extracted
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
 #   make bench-points  the Liberty setup and hold times that the robustness benches apply, into build/benches/
+#   make margins  doc/margins.md from the last sign-off's values, with RUN="DATE COMMIT COMMAND" naming that run
 #   make clock-slew  max_transition of every CLK and GATE pin from the clock-slew bench at five corners, into build/clock_slew/
 #   make chain   the chain block, placed and routed into build/chain/
 #   make pinaccess  every row cell in four orientations beside its neighbours, routed into build/pinaccess/
@@ -34,7 +35,7 @@ CHAR_JOBS ?= $(shell nproc)
 PLATFORM_LIB = $(PLATFORM)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 LIBRARY = python3 -c 'import sys, tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"][sys.argv[1]])'
 
-.PHONY: all cells lef char lib corners char-reference char-bench pulse-arcs bench-points verify verify-mag extract signoff compare reference pair-sizing clock-slew chain pinaccess block test clean
+.PHONY: all cells lef char lib corners char-reference char-bench pulse-arcs bench-points margins verify verify-mag extract signoff compare reference pair-sizing clock-slew chain pinaccess block test clean
 
 all: cells
 
@@ -83,6 +84,10 @@ bench-points:
 	rm -rf $(BUILD)/benches
 	mkdir -p $(BUILD)/benches
 	python3 scripts/bench_points.py --out $(BUILD)/benches/liberty_points.sp lib/ablat__*.lib
+
+# margin of every robustness row, cell and corner, and the misses with their pending rows
+margins:
+	python3 scripts/margins_report.py --run "$(RUN)" --values $(BUILD)/signoff/ablat/spec/values.csv --out doc/margins.md
 
 verify-mag: cells
 	bash scripts/verify_mag.sh $(BUILD)

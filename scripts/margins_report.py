@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""Margins of the robustness rows, from the values that signoff writes for a run.
+
+values.csv gives each row's values at a corner in the order the bench printed them, with no cell,
+so each value's cell comes from its bench's print order below. signoff writes a value that a bench
+printed several times at a corner only once, so a single value stands for every cell of the order,
+and any other count that differs from the order cannot be given to cells and fails.
+
+    margins_report.py --run "DATE COMMIT COMMAND" [--values FILE] [--limits FILE] [--pending FILE] [--out FILE]
+"""
+
+import argparse
+import csv
+import datetime
+import math
+import os
+import re
+import sys
+import tomllib
+
+VALUES = "build/signoff/ablat/spec/values.csv"
+LIMITS = "signoff/ablat.limits.toml"
+PENDING = "signoff/pending"
+OUT = "doc/margins.md"
+CONFIGURATION = "ablat"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+SURVEY = "survey_"
+
+SFT, TSPC = "ab_dfxtp_sft_1", "ab_dfxtp_tspc_1"
+FULL, ONE = "pair full", "pair one"
+PULSED = [SFT, FULL, ONE]
+
+# print order of each bench's figures
+ORDER = {
+    "capture.captured": PULSED,
+    "capture.width_ps": PULSED,
+    "capture.peak_pct": [FULL, ONE],
+    "margin.margin_pct": PULSED,
+    "margin.lost_ps": PULSED,
+    "margin.captured": PULSED,
+    "margin.width_ps": PULSED,
+    "margin.peak_pct": [FULL, ONE],
+    "clock_slew.captured": PULSED + [TSPC],
+    "clock_slew.margin_pct": PULSED,
+    "hold.hold_ps": PULSED,
+    "retention.held_us": [TSPC, ONE],
+    "glitch.glitch_pct": [TSPC, SFT, FULL],
+}
+
+
+class ReportError(Exception):
+    """An input that cannot be read or does not agree with the limits; one line."""
+
+
+# limits
+
+def read_limits(path):
+    try:
+        with open(path, "rb") as stream:
+            text = stream.read()
+        limits = tomllib.loads(text.decode())
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: cannot read the limits ({getattr(error, 'strerror', None) or error})")
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"{path}: {error}")
+    lines = text.decode().splitlines()
+    corners = [corner.get("name") for corner in limits.get("corner", [])]
+    if not corners or not all(isinstance(name, str) for name in corners):
+        raise ReportError(f"{path}: no [[corner]] with a name")
+    # a [[bench]] may share a row's name, so each row's line is found after its own [[spec]] header
+    headers = [index for index, line in enumerate(lines, 1) if re.fullmatch(r"\s*\[\[\s*spec\s*\]\]\s*(#.*)?", line)]
+    rows = []
+    for number, spec in enumerate(limits.get("spec", []), 1):
+        name = spec.get("name")
+        if not isinstance(name, str):
+            raise ReportError(f"{path}: [[spec]] number {number} has no name")
+        start = headers[number - 1] if len(headers) >= number else 0
+        line = next((index for index, text in enumerate(lines[start:], start + 1)
+                     if re.fullmatch(rf'\s*name\s*=\s*"{re.escape(name)}"\s*(#.*)?', text)), start)
+        where = f"{path}:{line}"
+        binding = spec.get("corners", corners)
+        if unknown := [corner for corner in binding if corner not in corners]:
+            raise ReportError(f"{where}: row {name} binds at {', '.join(unknown)}, which is not a corner of the file")
+        for key in ("min", "max"):
+            if key in spec and (not isinstance(spec[key], (int, float)) or isinstance(spec[key], bool)):
+                raise ReportError(f"{where}: row {name}: {key} is not a number")
+        stretch = spec.get("stretch", False) is True
+        if not stretch and "min" not in spec and "max" not in spec:
+            raise ReportError(f"{where}: row {name} has no min or max and is not a stretch row")
+        rows.append({
+            "name": name, "where": where, "figure": spec.get("figure", ""), "unit": spec.get("unit", ""),
+            "min": spec.get("min"), "max": spec.get("max"), "stretch": stretch,
+            "corners": [corner for corner in corners if corner in binding],
+        })
+    if not rows:
+        raise ReportError(f"{path}: no [[spec]] rows")
+    return corners, rows
+
+
+def read_pending(path):
+    """Keys of the pending list, the first word of each line that is not blank or a comment."""
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: cannot read the pending list ({getattr(error, 'strerror', None) or error})")
+    return [line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+
+
+def matches(pattern, name):
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
+def pending_key(keys, row):
+    """The first key of the list that covers the row: NAME:spec:ITEM, or NAME:spec for every row."""
+    for key in keys:
+        name, check, item = (key.split(":", 2) + ["", ""])[:3]
+        if check == "spec" and matches(name, CONFIGURATION) and (not item or matches(item, row)):
+            return key
+    return None
+
+
+# values
+
+def read_values(path, corners, rows):
+    """{(row, corner): [(value, line)]} in file order."""
+    known = {row["name"]: row for row in rows}
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: cannot read the values ({getattr(error, 'strerror', None) or error})")
+    except csv.Error as error:
+        raise ReportError(f"{path}: {error}")
+    if not lines:
+        raise ReportError(f"{path}:1: empty, expected the header {','.join(HEADER)}")
+    if lines[0] != HEADER:
+        raise ReportError(f"{path}:1: header {','.join(lines[0])}, expected {','.join(HEADER)}")
+    values = {}
+    for number, fields in enumerate(lines[1:], 2):
+        where = f"{path}:{number}"
+        if len(fields) != len(HEADER):
+            raise ReportError(f"{where}: {len(fields)} columns, expected {len(HEADER)}")
+        name, corner, text, unit, netlist = fields
+        if name not in known:
+            raise ReportError(f"{where}: row {name} is not in the limits")
+        survey = known[name]["stretch"] and name.startswith(SURVEY)
+        if corner not in corners and not survey:
+            raise ReportError(f"{where}: {corner} is not a corner of the limits")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ReportError(f"{where}: value '{text}' is not a number")
+        if not math.isfinite(value):
+            raise ReportError(f"{where}: value '{text}' is not a finite number")
+        if unit != known[name]["unit"]:
+            raise ReportError(f"{where}: unit '{unit}', but row {name} is in '{known[name]['unit']}'")
+        if netlist != "layout":
+            raise ReportError(f"{where}: netlist {netlist}, but a margin is taken on the extracted layout only")
+        values.setdefault((name, corner), []).append((value, number))
+    return values
+
+
+# judgement
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row["unit"] else ""
+    parts = []
+    if row["min"] is not None:
+        parts.append(f"at least {number(row['min'])}{unit}")
+    if row["max"] is not None:
+        parts.append(f"at most {number(row['max'])}{unit}")
+    return " and ".join(parts) if parts and not row["stretch"] else "none"
+
+
+def margin_of(row, value):
+    """Value less min, max less value, the lesser where a row has both; None for a stretch row."""
+    if row["stretch"]:
+        return None
+    margins = []
+    if row["min"] is not None:
+        margins.append(value - row["min"])
+    if row["max"] is not None:
+        margins.append(row["max"] - value)
+    return min(margins)
+
+
+def missed(row, value):
+    if row["stretch"]:
+        return False
+    return (row["min"] is not None and value < row["min"]) or (row["max"] is not None and value > row["max"])
+
+
+def number(value):
+    """Three decimals, or three significant digits below 0.01, so that a near miss still shows."""
+    if value != 0 and abs(value) < 0.01:
+        return f"{value:.3g}"
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def judge(values_path, corners, rows, values):
+    """Table lines in row, cell and corner order, rows whose single value stood for every cell, and unjudged values."""
+    judged = [row for row in rows if not (row["stretch"] and row["name"].startswith(SURVEY))]
+    lines = []
+    shared = {}
+    for row in judged:
+        order = ORDER.get(row["figure"])
+        if order is None:
+            raise ReportError(f"{row['where']}: row {row['name']}: the figure {row['figure']} has no print order in the report")
+        by_cell = {cell: {} for cell in order}
+        for corner in row["corners"]:
+            found = values.get((row["name"], corner))
+            if not found:
+                raise ReportError(f"{row['where']}: row {row['name']} has no value at {corner} in {values_path}")
+            if len(found) == 1 and len(order) > 1:
+                shared.setdefault(row["name"], []).append(corner)
+                found = found * len(order)
+            elif len(found) != len(order):
+                raise ReportError(
+                    f"{values_path}:{found[0][1]}: row {row['name']} has {len(found)} values at {corner}, but its bench "
+                    f"prints {len(order)} ({', '.join(order)}); equal values are written once, so they cannot be given to cells")
+            for cell, (value, _) in zip(order, found):
+                by_cell[cell][corner] = value
+        for cell in order:
+            for corner in row["corners"]:
+                value = by_cell[cell][corner]
+                lines.append({"row": row, "cell": cell, "corner": corner, "value": value,
+                              "margin": margin_of(row, value), "missed": missed(row, value)})
+    outside = sorted({f"{name} at {corner}" for name, corner in values for row in judged
+                      if row["name"] == name and corner not in row["corners"]})
+    return judged, lines, shared, outside
+
+
+# report
+
+def listing(shared):
+    """capture at tt_025 and ss_125, and peak at ff_m40"""
+    def words(items):
+        return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+    return ", and ".join(f"{name} at {words(corners)}" for name, corners in shared.items())
+
+
+def with_unit(text, row):
+    return f"{text} {row['unit']}" if row["unit"] else text
+
+
+def report(run, judged, lines, shared, outside, skipped, keys):
+    date, commit, command = run
+    text = ["<!-- Generated by scripts/margins_report.py (make margins); edit the script, not this file. -->",
+            "# Margins of the robustness rows", "",
+            f"These margins are taken from the values of `{command}`, run on {date} at commit {commit}.", "",
+            "| Row | Cell | Corner | Value | Limit | Margin |", "|---|---|---|---|---|---|"]
+    for line in lines:
+        row = line["row"]
+        margin = "" if line["margin"] is None else with_unit(number(line["margin"]), row)
+        text.append(f"| {row['name']} | {line['cell']} | {line['corner']} | {with_unit(number(line['value']), row)} "
+                    f"| {limit_text(row)} | {margin} |")
+    if any(line["cell"] in (FULL, ONE) for line in lines):
+        text += ["", f"The pair is ab_pgen_1 driving ab_dlxtp_p_1, with P loaded to its max_capacitance by eight latches "
+                 f"and wire ({FULL}) or by one latch ({ONE})."]
+    if shared:
+        text += ["", "Where a row gave one value at a corner, every cell of its bench is shown with it, because signoff "
+                 f"writes a value that a bench printed several times at a corner only once. That was so for {listing(shared)}."]
+    if outside:
+        text += ["", f"Values outside the corners that their row binds at are not judged: {', '.join(outside)}."]
+    if skipped:
+        text += ["", f"The {skipped} rows of the survey study (survey_*) are left out, because the survey bench is not written yet."]
+
+    text += ["", "## Misses", ""]
+    misses = [line for line in lines if line["missed"]]
+    if not misses:
+        text.append("No row misses its limit.")
+    for row in judged:
+        own = sorted((line for line in misses if line["row"] is row), key=lambda line: line["margin"])
+        if not own:
+            continue
+        key = pending_key(keys, row["name"])
+        points = ", ".join(f"{line['cell']} at {line['corner']} {with_unit(number(line['value']), row)}" for line in own)
+        status = f"pending as {key}" if key else "not on the pending list"
+        text.append(f"- {row['name']}, {limit_text(row)}: {points} ({status})")
+    return "\n".join(text) + "\n", len(misses)
+
+
+def parse_run(text):
+    parts = text.split(None, 2)
+    if len(parts) < 3:
+        raise ReportError(f"--run '{text}': expected the date, the commit and the command")
+    date, commit, command = parts
+    try:
+        datetime.date.fromisoformat(date)
+    except ValueError:
+        raise ReportError(f"--run: '{date}' is not a date of the form 2026-12-20")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise ReportError(f"--run: '{commit}' is not a commit")
+    return date, commit, command
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", required=True, help="the run's date, commit and command, as in '2026-12-20 6d8bfc9 signoff run signoff/ablat.toml'")
+    parser.add_argument("--values", default=VALUES)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--pending", default=PENDING)
+    parser.add_argument("--out", default=OUT)
+    arguments = parser.parse_args(argv)
+    try:
+        run = parse_run(arguments.run)
+        corners, rows = read_limits(arguments.limits)
+        keys = read_pending(arguments.pending)
+        values = read_values(arguments.values, corners, rows)
+        judged, lines, shared, outside = judge(arguments.values, corners, rows, values)
+        skipped = sum(row["stretch"] and row["name"].startswith(SURVEY) for row in rows)
+        text, misses = report(run, judged, lines, shared, outside, skipped, keys)
+    except ReportError as error:
+        print(f"margins_report: {error}")
+        return 1
+
+    # write whole or not at all
+    folder = os.path.dirname(os.path.abspath(arguments.out))
+    os.makedirs(folder, exist_ok=True)
+    temporary = arguments.out + ".new"
+    with open(temporary, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, arguments.out)
+    print(f"margins_report: {len(lines)} lines, {misses} misses, wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
