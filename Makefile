@@ -12,6 +12,7 @@
 #   make pair-sizing  the pre-layout sizing bench of ab_pgen_1 with ab_dlxtp_p_1
 #   make bench-points  the Liberty setup and hold times that the robustness benches apply, into build/benches/
 #   make clock-slew  max_transition of every CLK and GATE pin from the clock-slew bench at five corners, into build/clock_slew/
+#   make skew    the capture and margin benches at sf and fs beside ss and ff, into build/skew/
 #   make chain   the chain block, placed and routed into build/chain/
 #   make pinaccess  every row cell in four orientations beside its neighbours, routed into build/pinaccess/
 #   make block   every block
@@ -31,10 +32,15 @@ PINACCESS_LEF ?= $(BUILD)/lef
 ALL_CORNERS := tt_025 ss_125 ss_m40 ff_m40 ff_125
 CORNERS ?= $(ALL_CORNERS)
 CHAR_JOBS ?= $(shell nproc)
+SKEW := $(BUILD)/skew
+SKEW_CORNERS := sf_m40_1v60 sf_125_1v60 fs_m40_1v60 fs_125_1v60 sf_m40_1v95 sf_125_1v95 fs_m40_1v95 fs_125_1v95
+SKEW_BESIDE := ss_m40 ss_125 ff_m40 ff_125
+comma := ,
+space := $(subst ,, )
 PLATFORM_LIB = $(PLATFORM)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 LIBRARY = python3 -c 'import sys, tomllib; print(*tomllib.load(open("signoff/ablat.toml", "rb"))["library"][sys.argv[1]])'
 
-.PHONY: all cells lef char lib corners char-reference char-bench pulse-arcs bench-points verify verify-mag extract signoff compare reference pair-sizing clock-slew chain pinaccess block test clean
+.PHONY: all cells lef char lib corners char-reference char-bench pulse-arcs bench-points verify verify-mag extract signoff compare reference pair-sizing clock-slew skew chain pinaccess block test clean
 
 all: cells
 
@@ -121,6 +127,20 @@ pair-sizing:
 # max_transition.toml, report.md and a run folder for each corner in build/clock_slew
 clock-slew: extract
 	python3 scripts/clock_slew.py run --out $(BUILD)/clock_slew
+
+# capture and margin at the skewed corners and at the specification's corners of the same supply
+# and temperature, two runs at a time. The tables are written whatever the rows give, and the
+# target then exits with signoff's status.
+skew: extract
+	rm -rf $(SKEW)
+	mkdir -p $(SKEW)
+	OMP_NUM_THREADS=1 signoff sim signoff/skew.toml capture margin -j 2 \
+		--corner $(subst $(space),$(comma),$(SKEW_CORNERS) $(SKEW_BESIDE)) --out $(SKEW)/signoff \
+		>$(SKEW)/sim.log 2>&1; status=$$?; \
+	grep -E '^(row|Not) ' $(SKEW)/sim.log; \
+	python3 scripts/skew_table.py --config signoff/skew.toml --runs $(SKEW)/signoff/spec \
+		--out $(SKEW) $(SKEW_CORNERS) $(SKEW_BESIDE) || exit 1; \
+	exit $$status
 
 # the chain block, run in its own folder because OpenROAD and KLayout write to the working directory.
 # KLayout 0.30 ignores the keys that name the DEF layer suffixes in sky130hs.lyt, and would stream
