@@ -74,7 +74,7 @@ Findings of the first review
      - The capture margin is smaller at the skewed corners (35.9 % at fs_m40 against 39.6 % at ss_m40), which the specification does not list.
      - medium
      - No change to the five corners. The capture bench is also run at sf and fs as a study, and what it finds goes on the pending list.
-     - Not covered yet. See case 4 below (``case:skewed_corners``).
+     - Partly. ``make skew`` runs the capture and margin benches after extraction at sf and fs, at 1.60 V and 1.95 V, -40 C and 125 C, beside ss and ff (the robustness document, section Skewed process corners, at commit 3ce985d). With D at the ss setup times, every fixture misses the capture at fs at 1.60 V, and so do both pairs at sf at 1.60 V and 125 C. Every miss is on the pending list (``sft:fs_m40_1v60:capture`` and the rows after it). Hold, retention and glitch are not run there (``case:skewed_corners``).
 
 Cases of the second review
 --------------------------
@@ -102,7 +102,7 @@ Cases of the second review
    * - 4
      - No row is run at the skewed process corners.
      - The capture, margin, hold, retention and glitch rows are also to be run at sf and fs, at 1.60 V and 1.95 V and at -40 C and 125 C. The rule is in the about text of each of those rows. The corners are not in the specification yet.
-     - Not built yet (``case:skewed_corners``).
+     - Partly. Capture and margin are run at the eight corners by ``make skew`` as a study, and their misses are on the pending list. Hold, retention and glitch are not built yet (``case:skewed_corners``).
 
 Review of the met1 clock pin
 ----------------------------
