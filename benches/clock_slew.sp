@@ -22,6 +22,7 @@ clock_slew: capture and capture margin of ab_dfxtp_sft_1, ab_pgen_1 driving ab_d
 
 .include $ROOT/benches/pulse_fixtures.inc
 .include $ROOT/benches/capture_stimulus.inc
+.include $ROOT/benches/chain_switches.inc
 
 * tspc
 Vclk_tspc clk_tspc 0 pulse(0 {vdd} {period / 2 - ramp_tspc / 2} {ramp_tspc} {ramp_tspc} {period / 2 - ramp_tspc} {period})

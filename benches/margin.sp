@@ -23,6 +23,7 @@ margin: chain delay of ab_dfxtp_sft_1 and of ab_pgen_1 driving ab_dlxtp_p_1 that
 
 .include $ROOT/benches/pulse_fixtures.inc
 .include $ROOT/benches/capture_stimulus.inc
+.include $ROOT/benches/chain_switches.inc
 
 .control
 set fixtures = ( sft full one )
