@@ -75,8 +75,9 @@ if period_full > longest
 end
 let stop = 8.25 * longest
 
+* The TSPC glitch is a bump of about 100 ps, whose peak longer steps cut by a tenth.
 option reltol=1e-4 trtol=1
-tran 10p $&stop 0 200p
+tran 10p $&stop 0 10p
 
 let last = time[length(time) - 1]
 if last < stop - 1e-12
