@@ -232,8 +232,10 @@ def write(out, figures, sources):
         lines.append(f".param {name} = {expression([figures[corner][name] for corner, _, _ in CORNERS])}")
     lines += [
         "",
-        "* corner by supply and temperature; a skewed process takes the Liberty of its supply and temperature",
+        "* corner by supply and temperature; a skewed process takes the Liberty of its supply and temperature.",
+        "* ngspice takes two threads unless told otherwise, and every bench includes this block first.",
         ".control",
+        "set num_threads=1",
         "let bench_supply = @vvpwr[dc]",
         "let bench_temp = $temp",
         "let bench_corner = 0",
