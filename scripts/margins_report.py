@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Margins of the robustness rows, from the values that signoff writes for a run.
+"""Margins of the robustness rows, from a run's values and the logs of its benches.
 
-values.csv gives each row's values at a corner in the order the bench printed them, with no cell,
-so each value's cell comes from its bench's print order below. signoff writes a value that a bench
-printed several times at a corner only once, so a single value stands for every cell of the order,
-and any other count that differs from the order cannot be given to cells and fails.
+signoff's values.csv keeps only the distinct values of a row at a corner, in the order first printed, and
+no cell. So each cell's value is read from its bench's own run.log of the same run, which prints the row's
+figure once for each cell of the print order below, and the distinct values of those lines must be the
+row's values in values.csv.
 
-    margins_report.py --run "DATE COMMIT COMMAND" [--values FILE] [--limits FILE] [--pending FILE] [--out FILE]
+    margins_report.py --run "DATE COMMIT COMMAND" [--values FILE] [--logs FOLDER] [--limits FILE] [--pending FILE] [--out FILE]
 """
 
 import argparse
@@ -41,8 +41,13 @@ ORDER = {
     "margin.width_ps": PULSED,
     "margin.peak_pct": [FULL, ONE],
     "clock_slew.captured": PULSED + [TSPC],
+    "clock_slew.width_ps": PULSED,
+    "clock_slew.peak_pct": [FULL, ONE],
     "clock_slew.margin_pct": PULSED,
+    "clock_slew.lost_ps": PULSED,
     "hold.hold_ps": PULSED,
+    "hold.simulated_hold_ps": PULSED,
+    "hold.liberty_hold_ps": PULSED,
     "retention.held_us": [TSPC, ONE],
     "glitch.glitch_pct": [TSPC, SFT, FULL],
 }
@@ -123,7 +128,7 @@ def pending_key(keys, row):
 # values
 
 def read_values(path, corners, rows):
-    """{(row, corner): [(value, line)]} in file order."""
+    """{(row, corner): [(value, line, text)]} in file order."""
     known = {row["name"]: row for row in rows}
     try:
         with open(path, newline="") as stream:
@@ -157,8 +162,43 @@ def read_values(path, corners, rows):
             raise ReportError(f"{where}: unit '{unit}', but row {name} is in '{known[name]['unit']}'")
         if netlist != "layout":
             raise ReportError(f"{where}: netlist {netlist}, but a margin is taken on the extracted layout only")
-        values.setdefault((name, corner), []).append((value, number))
+        values.setdefault((name, corner), []).append((value, number, text))
     return values
+
+
+# logs
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def read_log(path, logs):
+    """The log's lines, read once for all the rows of its bench."""
+    if path not in logs:
+        try:
+            # a byte outside UTF-8 only garbles its own line, which fails if it is a figure line
+            with open(path, errors="backslashreplace") as stream:
+                logs[path] = stream.read().splitlines()
+        except OSError as error:
+            raise ReportError(f"{path}: cannot read the log ({getattr(error, 'strerror', None) or error})")
+    return logs[path]
+
+
+def printed(path, lines, name):
+    """[(value, text)] of every line NAME = NUMBER, in order."""
+    pattern = re.compile(rf"\s*{re.escape(name)}\s*=(.*)")
+    found = []
+    for number, line in enumerate(lines, 1):
+        match = pattern.fullmatch(line)
+        if not match:
+            continue
+
+        # a measure prints at= or targ= after its number, and signoff reads the number alone
+        rest = match.group(1).strip()
+        text = rest.split()[0] if rest else ""
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            raise ReportError(f"{path}:{number}: {name} is followed by '{rest}', which is not a number")
+        found.append((float(text), text))
+    return found
 
 
 # judgement
@@ -199,28 +239,45 @@ def number(value):
     return "0" if text == "-0" else text
 
 
-def judge(values_path, corners, rows, values):
-    """Table lines in row, cell and corner order, rows whose single value stood for every cell, and unjudged values."""
+def cells_at(row, corner, order, values_path, values, logs_path, logs):
+    """The row's value of each cell at the corner, from its bench's log, checked against values.csv."""
+    found = values.get((row["name"], corner))
+    if not found:
+        raise ReportError(f"{row['where']}: row {row['name']} has no value at {corner} in {values_path}")
+
+    bench, name = row["figure"].split(".", 1)
+    path = os.path.join(logs_path, bench, corner, "run.log")
+    cells = printed(path, read_log(path, logs), name)
+    if not cells:
+        raise ReportError(f"{path}: no line {name} = NUMBER")
+    if len(cells) != len(order):
+        raise ReportError(f"{path}: {name} is printed {len(cells)} times, but bench {bench} prints it for "
+                          f"{len(order)} cells ({', '.join(order)})")
+
+    distinct = []
+    for value, text in cells:
+        if value not in [seen for seen, _ in distinct]:
+            distinct.append((value, text))
+    if [value for value, _ in distinct] != [value for value, _, _ in found]:
+        raise ReportError(
+            f"{path}: {name} is {', '.join(text for _, text in cells)}, and its distinct values "
+            f"{', '.join(text for _, text in distinct)} differ from row {row['name']} at {corner} in "
+            f"{values_path}:{found[0][1]}, {', '.join(text for _, _, text in found)}")
+    return [value for value, _ in cells]
+
+
+def judge(values_path, logs_path, corners, rows, values):
+    """Table lines in row, cell and corner order, and unjudged values."""
     judged = [row for row in rows if not (row["stretch"] and row["name"].startswith(SURVEY))]
     lines = []
-    shared = {}
+    logs = {}
     for row in judged:
         order = ORDER.get(row["figure"])
         if order is None:
             raise ReportError(f"{row['where']}: row {row['name']}: the figure {row['figure']} has no print order in the report")
         by_cell = {cell: {} for cell in order}
         for corner in row["corners"]:
-            found = values.get((row["name"], corner))
-            if not found:
-                raise ReportError(f"{row['where']}: row {row['name']} has no value at {corner} in {values_path}")
-            if len(found) == 1 and len(order) > 1:
-                shared.setdefault(row["name"], []).append(corner)
-                found = found * len(order)
-            elif len(found) != len(order):
-                raise ReportError(
-                    f"{values_path}:{found[0][1]}: row {row['name']} has {len(found)} values at {corner}, but its bench "
-                    f"prints {len(order)} ({', '.join(order)}); equal values are written once, so they cannot be given to cells")
-            for cell, (value, _) in zip(order, found):
+            for cell, value in zip(order, cells_at(row, corner, order, values_path, values, logs_path, logs)):
                 by_cell[cell][corner] = value
         for cell in order:
             for corner in row["corners"]:
@@ -229,23 +286,16 @@ def judge(values_path, corners, rows, values):
                               "margin": margin_of(row, value), "missed": missed(row, value)})
     outside = sorted({f"{name} at {corner}" for name, corner in values for row in judged
                       if row["name"] == name and corner not in row["corners"]})
-    return judged, lines, shared, outside
+    return judged, lines, outside
 
 
 # report
-
-def listing(shared):
-    """capture at tt_025 and ss_125, and peak at ff_m40"""
-    def words(items):
-        return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
-    return ", and ".join(f"{name} at {words(corners)}" for name, corners in shared.items())
-
 
 def with_unit(text, row):
     return f"{text} {row['unit']}" if row["unit"] else text
 
 
-def report(run, judged, lines, shared, outside, skipped, keys):
+def report(run, judged, lines, outside, skipped, keys):
     date, commit, command = run
     text = ["<!-- Generated by scripts/margins_report.py (make margins); edit the script, not this file. -->",
             "# Margins of the robustness rows", "",
@@ -259,9 +309,6 @@ def report(run, judged, lines, shared, outside, skipped, keys):
     if any(line["cell"] in (FULL, ONE) for line in lines):
         text += ["", f"The pair is ab_pgen_1 driving ab_dlxtp_p_1, with P loaded to its max_capacitance by eight latches "
                  f"and wire ({FULL}) or by one latch ({ONE})."]
-    if shared:
-        text += ["", "Where a row gave one value at a corner, every cell of its bench is shown with it, because signoff "
-                 f"writes a value that a bench printed several times at a corner only once. That was so for {listing(shared)}."]
     if outside:
         text += ["", f"Values outside the corners that their row binds at are not judged: {', '.join(outside)}."]
     if skipped:
@@ -300,6 +347,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run's date, commit and command, as in '2026-12-20 6d8bfc9 signoff run signoff/ablat.toml'")
     parser.add_argument("--values", default=VALUES)
+    parser.add_argument("--logs", help="the folder of BENCH/CORNER/run.log, by default the one that holds the values")
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--out", default=OUT)
@@ -309,9 +357,10 @@ def main(argv):
         corners, rows = read_limits(arguments.limits)
         keys = read_pending(arguments.pending)
         values = read_values(arguments.values, corners, rows)
-        judged, lines, shared, outside = judge(arguments.values, corners, rows, values)
+        logs = arguments.logs if arguments.logs is not None else os.path.dirname(arguments.values)
+        judged, lines, outside = judge(arguments.values, logs, corners, rows, values)
         skipped = sum(row["stretch"] and row["name"].startswith(SURVEY) for row in rows)
-        text, misses = report(run, judged, lines, shared, outside, skipped, keys)
+        text, misses = report(run, judged, lines, outside, skipped, keys)
     except ReportError as error:
         print(f"margins_report: {error}")
         return 1

@@ -38,7 +38,7 @@ signoff run signoff/ablat.toml
 
 `make char` characterises every cell at the five corners with `ablat char` into build/char/lib and build/char/verilog, each cell's transition index ending at the max_transition that `make clock-slew` sets, and `make lib` copies those files to lib/ and verilog/, which signoff's rebuilt check holds to a fresh build. `make corners` does the same for all five corners whatever CORNERS holds. The four central cells at five corners take about 2,560 s of one core (the characterisation document, section Run time). `make char-reference` runs the same characterisation on sky130_fd_sc_hs__dfxtp_1, extracted from the platform's GDS, and compares its tables with the platform's Liberty. doc/characterisation.md gives the method, that comparison and the run time. `make pulse-arcs` simulates ab_pgen_1 at every corner of lib/ and holds the CLK to P arcs of its Liberty to ngspice within 5 % or 2 ps, because signoff's arcs check does not simulate the fall arc.
 
-`make margins RUN="DATE COMMIT COMMAND"` writes doc/margins.md from the values that the last sign-off left in build/signoff/ablat/spec/values.csv. It gives the margin of every robustness row of signoff/ablat.limits.toml at each cell and corner, and lists the misses with their rows on the pending list. RUN names the run that made the values, as in `RUN="2026-12-20 6d8bfc9 signoff run signoff/ablat.toml"`. values.csv has no cell column, so scripts/margins_report.py gives each value the cell of its place in the bench's print order. signoff writes a value that a bench printed several times at a corner only once, so a single value is shown for every cell of its bench. Any other count that differs from the print order fails, as does a binding row without a value. Until the hold, retention, clock-slew and glitch benches are written, a sign-off cannot give the report (`signoff run signoff/ablat.toml --only spec` at commit 6d8bfc9 on 2026-12-20 left no value of hold).
+`make margins RUN="DATE COMMIT COMMAND"` writes doc/margins.md from the values that the last sign-off left in build/signoff/ablat/spec/values.csv. It gives the margin of every robustness row of signoff/ablat.limits.toml at each cell and corner, and lists the misses with their rows on the pending list. RUN names the run that made the values, as in `RUN="2026-12-20 6d8bfc9 signoff run signoff/ablat.toml"`. values.csv keeps only the distinct values of a row at a corner, in the order first printed, and has no cell column. So scripts/margins_report.py reads every cell's value from the bench's log of the same run (spec/BENCH/CORNER/run.log beside values.csv, or the folder given with --logs) and names the cell by the line's place in the bench's print order, which the robustness document gives for every bench. For example, three lines `captured = 1`, `captured = 0` and `captured = 1` in capture/ss_125/run.log give pair full a miss at ss_125, while values.csv holds 1 and 0. The log must print the row's figure once for each cell of that order, and the distinct values of those lines must be the row's values in values.csv, so a stale or foreign log fails. A missing log, a figure line without a number and a binding row without a value fail too. Until the retention and glitch benches are written, a sign-off cannot give the report (`signoff run signoff/ablat.toml --only spec` at commit 304e9b9 on 2026-12-20 left no value of retention or glitch, and `make margins` stopped at the first of them).
 
 `make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout. It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs the chain and the pin access block. The block has six ablat cells among 94 instances with the platform's taps and fill, and its routed GDS matches its netlist in 122 devices (`make chain` and `signoff run signoff/ablat.toml --only routed`, 13 s of wall time for `make chain` on this machine, 2026-12-20). The platform's KLayout technology file for sky130hs names its DEF layers with keys that KLayout 0.30 ignores, so the stream uses the one of sky130hd, whose SKY130 layer map is the same.
 
