@@ -32,13 +32,14 @@ make test     # runs every test
 signoff extract signoff/ablat.toml
 make clock-slew
 make char
+make bench-points
 make chain
 signoff run signoff/ablat.toml
 ```
 
 `make char` characterises every cell at the five corners with `ablat char` into build/char/lib and build/char/verilog, each cell's transition index ending at the max_transition that `make clock-slew` sets, and `make lib` copies those files to lib/ and verilog/, which signoff's rebuilt check holds to a fresh build. `make corners` does the same for all five corners whatever CORNERS holds. The four central cells at five corners take about 2,560 s of one core (the characterisation document, section Run time). `make char-reference` runs the same characterisation on sky130_fd_sc_hs__dfxtp_1, extracted from the platform's GDS, and compares its tables with the platform's Liberty. doc/characterisation.md gives the method, that comparison and the run time. `make pulse-arcs` simulates ab_pgen_1 at every corner of lib/ and holds the CLK to P arcs of its Liberty to ngspice within 5 % or 2 ps, because signoff's arcs check does not simulate the fall arc.
 
-`make margins RUN="DATE COMMIT COMMAND"` writes doc/margins.md from the values that the last sign-off left in build/signoff/ablat/spec/values.csv. It gives the margin of every robustness row of signoff/ablat.limits.toml at each cell and corner, and lists the misses with their rows on the pending list. RUN names the run that made the values, as in `RUN="2026-12-20 6d8bfc9 signoff run signoff/ablat.toml"`. values.csv keeps only the distinct values of a row at a corner, in the order first printed, and has no cell column. So scripts/margins_report.py reads every cell's value from the bench's log of the same run (spec/BENCH/CORNER/run.log beside values.csv, or the folder given with --logs) and names the cell by the line's place in the bench's print order, which the robustness document gives for every bench. For example, three lines `captured = 1`, `captured = 0` and `captured = 1` in capture/ss_125/run.log give pair full a miss at ss_125, while values.csv holds 1 and 0. The log must print the row's figure once for each cell of that order, and the distinct values of those lines must be the row's values in values.csv, so a stale or foreign log fails. A missing log, a figure line without a number and a binding row without a value fail too. Until the retention and glitch benches are written, a sign-off cannot give the report (`signoff run signoff/ablat.toml --only spec` at commit 304e9b9 on 2026-12-20 left no value of retention or glitch, and `make margins` stopped at the first of them).
+The robustness benches (benches/capture.sp, margin.sp, clock_slew.sp, hold.sp, retention.sp and glitch.sp) are signoff's own [[bench]] decks, which it runs on the extracted cells at the five corners for the rows of the specification. They apply D at the setup and hold times that the committed Liberty gives, which `make bench-points` reads into build/benches/liberty_points.sp (with OpenSTA for the pair), and signoff's rebuilt check holds benches/liberty_points.sp to that file. doc/robustness.md gives the method and the findings. `make margins RUN="DATE COMMIT COMMAND"` writes doc/margins.md from the values that the last sign-off left in build/signoff/ablat/spec/values.csv. It gives the margin of every robustness row of signoff/ablat.limits.toml at each cell and corner, and lists the misses with their rows on the pending list. RUN names the run that made the values, as in `RUN="2026-12-20 6d8bfc9 signoff run signoff/ablat.toml"`. values.csv keeps only the distinct values of a row at a corner, in the order first printed, and has no cell column. So scripts/margins_report.py reads every cell's value from the bench's log of the same run (spec/BENCH/CORNER/run.log beside values.csv, or the folder given with --logs) and names the cell by the line's place in the bench's print order, which the robustness document gives for every bench. For example, three lines `captured = 1`, `captured = 0` and `captured = 1` in capture/ss_125/run.log give pair full a miss at ss_125, while values.csv holds 1 and 0. The log must print the row's figure once for each cell of that order, and the distinct values of those lines must be the row's values in values.csv, so a stale or foreign log fails. A missing log, a figure line without a number and a binding row without a value fail too. doc/margins.md is made so from the sign-off named in its first sentence.
 
 `make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout. It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs the chain and the pin access block. The block has six ablat cells among 94 instances with the platform's taps and fill, and its routed GDS matches its netlist in 122 devices (`make chain` and `signoff run signoff/ablat.toml --only routed`, 13 s of wall time for `make chain` on this machine, 2026-12-20). The platform's KLayout technology file for sky130hs names its DEF layers with keys that KLayout 0.30 ignores, so the stream uses the one of sky130hd, whose SKY130 layer map is the same.
 
@@ -68,6 +69,7 @@ signoff run signoff/ablat.toml
 ## Known limits
 
 - The Liberty covers the five corners, with delays, transitions, energy, capacitance, leakage, setup, hold and least pulse widths, and P of ab_pgen_1 as a pulse_clock with two arcs. One delay of ab_dlxtp_p_1 at ff_m40 is 5.3 % from signoff's simulation, and characterisation takes far longer than its target of 30 s of one core a flop and corner (both on the pending list). Run on the platform's own flop, `ablat char` misses the platform's tables by a median of 3.55 % in clock-to-Q delay and 8.74 % in output transition, against a goal of 3 % (doc/characterisation.md, `make char-reference` at commit ec331c1).
+- ab_dlxtp_p_1's setup and hold against the GATE fall are characterised with a wide GATE pulse, and with the narrow pulse of ab_pgen_1 the latch needs more. So the hold of the pair against CLK that OpenSTA builds from the Liberty is 62 to 77 ps shorter than the simulated one, and with D at the setup time that OpenSTA builds the pair's chain can lose only -0.5 to 5.6 % of its pulse, against at least 10 % (the robustness benches, doc/robustness.md, and the pending rows char:latch_pulse_width, ablat:spec:hold and ablat:spec:margin).
 - D of ab_dlxtp_p_1 and ab_dfxtp_sft_1 feeds a source and drain terminal of the feed-through, while `ablat char` drives it from an ideal source. In a reviewer's scratch run at tt_025 behind a two-inverter driver, the latch needed about 40 ps more setup than its Liberty gives. D also shares the clock pin's transition index, so its max_transition is 0.13172 ns on the latch. Both are on the pending list (char:data_driver, char:data_index).
 
 - lef21 3.0.0-pre.2 writes the macro line as `MACRO name ;`, and ablat corrects that line after writing the LEF (crates/geometry/src/lef.rs). We draw no PATH shapes, which lef21 refuses to write. OpenROAD's `read_lef` and signoff's lef check both accept the corrected LEF.
