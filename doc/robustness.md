@@ -37,11 +37,15 @@ The margin is the chain delay that can be lost before the capture at the setup t
 
 capture.sp and margin.sp use a sharp CLK of 58.55 ps. clock_slew.sp runs the same fixtures, and the TSPC flop, with each CLK at its own Liberty max_transition and D at the setup time that the Liberty gives at that CLK transition. Its period is 8 ns, so that the slowest ramp (1.5 ns, 2.5 ns from rail to rail) and the pulse fit in a quarter period.
 
+In `signoff run signoff/ablat.toml --only spec` at commit a03cad2 (2026-12-20), every fixture captures at every corner, at the sharp edge and at the CLK max_transition, and P peaks at 96.8 % of VDD or more. The margin row misses. With D at the Liberty setup time the pair can lose -0.5 to 3.0 % of its pulse with eight latches and 3.2 to 5.6 % with one, and ab_dfxtp_sft_1 loses 8.8 % at ff_m40 and 8.5 % at ff_125, against at least 10 %. At the CLK max_transition the figures are much the same. doc/margins.md gives every value. The flop's setup is taken where its clock-to-Q has grown by 10 %, which leaves some of the chain to lose. The pair's setup is the latch's setup against the GATE fall less P's fall delay, and the latch's setup was characterised with a GATE pulse of 1.4 ns, where the latch has long settled before the fall. With the generator's pulse of 120 to 310 ps the latch needs more (below), so D at OpenSTA's setup time is at the edge of capture already.
+
 ## Hold
 
 hold.sp uses the fixtures of capture.sp with a sharp CLK. D rises a quarter period ahead of edge 2 and falls back hold_rise after it, and Q must hold the 1; edge 3 stores 1 again; D falls ahead of edge 4 and rises back hold_fall after it, and Q must hold the 0. A first run with D back 600 ps after the edge must hold, a second with D back 300 ps ahead of it must not, and 11 steps of bisection then find the least hold of each fixture and sense to 0.44 ps. A bracket end that gives the wrong answer makes the search undecided, and the bench prints the bracket end with a line that says so.
 
 `hold_ps` is the greater of the simulated hold and the hold that the user is given, which for the flop is its Liberty hold and for the pair the hold that OpenSTA builds. Both parts are printed too, as simulated_hold_ps and liberty_hold_ps. The row binds at ff_m40, and the stretch row prints every corner.
+
+In the same run the hold at ff_m40 is 177.8 ps for ab_dfxtp_sft_1 (its Liberty hold; 144.3 ps simulated), 202.3 ps for the pair with eight latches and 176.4 ps with one, against at most 120 ps. For the pair both figures are simulated, and OpenSTA builds 140.7 and 127.0 ps. The difference is 62 ps at ff_m40 and 77 ps at tt_025 with eight latches, and it is in the sense that a block would violate. It comes from the latch. At tt_025 with an ideal GATE pulse of 170 ps, a stored 0 was lost when D rose back 40 ps ahead of the GATE fall and kept at 20 ps ahead, while with a pulse of 1.4 ns it was kept at 60 ps ahead, which is what the Liberty's hold of -77 ps against the GATE fall allows (scratch run on the extracted ab_dlxtp_p_1 at commit 10c239a, not kept). After a short pulse the latch's inner nodes have not settled when GATE falls, so D moving just ahead of the fall can still turn it. Characterising the latch's constraints with the pulse that ab_pgen_1 gives is on the pending list (char:latch_pulse_width).
 
 ## Retention
 
