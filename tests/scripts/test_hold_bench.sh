@@ -16,10 +16,9 @@ failed=0
 # 194.633 ps for the pair with eight latches and 178.020 ps with one. hold_ps is the greater of
 # that and the simulated hold. The stand-ins' least hold is their delay plus 39.03 ps of D's ramp
 # (tests/cases/hold/stand_in.spice), less 1 ps for each stage of 100 ohm and 10 fF that lags the
-# ramp, plus the 0.54 ps of the flop's hysteresis: delay + 37.57 ps for the flop, whose master
-# follows D through two such stages, and delay + 38.03 ps for the pair, whose P falls within
-# 0.02 ps of its CLK copy. The bisection finds it to 0.44 ps, and the runs gave up to 0.8 ps
-# less, so the simulated holds are held to 1.5 ps. A resistor of 2.1 kohm in place of the first
+# ramp: delay + 37.03 ps for the flop, whose master follows D through two such stages, and
+# delay + 38.03 ps for the pair, whose P falls within 0.02 ps of its CLK copy. The bisection
+# finds it to 0.44 ps, and the simulated holds are held to 1.5 ps. A resistor of 2.1 kohm in place of the first
 # stage's 100 ohm lags D by 21 ps in one direction only, which shortens the hold of one sense by
 # 20 ps, and the figure is the greater sense in both orders.
 defaults=(sample_sft=100p pulse_rise=50p pulse_fall=100p r_rise=100 r_fall=100)
@@ -29,19 +28,19 @@ run() {
 
 # the Liberty's hold is the greater
 run liberty_greater hold_ps "232.528 194.633 178.020" 0.001
-run liberty_greater_simulated simulated_hold_ps "137.57 138.03 138.03" 1.5
+run liberty_greater_simulated simulated_hold_ps "137.03 138.03 138.03" 1.5
 
 # the simulated hold is the greater, for the flop and then for the pair
-run simulated_flop hold_ps "287.57 194.633 178.020" 1.5 sample_sft=250p
+run simulated_flop hold_ps "287.03 194.633 178.020" 1.5 sample_sft=250p
 run simulated_pair hold_ps "232.528 338.03 338.03" 1.5 pulse_fall=300p
 
 # the greater of two unequal senses, in both orders
-run rise_sense_greater hold_ps "287.57 194.633 178.020" 1.5 sample_sft=250p r_fall=2.1k
-run fall_sense_greater hold_ps "287.57 194.633 178.020" 1.5 sample_sft=250p r_rise=2.1k
+run rise_sense_greater hold_ps "287.03 194.633 178.020" 1.5 sample_sft=250p r_fall=2.1k
+run fall_sense_greater hold_ps "287.03 194.633 178.020" 1.5 sample_sft=250p r_rise=2.1k
 
 # just either side of the Liberty's hold
 run flop_just_below hold_ps "232.528 194.633 178.020" 0.001 sample_sft=192p
-run flop_just_above hold_ps "235.57 194.633 178.020" 1.5 sample_sft=198p
+run flop_just_above hold_ps "235.03 194.633 178.020" 1.5 sample_sft=198p
 
 # a hold past the late end of the bracket is undecided and prints that end, 600 ps
 run undecided hold_ps "600 194.633 178.020" 0.001 sample_sft=700p
