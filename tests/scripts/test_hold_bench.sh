@@ -42,8 +42,8 @@ run fall_sense_greater hold_ps "287.03 194.633 178.020" 1.5 sample_sft=250p r_ri
 run flop_just_below hold_ps "232.528 194.633 178.020" 0.001 sample_sft=192p
 run flop_just_above hold_ps "235.03 194.633 178.020" 1.5 sample_sft=198p
 
-# a hold past the late end of the bracket is undecided and prints that end, 600 ps
-run undecided hold_ps "600 194.633 178.020" 0.001 sample_sft=700p
+# a hold past the late end of the bracket is undecided, which voids the run
+run undecided hold_ps error 0 sample_sft=700p
 expect_line() {
     if grep -q "$2" "$work/$1.log"; then
         echo "ok      $1 says: $2"
@@ -53,8 +53,8 @@ expect_line() {
         failed=$((failed + 1))
     fi
 }
-expect_line undecided "hold: the rise search of sft is undecided"
-expect_line undecided "hold: the fall search of sft is undecided"
+expect_line undecided "Error: hold: the rise search of sft is undecided"
+expect_line undecided "Error: hold: the fall search of sft is undecided"
 
 # a missing cell voids the run
 sed '/^.subckt ab_pgen_1/,/^.ends/d' "$cells" >"$work/no_pgen.spice"
