@@ -217,9 +217,12 @@ expect_figures full_ahead lost_ps "15.4616 48.1843 35.5663" "0.2661 0.3251 0.311
 expect_figures full_ahead margin_pct "11.0060 18.4442 15.2984" "0.1894 0.1244 0.1338"
 
 # a generator whose pulse peaks at 45 % of VDD: no capture and no error; its width and margin
-# print as 0
+# print as 0, each with a line that says why
 variant no_pulse pgen_swing=0.45
 run no_pulse margin
+expect_exit no_pulse_notes 0 "^width: no pulse of one reached half supply, so 0 is printed" cat "$work/no_pulse.log"
+expect_exit no_pulse_search 0 "^margin: full missed the capture without the switch, so no search ran" cat "$work/no_pulse.log"
+expect_exit no_pulse_sft_quiet 1 "" grep -E "^(width|margin): .*sft" "$work/no_pulse.log"
 expect_figures no_pulse captured "1 0 0" "0 0 0"
 expect_figures no_pulse width_ps "280.4833 0 0" "0.1 0 0"
 expect_figures no_pulse peak_pct "45 45" "0.1 0.1"

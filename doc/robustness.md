@@ -1,4 +1,43 @@
-# Robustness
+# Robustness benches
+
+The robustness benches are ngspice decks under benches/ that signoff runs as [[bench]]es on the extracted netlists at the five corners, and the specification's rows in signoff/ablat.limits.toml judge what they print. A bench holds several fixtures in one circuit and prints one value of each figure for each fixture, always in the same order, so that the margins report (doc/margins.md) can name the cell of every value.
+
+| Bench | Fixtures, in print order | Figures | Rows |
+|---|---|---|---|
+| capture | sft, full, one | captured, width_ps, peak_pct (full, one) | capture, peak |
+| margin | sft, full, one | margin_pct, lost_ps, and the figures of capture | margin |
+| clock_slew | sft, full, one, tspc | captured, margin_pct (sft, full, one) | slew_capture, slew_margin |
+| hold | sft, full, one | hold_ps, simulated_hold_ps, liberty_hold_ps | hold, hold_every_corner |
+| retention | tspc, one | held_us | retention, retention_every_corner |
+| glitch | tspc, sft, full | glitch_pct | glitch |
+
+The fixtures are ab_dfxtp_sft_1 alone (sft), ab_dfxtp_tspc_1 alone (tspc), ab_pgen_1 whose P opens eight ab_dlxtp_p_1 and a wire capacitance that brings P to its max_capacitance of 20.9 fF (full), and ab_pgen_1 with a single ab_dlxtp_p_1 (one). Every Q carries 12.1 fF, the load of the constraint searches in tech/char.toml. Eight latches and about 7.4 fF of wire is the group that the CRC block gives one ab_pgen_1.
+
+## Liberty points
+
+The benches apply D where a user of the library is told that it may arrive or change, so they need the Liberty of the corner that they run at. `make bench-points` runs scripts/bench_points.py on the committed lib/*.lib and writes benches/liberty_points.sp, which every bench includes first, and signoff's rebuilt check holds the committed file to a fresh one. Each parameter is one expression over the five corners, and a control block picks the corner from the supply and the temperature of the run. A run at a supply and temperature of no corner quits before it prints anything.
+
+| Parameter | Value |
+|---|---|
+| slew_sharp | 58.55 ps, the Verilog point of the index |
+| sft_clk_max, tspc_clk_max, pgen_clk_max | the CLK max_transition of each cell |
+| sft_*, tspc_* setup and hold | the flop's setup_rising and hold_rising tables at D 58.55 ps and CLK at 58.55 ps (sharp) or at its max_transition (max), both grid points |
+| full_*, one_* setup and hold | the pair's setup and hold against the CLK rise as OpenSTA 3.1.0 builds them from both cells' arcs |
+| full_wire | P's max_capacitance less eight times GATE's greatest capacitance |
+
+For the pair, bench_points.py writes a netlist of one ab_pgen_1 and one or eight ab_dlxtp_p_1, with the wire as `set_load` on P, and reads OpenSTA's setup and hold paths from the input port to the first latch's D. OpenSTA checks the setup at the GATE rise plus the borrow limit, which is the pulse width less the latch's setup against the GATE fall, so D may arrive that late after the CLK rise. The hold path's required time is P's fall plus the latch's hold against it. At tt_025 with one latch the script wrote a setup of -167.642 ps and a hold of 178.020 ps for D rising, and the same sums worked from the Liberty tables by hand (P's cell_fall into GATE's fall_capacitance, and the latch's constraints at P's fall_transition) agree to the femtosecond (tests/scripts/test_bench_points.sh, 2026-12-20).
+
+All times are straight ramps with their 20 % to 80 % time equal to the Liberty transition, so the ramp from rail to rail is the transition over 0.6.
+
+## Capture and margin
+
+CLK edge k crosses half supply at (k - 0.5) periods. Edge 1 stores 0. D rises at the setup time ahead of edge 2, which must capture the 1, and falls at the setup time ahead of edge 3, which must capture the 0. Capture is judged on Q a quarter period ahead of edges 2 and 3 and at the end of the run, where it must be below 10 %, above 90 % and below 10 % of VDD in turn. `captured` is 1 only when all three hold, so a pulse that never forms, or a runt that does not write the latch, prints 0 and is not a void run. The pulse width is read on the pulse node (pc inside ab_dfxtp_sft_1, P for the pair) at half supply after edge 2, and only when the pulse peaked above half supply; no measure of these benches can fail.
+
+The margin is the chain delay that can be lost before the capture at the setup time fails. A switch of 200 ohm pulls the inner node of the chain's last stage (d2 in ab_dfxtp_sft_1, c1 in ab_pgen_1) high early, so that the chain output (clkbd, s1) falls sooner, as it would with a faster chain. The switch closes at the same time after edges 2 and 3, and 11 steps of bisection find the earliest closing that still captures both values. The delay lost is the chain output's fall without the switch less its fall with it, the earlier of the two edges, and `margin_pct` is that delay over the pulse width. The switch snaps the node to the rail, so even when it closes at the node's own 50 % crossing the output falls tens of picoseconds early; the bracket therefore ends 10 ps after the chain output's own fall, where the switch changes nothing. When only such late points pass, the lost delay can come out a picosecond or two below zero, which we print as it is.
+
+capture.sp and margin.sp use a sharp CLK of 58.55 ps. clock_slew.sp runs the same fixtures, and the TSPC flop, with each CLK at its own Liberty max_transition and D at the setup time that the Liberty gives at that CLK transition. Its period is 8 ns, so that the slowest ramp (1.5 ns, 2.5 ns from rail to rail) and the pulse fit in a quarter period.
+
+In `signoff run signoff/ablat.toml --only spec` at commit a03cad2 (2026-12-20), every fixture captures at every corner, at the sharp edge and at the CLK max_transition, and P peaks at 96.8 % of VDD or more. The margin row misses. With D at the Liberty setup time the pair can lose -0.5 to 3.0 % of its pulse with eight latches and 3.2 to 5.6 % with one, and ab_dfxtp_sft_1 loses 8.8 % at ff_m40 and 8.5 % at ff_125, against at least 10 %. At the CLK max_transition the figures are much the same. doc/margins.md gives every value. The flop's setup is taken where its clock-to-Q has grown by 10 %, which leaves some of the chain to lose. The pair's setup is the latch's setup against the GATE fall less P's fall delay, and the latch's setup was characterised with a GATE pulse of 1.4 ns, where the latch has long settled before the fall. With the generator's pulse of 120 to 310 ps the latch needs more (below), so D at OpenSTA's setup time is at the edge of capture already.
 
 ## Hand reading of one margin
 
@@ -34,3 +73,150 @@ The switch's control passes its 1.0 V threshold 5.556 ps after the switch time (
 The reading agrees with the bench to the last digit that ngspice prints, as it must, because both draw a straight line between the same time points. What the reading adds is how far apart those points are. Around the chain's fall at edge 2 they are 8 to 10 ps apart, the largest step that `tran 10p` allows, and clkbd falls by half a volt within one step, so each 50 % time is a straight line drawn across a curve. Note also that the earlier of the two falls, which the bench takes, comes from edge 3 here, while the capture that fails is the one at edge 2.
 
 The same three transients were run again with a largest step of 0.5 ps. The chain's falls then move to 127.442 ps without the switch and to 110.008 ps with the last passing switch, the width to 136.964 ps, and the first failing switch time captures. The whole bench deck run again with that step (the bench's own `tran` with a largest step of 0.5 ps added, 12 transients in 5 minutes 11 seconds on one core) puts the last passing switch at 85.397 ps, 0.42 ps earlier, and gives width_ps 136.964, lost_ps 17.761 and margin_pct 12.9676 for the flip-flop, and 0.0790602 % and 3.22083 % for the two pairs. The boundary of the search thus moves by more than one step of the bisection when the time step changes, but the margin, which is a difference of two chain falls measured the same way, moves by 0.015 % of the width.
+
+## Hold
+
+hold.sp uses the fixtures of capture.sp with a sharp CLK. D rises a quarter period ahead of edge 2 and falls back hold_rise after it, and Q must hold the 1; edge 3 stores 1 again; D falls ahead of edge 4 and rises back hold_fall after it, and Q must hold the 0. A first run with D back 600 ps after the edge must hold, a second with D back 300 ps ahead of it must not, and 11 steps of bisection then find the least hold of each fixture and sense to 0.44 ps. A bracket end that gives the wrong answer makes the search undecided, and the bench prints the bracket end with a line that says so.
+
+`hold_ps` is the greater of the simulated hold and the hold that the user is given, which for the flop is its Liberty hold and for the pair the hold that OpenSTA builds. Both parts are printed too, as simulated_hold_ps and liberty_hold_ps. The row binds at ff_m40, and the stretch row prints every corner.
+
+In the same run the hold at ff_m40 is 177.8 ps for ab_dfxtp_sft_1 (its Liberty hold; 144.3 ps simulated), 202.3 ps for the pair with eight latches and 176.4 ps with one, against at most 120 ps. For the pair both figures are simulated, and OpenSTA builds 140.7 and 127.0 ps. The difference is 62 ps at ff_m40 and 77 ps at tt_025 with eight latches, and it is in the sense that a block would violate. It comes from the latch. At tt_025 with an ideal GATE pulse of 170 ps, a stored 0 was lost when D rose back 40 ps ahead of the GATE fall and kept at 20 ps ahead, while with a pulse of 1.4 ns it was kept at 60 ps ahead, which is what the Liberty's hold of -77 ps against the GATE fall allows (scratch run on the extracted ab_dlxtp_p_1 at commit 10c239a, not kept). After a short pulse the latch's inner nodes have not settled when GATE falls, so D moving just ahead of the fall can still turn it. Characterising the latch's constraints with the pulse that ab_pgen_1 gives is on the pending list (char:latch_pulse_width).
+
+## Retention
+
+A cell whose clock can leave a node floating must keep its state while the clock is stopped. benches/retention.sp holds two fixtures to the rows retention (at least 1 us at ff_125 and ss_125) and retention_every_corner (printed at every corner): ab_dfxtp_tspc_1 alone, whose dynamic nodes have keepers, and ab_pgen_1 driving one ab_dlxtp_p_1, where pb of the generator floats while CLK is low. Every Q drives the bench load q_load (12.1 fF), and CLK and D are straight ramps of the sharp Liberty transition (58.55 ps from 20 % to 80 %).
+
+Each fixture has four cases, which run side by side in one transient: a 1 or a 0 is captured, and CLK then stops high or low. The first rising edge of CLK stores the opposite value, so that the second edge is a real capture. Once every pulse has closed, D moves to the opposite value and is held there for 1 us. CLK of the stopped-high cases falls half a period (1.5 ns) after the hold, and every case sees its next rising edge a period (3 ns) after the hold.
+
+A case holds for as long as Q stays within 10 % of VDD of its stored level, counted from the moment D starts to move and capped at the 1 us of the hold. The crossing is interpolated between the two time points around it. A case holds for 0 us when Q leaves the band between the end of the hold and the next edge, or when Q is more than 10 % of VDD from the new value of D a period after that edge. No row can pass with that figure, so a cell that keeps Q but cannot capture again fails. The bench prints `held_us`, the least of the four cases, for ab_dfxtp_tspc_1 and then for the pair.
+
+The time step may grow to 20 ns while nothing moves, and the edges are held by the truncation error with reltol 1e-4 and trtol 1. At tt_025, every clock-to-Q of both fixtures came within 0.7 ps of the same deck with a step of at most 10 ps, and the pulse width within 0.4 ps (174.56 ps against 174.16 ps). The default tolerances at the same step shortened the pulse by 4.8 ps. These comparisons were scratch runs of the bench's run.sp, which are not kept. A corner takes 3.4 s to 4.7 s of one core.
+
+`signoff sim signoff/ablat.toml retention -j 2` on 2026-12-20 at commit 53e5645 gave:
+
+| Corner | ab_dfxtp_tspc_1 | ab_pgen_1 with one ab_dlxtp_p_1 |
+|---|---|---|
+| tt_025 | 1 us | 1 us |
+| ss_125 | 1 us | 1 us |
+| ss_m40 | 1 us | 1 us |
+| ff_m40 | 1 us | 1 us |
+| ff_125 | 1 us | 1 us |
+
+Both rows are met at every corner. The figure is capped at the hold, so it does not show how far Q is from the band. We added an echo of the largest distance of Q from its level, from the start of the hold to the next edge, to a copy of each corner's run.sp and ran it by hand (not kept).
+
+| Corner | Band | ab_dfxtp_tspc_1 | ab_pgen_1 with one ab_dlxtp_p_1 |
+|---|---|---|---|
+| tt_025 | 180 mV | 6.27 mV | 0.87 mV |
+| ss_125 | 160 mV | 7.66 mV | 0.93 mV |
+| ss_m40 | 160 mV | 6.42 mV | 0.94 mV |
+| ff_m40 | 195 mV | 5.24 mV | 0.82 mV |
+| ff_125 | 195 mV | 4.65 mV | 0.82 mV |
+
+The largest distance of ab_dfxtp_tspc_1 comes in the case with a 1 stored and CLK stopped high, after the hold, when CLK falls. Within the hold itself, read at ss_125 and ff_125 only, no Q moved by more than 2.2 mV.
+
+tests/scripts/test_retention_bench.sh runs the deck on stand-in cells, an ideal master-slave flop, a pulse generator made of a delayed copy of CLK and an ideal latch, whose storage nodes leak towards D from the start of the hold with a time constant that the test sets for each case. Each case is made to leave the band first in turn, and the least of two unequal cases is checked in both orders. The test also covers a Q that settles 9.9 % and 10.1 % of VDD away, a Q that leaves 2 ns before and 2 ns after the end of the hold, a next edge and a first capture that fail, and a transient that stops early, a missing cell and a garbled one, which must print no figure.
+
+## Glitch
+
+In a dynamic flip-flop, a clock edge that captures the value Q already has can still disturb Q. benches/glitch.sp holds ab_dfxtp_tspc_1 to the row glitch (at most 10 % of VDD), and prints the same figure for ab_dfxtp_sft_1 and for ab_pgen_1 driving eight ab_dlxtp_p_1 with the wire that brings P to its max_capacitance (full_wire).
+
+CLK is a straight ramp from rail to rail in each cell's Liberty max_transition over 0.6, with a period of four ramps and at least 3 ns. D is an ideal source with the sharp ramp, and every Q drives q_load.
+
+| Fixture | CLK max_transition | Ramp, rail to rail | Period |
+|---|---|---|---|
+| ab_dfxtp_tspc_1 | 1.5 ns (tspc_clk_max) | 2.5 ns | 10 ns |
+| ab_dfxtp_sft_1 | 0.44449 ns (sft_clk_max) | 0.741 ns | 3 ns |
+| ab_pgen_1 with eight ab_dlxtp_p_1 | 1.5 ns (pgen_clk_max) | 2.5 ns | 10 ns |
+
+The first rising edge stores 0, and the next three find D = Q = 0. D rises a quarter period after the fourth edge's fall, the fifth edge stores 1, and the next three find D = Q = 1. Q is taken as settled three quarters of a period after each store, and a Q still moving then counts against the cell. The figure `glitch_pct` is the largest distance of Q from its rail from that point until D moves, and again until the end of the eighth cycle, as a share of VDD. For the pair it is the largest over the eight latches. A capture that fails leaves Q on the wrong rail and gives 100 %.
+
+The TSPC glitch is a bump of about 100 ps on Q while pre falls. Steps of up to 200 ps cut its peak by a tenth at ff_125, so the step is at most 10 ps, with reltol 1e-4 and trtol 1. At ff_125 the figures then came within 0.002 of a percent of VDD of a run with a step of at most 2 ps (0.3466 % against 0.3483 % for ab_dfxtp_tspc_1), in a scratch run that is not kept. A corner takes 12.1 s to 14.5 s of one core.
+
+`signoff sim signoff/ablat.toml glitch -j 2` on 2026-12-20 at commit 53e5645 gave, in % of VDD:
+
+| Corner | ab_dfxtp_tspc_1 | ab_dfxtp_sft_1 | ab_pgen_1 with eight ab_dlxtp_p_1 |
+|---|---|---|---|
+| tt_025 | 0.189 | 0.032 | 0.054 |
+| ss_125 | 0.311 | 0.029 | 0.047 |
+| ss_m40 | 0.216 | 0.023 | 0.049 |
+| ff_m40 | 0.135 | 0.034 | 0.054 |
+| ff_125 | 0.345 | 0.044 | 0.050 |
+
+The row is met at every corner. The largest glitch, 6.7 mV on ab_dfxtp_tspc_1 at ff_125, comes at an edge that captures 0 over 0. Before layout, with a sharp CLK edge and 5 fF on Q, the same cell moved Q by 35.8 mV at ff_125 (ab_dfxtp_tspc_1's topology note, section Clock edge and Q glitch). The row asks for the edge at max_transition, and this bench does not run a sharp edge.
+
+tests/scripts/test_glitch_bench.sh runs the deck on stand-in flops and latches whose Q moves off its rail by a share of VDD that the test sets while CLK or GATE is mid-swing. It checks that each fixture's figure comes out in its place, that the greater of the excursions at 0 and at 1 is taken in both orders, and that the greatest of the eight latches is taken whether it is the first or the last. It also checks 9.8 % and 10.2 %, a Q that follows D before a capture (which must be left out), captures that fail (100 %), and a transient that stops early, a missing cell and a garbled one, which must print no figure.
+
+## Skewed process corners
+
+The specification's corners use the tt, ss and ff models only. In the kit's sf models the nMOS devices are slow and the pMOS devices fast, and fs is the opposite. The pulse of ab_pgen_1 and the internal pulse of ab_dfxtp_sft_1 are timed by chains in which nMOS and pMOS devices switch in turn, so ss and ff need not bound the pulse width. We therefore run the capture and margin benches at sf and fs at both supplies and both temperatures of the specification (1.60 V and 1.95 V, -40 C and 125 C), eight corners, as a study (the design review of the plan, finding 12). The specification's five corners and its rows are not changed.
+
+signoff/skew.toml includes the library's configuration and adds the eight corners, each named by process, temperature and supply (sf_m40_1v60 is sf at -40 C and 1.60 V). `make skew` runs `signoff sim` on it with both benches on the extracted netlists at the eight corners and at ss_m40, ss_125, ff_m40 and ff_125, two runs at a time. scripts/skew_table.py then reads the figures from each run's log in the benches' print order and writes one table a fixture into build/skew (table.md and values.csv). The target fails while any row misses at any of the twelve corners, and the tables are written first.
+
+No Liberty is made at a skewed corner. The benches take their setup times from the Liberty points, which are picked by supply and temperature, so sf and fs take the setup times of ss at 1.60 V and those of ff at 1.95 V. The study therefore asks whether the ss and ff Liberty holds at the skewed corners of the same supply and temperature, and each group of three rows below starts with that corner.
+
+The bench prints a margin of 0 % in two cases that the tables tell apart. "not searched" means that the run without the switch missed the capture, and the bench searches only a fixture that captured. "no capture in the search" means that no step of the bisection captured. At sf_m40_1v60 the pairs' last steps took only 0.27 ps (eight latches) and 0.33 ps (one latch) out of the chain and still missed.
+
+The tables are from `make skew` on 2026-12-20 at commit 3ce985d, which ran `signoff sim signoff/skew.toml capture margin -j 2` at the twelve corners in 2 min 41 s of wall time.
+
+### ab_dfxtp_sft_1
+
+| Corner | Process | VDD (V) | Temperature (C) | Captured | Margin (%) | Peak (% of VDD) | Width (ps) |
+|---|---|---|---|---|---|---|---|
+| ss_m40 | ss | 1.60 | -40 | 1 | 15.9 | n/a | 241.0 |
+| sf_m40_1v60 | sf | 1.60 | -40 | 1 | 13.5 | n/a | 205.3 |
+| fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | n/a | 171.9 |
+| ss_125 | ss | 1.60 | 125 | 1 | 12.1 | n/a | 211.3 |
+| sf_125_1v60 | sf | 1.60 | 125 | 1 | 4.9 | n/a | 156.8 |
+| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | n/a | 164.6 |
+| ff_m40 | ff | 1.95 | -40 | 1 | 8.8 | n/a | 95.2 |
+| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 29.0 | n/a | 130.5 |
+| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 14.3 | n/a | 121.5 |
+| ff_125 | ff | 1.95 | 125 | 1 | 8.5 | n/a | 93.1 |
+| sf_125_1v95 | sf | 1.95 | 125 | 1 | 24.4 | n/a | 117.8 |
+| fs_125_1v95 | fs | 1.95 | 125 | 1 | 12.3 | n/a | 124.9 |
+
+### pair full
+
+| Corner | Process | VDD (V) | Temperature (C) | Captured | Margin (%) | Peak (% of VDD) | Width (ps) |
+|---|---|---|---|---|---|---|---|
+| ss_m40 | ss | 1.60 | -40 | 1 | -0.6 | 102.3 | 291.8 |
+| sf_m40_1v60 | sf | 1.60 | -40 | 1 | no capture in the search | 106.0 | 253.7 |
+| fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | 109.8 | 216.6 |
+| ss_125 | ss | 1.60 | 125 | 1 | 2.4 | 101.3 | 268.3 |
+| sf_125_1v60 | sf | 1.60 | 125 | 0 | not searched | 106.6 | 206.0 |
+| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | 107.3 | 210.8 |
+| ff_m40 | ff | 1.95 | -40 | 1 | 0.6 | 96.8 | 116.1 |
+| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 25.2 | 100.2 | 164.0 |
+| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 10.4 | 100.5 | 148.4 |
+| ff_125 | ff | 1.95 | 125 | 1 | 3.0 | 96.9 | 120.2 |
+| sf_125_1v95 | sf | 1.95 | 125 | 1 | 22.6 | 98.5 | 155.8 |
+| fs_125_1v95 | fs | 1.95 | 125 | 1 | 11.0 | 100.2 | 158.4 |
+
+### pair one
+
+| Corner | Process | VDD (V) | Temperature (C) | Captured | Margin (%) | Peak (% of VDD) | Width (ps) |
+|---|---|---|---|---|---|---|---|
+| ss_m40 | ss | 1.60 | -40 | 1 | 3.8 | 109.4 | 307.3 |
+| sf_m40_1v60 | sf | 1.60 | -40 | 1 | no capture in the search | 107.6 | 277.7 |
+| fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | 111.0 | 214.0 |
+| ss_125 | ss | 1.60 | 125 | 1 | 5.6 | 105.6 | 266.2 |
+| sf_125_1v60 | sf | 1.60 | 125 | 0 | not searched | 105.0 | 212.5 |
+| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | 105.5 | 201.1 |
+| ff_m40 | ff | 1.95 | -40 | 1 | 4.4 | 104.9 | 124.3 |
+| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 30.8 | 105.8 | 172.4 |
+| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 15.8 | 105.9 | 147.3 |
+| ff_125 | ff | 1.95 | 125 | 1 | 4.6 | 103.9 | 122.1 |
+| sf_125_1v95 | sf | 1.95 | 125 | 1 | 27.1 | 104.3 | 157.0 |
+| fs_125_1v95 | fs | 1.95 | 125 | 1 | 15.4 | 104.3 | 151.1 |
+
+### Findings
+
+At 1.60 V the ss Liberty does not hold at the skewed corners. At fs no fixture captures D at the ss setup time, at either temperature. At sf_125_1v60 both pairs miss the capture and the flip-flop's margin is 4.9 %, and at sf_m40_1v60 the pairs have no margin. The pulse at fs is narrower than at ss by 69 ps (ab_dfxtp_sft_1), 75 ps (eight latches) and 93 ps (one latch) at -40 C, and by 47, 57 and 65 ps at 125 C. The setup times of the flip-flop and of the pair are negative, so D is applied after the CLK rise, and applied earlier it is captured. In a scratch run of the same decks at commit 3ce985d, not kept, every setup time was raised (D applied earlier) by 10, 20, 40 and 80 ps, and by 120 ps at fs_m40_1v60. The first step that captured was 40 ps for the flip-flop at both fs corners, 120 ps (eight latches) and 80 ps (one latch) at fs_m40_1v60, 80 ps for both pairs at fs_125_1v60, and 20 ps for both pairs at sf_125_1v60.
+
+At 1.95 V every fixture captures at sf and fs, with margins of 10.4 % to 30.8 %, each above the same fixture's margin at ff of the same temperature. The skewed pulses there are 23 to 48 ps wider than at ff, while D is applied at the ff setup time.
+
+No peak falls below 90 %. The lowest is 98.5 % (eight latches at sf_125_1v95). The bench takes the highest voltage of P over the cycle, and P rises above VPWR at most corners, to 111.0 % of VDD with one latch at fs_m40_1v60.
+
+The same run also gives the specification's corners. There the pairs' margin is below 10 % at all four corners (-0.6 % to 5.6 %), and so is the flip-flop's at ff_m40 (8.8 %) and ff_125 (8.5 %). These misses belong to the margin row itself, not to the study.
+
+Every skewed corner and fixture that misses a row is on the pending list.
