@@ -41,7 +41,7 @@ In `signoff run signoff/ablat.toml --only spec` at commit a03cad2 (2026-12-20), 
 
 ## Hand reading of one margin
 
-The margin of ab_dfxtp_sft_1 at tt_025 was read again from the waveforms of the margin bench. The bench run was `signoff sim signoff/ablat.toml margin --corner tt_025` on 2026-12-20 at commit 6d8bfc9, in a clone holding the built views of the main tree. It printed these figures, and the row margin was missed at tt_025 by both pairs.
+The margin of ab_dfxtp_sft_1 at tt_025 was read again from the waveforms of the margin bench. The bench run was `signoff sim signoff/ablat.toml margin --corner tt_025` on 2026-12-20 at commit 6d8bfc9, in a clone holding the built views of the main tree. It printed these figures, and the row margin was missed at tt_025 by both pairs. The same command at commit 29b4c6a, which reads Q a quarter period ahead of the edges and keeps the chain switches in an include of their own, printed the same figures and the same chain and pulse measures (2026-12-20).
 
 | Fixture | captured | width_ps | lost_ps | margin_pct |
 |---|---|---|---|---|
