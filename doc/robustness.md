@@ -31,9 +31,9 @@ All times are straight ramps with their 20 % to 80 % time equal to the Liberty t
 
 ## Capture and margin
 
-CLK edge k crosses half supply at (k - 0.5) periods. Edge 1 stores 0. D rises at the setup time ahead of edge 2, which must capture the 1, and falls at the setup time ahead of edge 3, which must capture the 0. Capture is judged on Q a quarter period ahead of edges 2 and 3 and at the end of the run, where it must be below 10 %, above 90 % and below 10 % of VDD in turn. `captured` is 1 only when all three hold, so a pulse that never forms, or a runt that does not write the latch, prints 0 and is not a void run. The pulse width is read on the pulse node (pc inside ab_dfxtp_sft_1, P for the pair) at half supply after edge 2, and only when the pulse peaked above half supply; no measure of these benches can fail.
+CLK edge k crosses half supply at (k - 0.5) periods. Edge 1 stores 0. D rises at the setup time ahead of edge 2, which must capture the 1, and falls at the setup time ahead of edge 3, which must capture the 0. Capture is judged on Q a quarter period ahead of edges 2 and 3 and at the end of the run, where it must be below 10 %, above 90 % and below 10 % of VDD in turn. `captured` is 1 only when all three hold, so a pulse that never forms, or a runt that does not write the latch, prints 0 and is not a void run. The pulse is read on the pulse node (pc inside ab_dfxtp_sft_1, P for the pair) at both edges, each from a quarter period ahead of its edge, so that a pulse that leads the CLK edge is still its own. `peak_pct` is the lesser of the two pulses' highest voltages, and `width_ps` the lesser of their widths at half supply, or 0, with a line that says so, when either pulse stays below half supply. The two differ: with eight latches the pulse of edge 3, where the latches take a 0, is lower and narrower, because the pass devices load P more with D low (at ff_m40 it peaks at 90.7 % of VDD against 96.8 % at edge 2). The capture bench reads no inner net of ab_pgen_1, so that it also runs on the cell of the planted short-chain fault.
 
-The margin is the chain delay that can be lost before the capture at the setup time fails. A switch of 200 ohm pulls the inner node of the chain's last stage (d2 in ab_dfxtp_sft_1, c1 in ab_pgen_1) high early, so that the chain output (clkbd, s1) falls sooner, as it would with a faster chain. The switch closes at the same time after edges 2 and 3, and 11 steps of bisection find the earliest closing that still captures both values. The delay lost is the chain output's fall without the switch less its fall with it, the earlier of the two edges, and `margin_pct` is that delay over the pulse width. The switch snaps the node to the rail, so even when it closes at the node's own 50 % crossing the output falls tens of picoseconds early; the bracket therefore ends 10 ps after the chain output's own fall, where the switch changes nothing. When only such late points pass, the lost delay can come out a picosecond or two below zero, which we print as it is.
+The margin is the chain delay that can be lost before the capture at the setup time fails. A switch of 200 ohm, closed in 1 ps, pulls the inner node of the chain's last stage (d2 in ab_dfxtp_sft_1, c1 in ab_pgen_1) high early, so that the chain output (clkbd, s1) falls sooner, as it would with a faster chain. The switch closes at the same time after edges 2 and 3, and 11 steps of bisection find the earliest closing that still captures both values. The bracket runs from an eighth of a period ahead of the edge to 10 ps after the chain output's own fall, the only measure of the margin bench that can fail, and it fails only if the chain does not fall. The delay lost is the pulse width without the switch less the width at the last closing that captures, each the lesser of the two edges, and `margin_pct` is that over the width without the switch. We take the width and not the chain output's crossing, because the pulse ends on the tail of the chain output's fall, which the switch steepens. In the review of the benches (design review, section Review of the robustness benches) the switch on c1 of the pair moved s1's crossing by half as much as it shortened P, while a real faster chain (a negative capacitance on c1) shortened P by its loss of chain delay. With the width, the bench's margin for the pair lies within the range that the faster chain gave. Near the boundary the lost delay can come out a fraction of a picosecond below zero, which we print as it is, and a line says when no step captured or no search ran.
 
 capture.sp and margin.sp use a sharp CLK of 58.55 ps. clock_slew.sp runs the same fixtures, and the TSPC flop, with each CLK at its own Liberty max_transition and D at the setup time that the Liberty gives at that CLK transition. Its period is 8 ns, so that the slowest ramp (1.5 ns, 2.5 ns from rail to rail) and the pulse fit in a quarter period.
 
@@ -41,38 +41,21 @@ In `signoff run signoff/ablat.toml --only spec` at commit a03cad2 (2026-12-20), 
 
 ## Hand reading of one margin
 
-The margin of ab_dfxtp_sft_1 at tt_025 was read again from the waveforms of the margin bench. The bench run was `signoff sim signoff/ablat.toml margin --corner tt_025` on 2026-12-20 at commit 6d8bfc9, in a clone holding the built views of the main tree. It printed these figures, and the row margin was missed at tt_025 by both pairs. The same command at commit 29b4c6a, which reads Q a quarter period ahead of the edges and keeps the chain switches in an include of their own, printed the same figures and the same chain and pulse measures (2026-12-20).
+The margin of ab_dfxtp_sft_1 at tt_025 was read again from the bench's own waveforms. The deck that `signoff sim signoff/ablat.toml margin --corner tt_025` left at commit 9c918c1 (2026-12-20) was run again with one `wrdata` of pc and Q after each of its twelve transients and nothing else changed, so that every transient is the bench's own. A short script, not kept, read pc's 50 % crossings at edges 2 and 3 by a straight line between the time points around them, took the lesser width, and judged Q a quarter period ahead of edges 2 and 3 and at the end, as the bench does.
 
-| Fixture | captured | width_ps | lost_ps | margin_pct |
-|---|---|---|---|---|
-| ab_dfxtp_sft_1 | 1 | 136.761 | 17.755 | 12.9825 |
-| pair, full load | 1 | 169.43 | 0.334 | 0.197132 |
-| pair, one latch | 1 | 173.999 | 5.644 | 3.2437 |
-
-The bench does not print its switch times, so we found them by replaying the bisection on the measures that its log holds for each of the twelve transients. For the flip-flop the bracket runs from -375 ps to the nominal chain fall plus 10 ps (137.348 ps), so one step of the search is 0.250 ps. The last passing switch time is 85.813 ps after the CLK edge and the first failing one is 85.563 ps, and the replay gives the bench's lost_ps. The deck that the run left (run.sp beside its log) was then run three more times with its control block replaced by one transient and `wrdata`: without the switch, and with every fixture's switch where the bench had it at the last passing and at the first failing time of the flip-flop. These reruns used the ngspice set-up that signoff wrote for the bench and one thread, and they gave the bench's chain measures to 1 fs. The crossings below were read from the written waveforms by a straight line between the two time points around each crossing. Times are after the 50 % point of the CLK edge. The replay and the reading were short scratch scripts and are not kept in the tree.
-
-| Reading | Time (ps) | Time points around it |
+| Transient | Width (ps) | Captured |
 |---|---|---|
-| clkbd falls through 0.9 V at edge 2, no switch | 127.348 | 125.850 ps at 0.953 V, 133.850 ps at 0.671 V |
-| clkbd falls through 0.9 V at edge 3, no switch | 127.415 | 124.283 ps at 1.009 V, 132.643 ps at 0.717 V |
-| pc rises through 0.9 V at edge 2, no switch | 77.652 | 77.452 ps at 0.892 V, 87.452 ps at 1.281 V |
-| pc falls through 0.9 V at edge 2, no switch | 214.413 | 205.992 ps at 1.306 V, 215.992 ps at 0.824 V |
-| clkbd falls at edge 2, last passing switch | 109.622 | 107.135 ps at 1.023 V, 117.135 ps at 0.528 V |
-| clkbd falls at edge 3, last passing switch | 109.593 | 109.283 ps at 0.916 V, 110.283 ps at 0.865 V |
-| clkbd falls at edge 2, first failing switch | 109.431 | 106.850 ps at 1.028 V, 116.850 ps at 0.532 V |
-| clkbd falls at edge 3, first failing switch | 109.404 | 109.283 ps at 0.906 V, 110.283 ps at 0.855 V |
+| 0, no switch | 134.367 | yes |
+| 1, 2 | no pulse reaches half supply at both edges | no |
+| 3 | 94.142 | no |
+| 4 | 122.503 | yes |
+| 5 | 111.467 | no |
+| 6 to 8 | 117.265, 114.096, 112.345 | yes |
+| 9 | 111.422 | yes |
+| 10 | 112.015 | yes |
+| 11 | 111.735 | no |
 
-The switch's control passes its 1.0 V threshold 5.556 ps after the switch time (91.369 ps for the last passing switch), and clkbd reaches half supply about 18 ps later. Q is 1.8 V at edge 3 with the last passing switch and 0.4 µV with the first failing one, so it is the capture of the 1 at edge 2 that fails. D crosses 0.9 V at 95.747 ps, 14 ps before the chain output falls.
-
-| Figure | By hand | Bench |
-|---|---|---|
-| width_ps | 214.413 - 77.652 = 136.761 | 136.761 |
-| lost_ps | 127.348 - 109.593 = 17.755 | 17.755 |
-| margin_pct | 100 * 17.755 / 136.761 = 12.98 | 12.9825 |
-
-The reading agrees with the bench to the last digit that ngspice prints, as it must, because both draw a straight line between the same time points. What the reading adds is how far apart those points are. Around the chain's fall at edge 2 they are 8 to 10 ps apart, the largest step that `tran 10p` allows, and clkbd falls by half a volt within one step, so each 50 % time is a straight line drawn across a curve. Note also that the earlier of the two falls, which the bench takes, comes from edge 3 here, while the capture that fails is the one at edge 2.
-
-The same three transients were run again with a largest step of 0.5 ps. The chain's falls then move to 127.442 ps without the switch and to 110.008 ps with the last passing switch, the width to 136.964 ps, and the first failing switch time captures. The whole bench deck run again with that step (the bench's own `tran` with a largest step of 0.5 ps added, 12 transients in 5 minutes 11 seconds on one core) puts the last passing switch at 85.397 ps, 0.42 ps earlier, and gives width_ps 136.964, lost_ps 17.761 and margin_pct 12.9676 for the flip-flop, and 0.0790602 % and 3.22083 % for the two pairs. The boundary of the search thus moves by more than one step of the bisection when the time step changes, but the margin, which is a difference of two chain falls measured the same way, moves by 0.015 % of the width.
+The bench takes the last transient that captures, so the delay lost is 134.367 - 112.015 = 22.352 ps and the margin 100 * 22.352 / 134.367 = 16.635 %, which are the bench's width_ps, lost_ps and margin_pct to the last digit. Near the boundary, pass and fail are not ordered by the width within about 0.6 ps (transient 9 captures with a narrower pulse than transient 11, which does not). An earlier reading of the same deck, when the delay lost was still taken from the chain output's crossing, found that a largest time step of 0.5 ps in place of 10 ps moves the search's boundary by 0.42 ps and the margin by 0.015 % of the width (the deck at commit 29b4c6a, run by a helper on 2026-12-20, not kept).
 
 ## Hold
 
