@@ -298,3 +298,63 @@ The second part of ``ablat char`` departs from the plan in a few places: every c
      - low
      - Both brought up to date.
      - doc/characterisation.md, signoff/pending.
+
+Review of the robustness benches
+--------------------------------
+
+The robustness benches depart from the plan's text in a few places: the pair's setup and hold come from OpenSTA on a netlist of one generator and one or eight latches with wire, the margin is found by a switch that pulls the inner node of the chain's last stage high early, hold_ps is the greater of the simulated hold and the one that the Liberty or OpenSTA gives, and the pair's full load is eight latches and wire up to P's max_capacitance. One reviewer who had no part in the benches reviewed them at commit a2dd8c9 against the plan, with scratch ngspice runs of the benches' own decks, none of which are kept. The fixes went in at commits 9c918c1 (findings 1 and 6) and eba3553 (findings 3 and 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The margin took the delay lost from the chain output's 50 % crossing, but P ends on the tail of s1's fall, which the switch steepens. For the pair at tt_025 the switch shortened P about twice as much as it moved s1 (one latch: s1 5.5 ps, P 11.9 ps), so the bench printed 0.2 % and 3.2 % where a real faster chain (a negative capacitance on c1) gave 3.2 to 6.4 % and 6.2 to 9.4 %. ab_dfxtp_sft_1 was not affected.
+     - high
+     - The delay lost is the pulse width lost at the last capturing step, the lesser of edges 2 and 3, whose widths are both read now. The bench then gives 4.9 % and 7.3 % for the pair at tt_025, within the reviewer's ranges.
+     - The hand reading of one margin (the robustness document), and tests/scripts/test_capture_search.sh.
+   * - 2
+     - No trim of the chain can raise the pair's margin. OpenSTA lets D arrive as late as P's fall less the latch's setup against it, so a longer pulse moves the setup point by as much, and the margin is only the guard band of the latch's setup (tt_025, one latch: borrow 86.7 ps, the pulse of 174.2 ps less the setup of 87.4 ps). The plan's floor of the trim, the margin at the slow corners, cannot hold for the pair.
+     - medium
+     - None to the benches. The latch's setup is to be characterised with the pulse that ab_pgen_1 gives, or a guard band put on P's fall arc.
+     - Not covered yet (``char:latch_pulse_width``, ``ablat:spec:margin``).
+   * - 3
+     - An undecided hold search could print a passing figure: if D back 300 ps ahead of the edge still held, the bench printed the Liberty's hold as hold_ps, and only an echo line said so.
+     - medium
+     - An undecided search prints an error line and no figure, which voids the run.
+     - tests/scripts/test_hold_bench.sh, case undecided.
+   * - 4
+     - peak_pct took the highest voltage of P, which with one latch includes a kick above the rail as the pulse ends (106.2 % against 100.8 % before pb rises, tt_025), so a pulse that levels off near 85 % might print 90 %.
+     - low
+     - None. The kick appears where P is at the rail already. With eight latches at ff_m40, where P is lowest, P is still being pulled up while pb rises, and its highest voltage is real (1.89 V, 160 ps after the edge, with no kick). Reading the peak before pb rises would need an inner net of ab_pgen_1, which the planted short-chain fault removes. The peak is now the lesser of edges 2 and 3, and edge 3 is the lower.
+     - The capture bench, row peak.
+   * - 5
+     - The transient's tolerances: with reltol 1e-4 and trtol 1, or a largest step of 2 ps, the delay lost moves by 1.3 ps at most (ab_dfxtp_sft_1 at ff_m40, 8.81 % to 7.52 %), and no verdict changes.
+     - note
+     - None.
+     - None needed.
+   * - 6
+     - clock_slew.sp read the pulse from the CLK edge's 50 % point, so a pulse that rose before it (P rises only 30 ps after that point at ff_m40 with a 2.5 ns ramp) would have been read from the next cycle. A helper's test of the block found the same with a stand-in pulse that leads the edge.
+     - note
+     - Every pulse measure starts a quarter period ahead of its edge.
+     - tests/scripts/test_capture_search.sh, case pulse_leads.
+   * - 7
+     - The hold bench named its senses the other way from the Liberty's hold tables.
+     - note
+     - Each sense is named by D's change after the edge, as in the Liberty.
+     - benches/hold.sp.
+   * - 8
+     - The simulated hold was checked with a sweep of 10 ps steps at ff_m40, which agrees with the bench (ab_dfxtp_sft_1 150 ps against 144.3 ps, eight latches 210 ps against 202.3 ps, one latch 180 ps against 176.4 ps). Whether Q glitches just above those points, which a block would see, is not settled.
+     - note
+     - None yet.
+     - Not covered.
+   * - 9
+     - Retention: D is opposite, the 1 us counts from D's move and every pulse has closed by then. No defect.
+     - note
+     - None.
+     - None needed.
