@@ -29,12 +29,12 @@ Findings of the first review
      - A pulse that peaked at 1.11 V of 1.6 V passed the capture margin and never captured.
      - high
      - Capture is judged on the real pair at its block load with D at the Liberty setup time. P must peak above 90 % of VDD, and the margin must be at least 10 % of the pulse width, at all five corners.
-     - Rows capture, peak and margin, on the extracted cells at all five corners (benches/capture.sp and benches/margin.sp, the robustness document). D arrives at the setup time that the Liberty gives, for the pair the one that OpenSTA builds from both cells' arcs, with P loaded by eight latches and wire to its max_capacitance and again by one latch. Capture is met everywhere and P peaks at 96.8 % of VDD or more. The margin is not: with D at the Liberty setup time the pair can lose -0.5 to 5.6 % of its pulse and ab_dfxtp_sft_1 8.5 % at ff_125 (``signoff run signoff/ablat.toml --only spec`` at commit a03cad2, 2026-12-20, in doc/margins.md; ``ablat:spec:margin``, ``char:latch_pulse_width``). Before layout the sizing bench met all three with D at its own measured setup.
+     - Rows capture, peak and margin, on the extracted cells at all five corners (benches/capture.sp and benches/margin.sp, the robustness document). D arrives at the setup time that the Liberty gives, for the pair the one that OpenSTA builds from both cells' arcs, with P loaded by eight latches and wire to its max_capacitance and again by one latch. Capture is met everywhere, and P peaks at 90.7 % of VDD or more, the least with eight latches at the fast corners as they take a 0. The margin is met by ab_dfxtp_sft_1 (12.0 % or more) and missed by the pair at every corner (4.2 to 9.1 %), because the latch's setup is taken with a wide GATE pulse (``signoff run signoff/ablat.toml --only spec`` at commit c26e513, 2026-12-20, in doc/margins.md; ``ablat:spec:margin``, ``char:latch_pulse_width``). Before layout the sizing bench met all three with D at its own measured setup.
    * - 4
      - No whole number of delay stages meets both the 120 ps hold and the 10 % capture margin.
      - high
      - The pulse width is set by a continuous trim of the chain's last stage. Hold at ff_m40 is the binding limit and the capture margin is the floor.
-     - The chain of ab_pgen_1 is one stage with a gate-capacitor trim (XMT1) on its inner node. The case held after extraction: row hold misses at ff_m40 (ab_dfxtp_sft_1 177.8 ps, the pair 202.3 ps with eight latches and 176.4 ps with one) while the margin row misses too (``signoff run signoff/ablat.toml --only spec`` at commit a03cad2, 2026-12-20, in doc/margins.md; ``ablat:spec:hold``, ``ablat:spec:margin``).
+     - The chain of ab_pgen_1 is one stage with a gate-capacitor trim (XMT1) on its inner node. The case held after extraction: row hold misses at ff_m40 (ab_dfxtp_sft_1 177.8 ps, the pair 202.3 ps with eight latches and 176.4 ps with one) while the pair misses the margin row too (``signoff run signoff/ablat.toml --only spec`` at commit c26e513, 2026-12-20, in doc/margins.md; ``ablat:spec:hold``, ``ablat:spec:margin``).
    * - 5
      - The short-chain fault cannot fail at exactly one slow corner, and with a one-stage chain it leaves no pulse and voids the run.
      - high
@@ -44,7 +44,7 @@ Findings of the first review
      - A node held only by charge loses its state within tens of nanoseconds at ff_125, far short of 1 us.
      - high
      - Every node that floats while the clock is stopped gets a weak keeper. Retention binds at ss_125 as well as ff_125, and capture and hold are sized again with the keepers in place.
-     - ab_dfxtp_tspc_1 has a keeper on every such node. ab_dfxtp_sft_1 has none beyond the survey's, because its only floating nodes with the clock stopped are the inner nodes of its discharge stack, which hold no state (its topology note). Row retention (benches/retention.sp) runs ab_dfxtp_tspc_1 and ab_pgen_1 with one latch, whose pb floats while CLK is low, with both values stored and CLK stopped at each level, and D opposite for 1 us. Both hold for the whole 1 us at every corner (``signoff run signoff/ablat.toml --only spec`` at commit a03cad2, 2026-12-20, in doc/margins.md).
+     - ab_dfxtp_tspc_1 has a keeper on every such node. ab_dfxtp_sft_1 has none beyond the survey's, because its only floating nodes with the clock stopped are the inner nodes of its discharge stack, which hold no state (its topology note). Row retention (benches/retention.sp) runs ab_dfxtp_tspc_1 and ab_pgen_1 with one latch, whose pb floats while CLK is low, with both values stored and CLK stopped at each level, and D opposite for 1 us. Both hold for the whole 1 us at every corner (``signoff run signoff/ablat.toml --only spec`` at commit c26e513, 2026-12-20, in doc/margins.md).
    * - 7
      - Routing every CRC variant in CI takes 20 to 35 minutes on two cores against a budget of 10.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - The hold row took the latch's own hold against the GATE fall, which is far shorter than the pair's hold against CLK.
      - medium
      - For the pair, the hold is the one that OpenSTA builds from both cells' arcs against CLK. For the merged flip-flops it is their Liberty hold.
-     - Row hold (benches/hold.sp) prints the greater of the simulated hold against the CLK rise and the one that the user is given: the flop's Liberty hold, or for the pair the one that OpenSTA builds from both cells' arcs (scripts/bench_points.py). The pair's simulated hold is the greater by 62 ps at ff_m40 and 77 ps at tt_025 with eight latches, because the latch's constraints are taken with a wide GATE pulse (``signoff run signoff/ablat.toml --only spec`` at commit a03cad2, 2026-12-20, in doc/margins.md; ``char:latch_pulse_width``).
+     - Row hold (benches/hold.sp) prints the greater of the simulated hold against the CLK rise and the one that the user is given: the flop's Liberty hold, or for the pair the one that OpenSTA builds from both cells' arcs (scripts/bench_points.py). The pair's simulated hold is the greater by 62 ps at ff_m40 and 77 ps at tt_025 with eight latches, because the latch's constraints are taken with a wide GATE pulse (``signoff run signoff/ablat.toml --only spec`` at commit c26e513, 2026-12-20, in doc/margins.md; ``char:latch_pulse_width``).
    * - 10
      - OpenSTA reports flip-flop clock pins under Sequential, so its Clock group could not match a hand check of clock power.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
      - Slow clock edges at the fast corners give runt pulses and output glitches that no row judged.
      - high
      - Every clock and GATE pin has a max_transition from a clock-slew bench at all five corners, and the Liberty slew index ends there. Capture and the Q glitch are judged at that slew, and a failed measure or an unbracketed search is an error.
-     - ``make clock-slew`` runs the extracted cells at every CLK transition of the platform's index at all five corners and sets max_transition (ab_dfxtp_tspc_1 and ab_pgen_1 1.5 ns, ab_dfxtp_sft_1 0.44449 ns, GATE of ab_dlxtp_p_1 0.13172 ns, at commit 0bca1a2), and each cell's Liberty index ends there. ``ablat char`` fails a measure whose output does not cross, crosses more than once or ends its edge past the step, and a sweep or bisection that does not bracket (tests/scripts/test_char.sh). After extraction, rows slew_capture and glitch are met at every corner at the CLK max_transition (Q moves by 0.35 % of VDD at most), and slew_margin misses for the pair and for ab_dfxtp_sft_1 at tt_025, ff_m40 and ff_125 (``signoff run signoff/ablat.toml --only spec`` at commit a03cad2, 2026-12-20, in doc/margins.md; ``ablat:spec:slew_margin``).
+     - ``make clock-slew`` runs the extracted cells at every CLK transition of the platform's index at all five corners and sets max_transition (ab_dfxtp_tspc_1 and ab_pgen_1 1.5 ns, ab_dfxtp_sft_1 0.44449 ns, GATE of ab_dlxtp_p_1 0.13172 ns, at commit 0bca1a2), and each cell's Liberty index ends there. ``ablat char`` fails a measure whose output does not cross, crosses more than once or ends its edge past the step, and a sweep or bisection that does not bracket (tests/scripts/test_char.sh). After extraction, rows slew_capture and glitch are met at every corner at the CLK max_transition (Q moves by 0.35 % of VDD at most), and slew_margin misses for the pair at every corner and for ab_dfxtp_sft_1 at ff_m40 and ff_125 (``signoff run signoff/ablat.toml --only spec`` at commit c26e513, 2026-12-20, in doc/margins.md; ``ablat:spec:slew_margin``).
    * - 12
      - The capture margin is smaller at the skewed corners (35.9 % at fs_m40 against 39.6 % at ss_m40), which the specification does not list.
      - medium
@@ -90,11 +90,11 @@ Cases of the second review
    * - 1
      - The retention row did not say what D does once the clock has stopped. A node that floats while the clock is stopped can still be moved through the devices that D drives, so a cell may lose its state when D changes after the clock stops.
      - Capture each value and stop CLK at each level. Once any pulse has closed, drive D to the opposite value and hold it for 1 us. Q must not change. The rule is in the about text of row retention.
-     - The case held for ab_dfxtp_tspc_1: with its dn keeper (XKN1) taken out of a scratch copy of the first drawing's CDL, a stored 1 was lost at ff_125 and ss_125 once D fell. The keeper is in the cell. After extraction, row retention runs all eight cases of each fixture and Q holds for the whole 1 us at every corner (``signoff run signoff/ablat.toml --only spec`` at commit a03cad2, 2026-12-20, in doc/margins.md).
+     - The case held for ab_dfxtp_tspc_1: with its dn keeper (XKN1) taken out of a scratch copy of the first drawing's CDL, a stored 1 was lost at ff_125 and ss_125 once D fell. The keeper is in the cell. After extraction, row retention runs all eight cases of each fixture and Q holds for the whole 1 us at every corner (``signoff run signoff/ablat.toml --only spec`` at commit c26e513, 2026-12-20, in doc/margins.md).
    * - 2
      - The load on the P net was never checked. A generator that captures with one latch can fail once several latches and their wire hang on P.
      - The capture, margin and peak rows of the pair run at the P net's max_capacitance including wire, and again with one latch.
-     - Capture, margin, peak, hold and the clock-slew rows run the pair with eight latches and wire up to P's max_capacitance of 20.9 fF, and with one latch (the robustness document). Capture and peak hold with both loads (``signoff run signoff/ablat.toml --only spec`` at commit a03cad2, 2026-12-20, in doc/margins.md).
+     - Capture, margin, peak, hold and the clock-slew rows run the pair with eight latches and wire up to P's max_capacitance of 20.9 fF, and with one latch (the robustness document). Capture and peak hold with both loads (``signoff run signoff/ablat.toml --only spec`` at commit c26e513, 2026-12-20, in doc/margins.md).
    * - 3
      - Hold in the CRC block is closed at tt_025 only, where paths are slower than at the fast corners that bind the pulsed cells' hold.
      - None yet. The platform ships Liberty for its own cells at tt_025C_1v80 and tt_100C_1v80 only, so the block is timed at tt_025C_1v80.

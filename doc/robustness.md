@@ -37,7 +37,7 @@ The margin is the chain delay that can be lost before the capture at the setup t
 
 capture.sp and margin.sp use a sharp CLK of 58.55 ps. clock_slew.sp runs the same fixtures, and the TSPC flop, with each CLK at its own Liberty max_transition and D at the setup time that the Liberty gives at that CLK transition. Its period is 8 ns, so that the slowest ramp (1.5 ns, 2.5 ns from rail to rail) and the pulse fit in a quarter period.
 
-In `signoff run signoff/ablat.toml --only spec` at commit a03cad2 (2026-12-20), every fixture captures at every corner, at the sharp edge and at the CLK max_transition, and P peaks at 96.8 % of VDD or more. The margin row misses. With D at the Liberty setup time the pair can lose -0.5 to 3.0 % of its pulse with eight latches and 3.2 to 5.6 % with one, and ab_dfxtp_sft_1 loses 8.8 % at ff_m40 and 8.5 % at ff_125, against at least 10 %. At the CLK max_transition the figures are much the same. doc/margins.md gives every value. The flop's setup is taken where its clock-to-Q has grown by 10 %, which leaves some of the chain to lose. The pair's setup is the latch's setup against the GATE fall less P's fall delay, and the latch's setup was characterised with a GATE pulse of 1.4 ns, where the latch has long settled before the fall. With the generator's pulse of 120 to 310 ps the latch needs more (below), so D at OpenSTA's setup time is at the edge of capture already.
+In `signoff run signoff/ablat.toml --only spec` at commit c26e513 (2026-12-20), every fixture captures at every corner, at the sharp edge and at the CLK max_transition, and P peaks at 90.7 % of VDD or more, the least with eight latches at ff_m40 and ff_125. ab_dfxtp_sft_1 can lose 12.0 to 18.8 % of its pulse at the sharp edge, and 7.5 % and 8.7 % at ff_125 and ff_m40 at its CLK max_transition. The pair misses the margin at every corner: with D at the Liberty setup time it can lose 4.2 to 7.5 % with eight latches and 7.3 to 9.1 % with one, against at least 10 %, and 5.0 to 8.2 % at the CLK max_transition. doc/margins.md gives every value. The pair's setup is the latch's setup against the GATE fall less P's fall delay, and the latch's setup was characterised with a GATE pulse of 1.4 ns, where the latch has long settled before the fall. With the generator's pulse of 90 to 310 ps the latch needs more (below), so D at OpenSTA's setup time is close to the edge of capture already. No trim of the chain helps, because a longer pulse moves OpenSTA's setup point by as much.
 
 ## Hand reading of one margin
 
