@@ -59,7 +59,7 @@ The bench takes the last transient that captures, so the delay lost is 134.367 -
 
 ## Hold
 
-hold.sp uses the fixtures of capture.sp with a sharp CLK. D rises a quarter period ahead of edge 2 and falls back hold_rise after it, and Q must hold the 1; edge 3 stores 1 again; D falls ahead of edge 4 and rises back hold_fall after it, and Q must hold the 0. A first run with D back 600 ps after the edge must hold, a second with D back 300 ps ahead of it must not, and 11 steps of bisection then find the least hold of each fixture and sense to 0.44 ps. A bracket end that gives the wrong answer makes the search undecided, and the bench prints the bracket end with a line that says so.
+hold.sp uses the fixtures of capture.sp with a sharp CLK. D rises a quarter period ahead of edge 2 and falls back hold_fall after it, and Q must hold the 1; edge 3 stores 1 again; D falls ahead of edge 4 and rises back hold_rise after it, and Q must hold the 0. Each sense is named by D's change after the edge, as in the Liberty's hold tables. A first run with D back 600 ps after the edge must hold, a second with D back 300 ps ahead of it must not, and 11 steps of bisection then find the least hold of each fixture and sense to 0.44 ps. A bracket end that gives the wrong answer makes the search undecided, and the bench then prints an error line and no figure, which voids the run. tests/scripts/test_hold_bench.sh runs the deck on stand-in cells whose least hold is worked out by hand, with the greater of two unequal senses, and of the simulated and the Liberty's hold, in both orders.
 
 `hold_ps` is the greater of the simulated hold and the hold that the user is given, which for the flop is its Liberty hold and for the pair the hold that OpenSTA builds. Both parts are printed too, as simulated_hold_ps and liberty_hold_ps. The row binds at ff_m40, and the stretch row prints every corner.
 
