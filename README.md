@@ -61,7 +61,7 @@ The robustness benches (benches/capture.sp, margin.sp, clock_slew.sp, hold.sp, r
 | scripts/ | Magic Tcl, KLayout Python and the bench scripts |
 | signoff/ | ablat.toml, ablat.limits.toml and pending |
 | tests/ | own cases, planted faults and script tests |
-| doc/ | the topology note of each cell, the characterisation, the robustness benches and the design review |
+| doc/ | the topology note of each cell, the characterisation, the robustness benches, the margins report and the design review |
 | build/ | everything built, never committed |
 
 `ablat build --all` draws and writes every cell in about 8 ms a cell (ten runs of `target/release/ablat build --all --out build/bench` took 0.08 s on 2026-12-19). CI sets its own `CARGO_HOME` under build/, so it fetches the crates from crates.io and needs nothing in HOME.
