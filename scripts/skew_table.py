@@ -4,7 +4,9 @@
 `signoff sim signoff/skew.toml capture margin` leaves each run's ngspice log in
 RUNS/BENCH/CORNER/run.log. We read the figures that the decks print, in their
 print order, and write one table a fixture with the corners grouped by supply
-and temperature, the specification's corner of each group first.
+and temperature, the specification's corner of each group first. Where the
+bench prints 0 for want of a pulse or a search, it says why on the line before
+the figure, and the table gives that reason in place of the margin.
 
     skew_table.py --config signoff/skew.toml --runs DIR --out DIR CORNER ...
 """
@@ -33,6 +35,20 @@ PROCESS_ORDER = ["tt", "ss", "ff", "sf", "fs"]
 
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 FIGURE_LINE = re.compile(r"^([a-z_]+) = (.*)$")
+
+# the bench's own names of the fixtures
+DECK_NAMES = {"sft": "ab_dfxtp_sft_1", "full": "pair full", "one": "pair one"}
+
+# lines that explain a printed 0, each with the figure that must follow it
+NOTE_START = re.compile(r"^(width|margin):")
+NOTES = [
+    ("no pulse", "width_ps",
+     re.compile(r"^width: no pulse of (\S+) reached half supply, so 0 is printed$")),
+    ("not searched", "margin_pct",
+     re.compile(r"^margin: (\S+) missed the capture without the switch, so no search ran and 0 is printed$")),
+    ("no capture", "margin_pct",
+     re.compile(r"^margin: no step of the search of (\S+) captured, so 0 is printed$")),
+]
 
 
 class TableError(Exception):
@@ -64,8 +80,20 @@ def corners_of(config):
     return found
 
 
+def read_note(log, number, line):
+    """The kind, figure and fixture of one explanatory line."""
+    for kind, figure, pattern in NOTES:
+        match = pattern.match(line)
+        if match:
+            if match.group(1) not in DECK_NAMES:
+                raise TableError(f"{log}:{number}: unknown fixture {match.group(1)} in '{line}'")
+            return kind, figure, DECK_NAMES[match.group(1)]
+    raise TableError(f"{log}:{number}: cannot read '{line}'")
+
+
 def read_run(log, bench):
-    """Figures of one run as {fixture: {name: value}}, in the deck's print order."""
+    """Figures of one run as {fixture: {name: value}} in the deck's print order, and the
+    explanatory lines as {fixture: {kind}}."""
     try:
         with open(log) as handle:
             lines = handle.read().splitlines()
@@ -73,15 +101,27 @@ def read_run(log, bench):
         raise TableError(f"{log}: no run log")
 
     printed = []
+    placed = []
+    waiting = None
     for number, line in enumerate(lines, 1):
         if line.startswith("Error"):
             raise TableError(f"{log}:{number}: ngspice error: {line}")
+        if NOTE_START.match(line):
+            if waiting:
+                raise TableError(f"{log}:{number}: two explanatory lines before one figure")
+            waiting = (number, *read_note(log, number, line))
+            continue
         match = FIGURE_LINE.match(line)
         if not match or match.group(1) not in NAMES:
             continue
         if not NUMBER.match(match.group(2)) or not math.isfinite(float(match.group(2))):
             raise TableError(f"{log}:{number}: {match.group(1)}: '{match.group(2)}' is not a number")
+        if waiting:
+            placed.append((len(printed), *waiting))
+            waiting = None
         printed.append((match.group(1), float(match.group(2))))
+    if waiting:
+        raise TableError(f"{log}:{waiting[0]}: no figure after the explanatory line")
 
     expected = [(name, fixture) for name, fixtures in PRINTED[bench] for fixture in fixtures]
     names = [name for name, _ in printed]
@@ -92,19 +132,38 @@ def read_run(log, bench):
     figures = {fixture: {} for fixture in FIXTURES}
     for (name, fixture), (_, value) in zip(expected, printed):
         figures[fixture][name] = value
+    notes = {fixture: set() for fixture in FIXTURES}
+    for place, number, kind, figure, fixture in placed:
+        if expected[place] != (figure, fixture):
+            raise TableError(f"{log}:{number}: the line on {fixture} stands before "
+                             f"{expected[place][0]} of {expected[place][1]}")
+        notes[fixture].add(kind)
+
     for fixture, values in figures.items():
         if values["captured"] not in (0.0, 1.0):
             raise TableError(f"{log}: captured of {fixture} is {values['captured']:g}, not 0 or 1")
-    return figures
+        if (values["width_ps"] == 0) != ("no pulse" in notes[fixture]):
+            raise TableError(f"{log}: width of {fixture} is {values['width_ps']:g} "
+                             + ("with" if values["width_ps"] else "without") + " the line on no pulse")
+        if "margin_pct" not in values:
+            continue
+        if (values["captured"] == 0) != ("not searched" in notes[fixture]):
+            raise TableError(f"{log}: captured of {fixture} is {values['captured']:g} "
+                             + ("with" if values["captured"] else "without") + " the line on no search")
+        unmeasured = notes[fixture] & {"not searched", "no capture"}
+        if unmeasured and (values["margin_pct"], values["lost_ps"]) != (0, 0):
+            raise TableError(f"{log}: {fixture} has no margin by its line but prints "
+                             f"{values['margin_pct']:g} % and {values['lost_ps']:g} ps")
+    return figures, notes
 
 
-def margin_text(values):
-    # The search runs only when the run without the switch captured, and its lost delay stays
-    # at 0 unless a step of the bisection captured, so 0 with 0 lost is no measured margin.
-    if values["captured"] == 0:
+def margin_text(values, notes):
+    if "not searched" in notes:
         return "not searched"
-    if values["margin_pct"] == 0 and values["lost_ps"] == 0:
+    if "no capture" in notes:
         return "no capture in the search"
+    if "no pulse" in notes:
+        return "no pulse width"
     return f"{values['margin_pct']:.1f}"
 
 
@@ -127,14 +186,16 @@ def main():
                 raise TableError(f"corner {corner}: unknown process {known[corner][0]}")
 
         figures = {}
+        margin_notes = {}
         for corner in arguments.corners:
             runs = {bench: read_run(os.path.join(arguments.runs, bench, corner, "run.log"), bench)
                     for bench in BENCHES}
             for fixture in FIXTURES:
-                if runs["capture"][fixture]["captured"] != runs["margin"][fixture]["captured"]:
+                if runs["capture"][0][fixture]["captured"] != runs["margin"][0][fixture]["captured"]:
                     raise TableError(f"corner {corner}: capture and margin disagree on the capture "
                                      f"of {fixture}")
-                figures[corner, fixture] = {**runs["margin"][fixture], **runs["capture"][fixture]}
+                figures[corner, fixture] = {**runs["margin"][0][fixture], **runs["capture"][0][fixture]}
+                margin_notes[corner, fixture] = runs["margin"][1][fixture]
     except TableError as error:
         print(f"skew_table: {error}", file=sys.stderr)
         print("skew_table: FAIL", file=sys.stderr)
@@ -166,7 +227,7 @@ def main():
             values = figures[corner, fixture]
             peak = f"{values['peak_pct']:.1f}" if "peak_pct" in values else "n/a"
             lines.append(f"| {corner} | {process} | {vdd:.2f} | {temp:g} | {int(values['captured'])} "
-                         f"| {margin_text(values)} | {peak} | {values['width_ps']:.1f} |")
+                         f"| {margin_text(values, margin_notes[corner, fixture])} | {peak} | {values['width_ps']:.1f} |")
     with open(os.path.join(arguments.out, "table.md"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# scripts/skew_table.py: hand-written run logs, the corners given in both orders, and inputs that must fail
+# scripts/skew_table.py: hand-written run logs, the corners given in both orders, the lines that explain
+# a printed 0, and inputs that must fail
 set -u
 cd "$(dirname "$0")/../.."
 cases=tests/cases/skew
@@ -82,11 +83,28 @@ has base "| sf_m40_1v60 | sf | 1.60 | -40 | 1 | no capture in the search | 106.0
 has base "| fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | n/a | 0.0 |"
 has base "| fs_m40_1v60 | fs | 1.60 | -40 | 1 | 6.3 | 88.5 | 230.5 |"
 
-# a margin of exactly 0 with delay lost is a measured one
+# a margin of 0 without a line that explains it is a measured one, with or without delay lost
 variant lost_nonzero
-edit lost_nonzero margin sf_m40_1v60 '/^lost_ps = 0$/ && !done { print "lost_ps = 0.01"; done = 1; next } { print }'
+edit lost_nonzero margin sf_m40_1v60 '/^margin: no step of the search of full/ { next }
+    /^lost_ps = 0$/ && !done { print "lost_ps = 0.01"; done = 1; next } { print }'
 expect_exit lost_nonzero 0 "" table lost_nonzero "${CORNERS[@]}"
 has lost_nonzero "| sf_m40_1v60 | sf | 1.60 | -40 | 1 | 0.0 | 106.0 | 253.7 |"
+
+variant measured_zero
+edit measured_zero margin sf_m40_1v60 '/^margin: no step of the search of full/ { next } { print }'
+expect_exit measured_zero 0 "" table measured_zero "${CORNERS[@]}"
+has measured_zero "| sf_m40_1v60 | sf | 1.60 | -40 | 1 | 0.0 | 106.0 | 253.7 |"
+has measured_zero "| sf_m40_1v60 | sf | 1.60 | -40 | 1 | no capture in the search | 107.6 | 277.7 |"
+
+# a fixture that captures with no pulse at half supply has no width to take a margin of
+variant no_pulse
+for bench in capture margin; do
+    edit no_pulse $bench ff_m40 '/^width_ps = 124.32$/ { print "width: no pulse of one reached half supply, so 0 is printed"; print "width_ps = 0"; next }
+        /^margin_pct = 4.41763$/ { print "margin_pct = 0"; next } /^lost_ps = 5.492$/ { print "lost_ps = 0"; next } { print }'
+done
+expect_exit no_pulse 0 "" table no_pulse "${CORNERS[@]}"
+has no_pulse "| ff_m40 | ff | 1.95 | -40 | 1 | no pulse width | 104.9 | 0.0 |"
+has no_pulse "| ff_m40 | ff | 1.95 | -40 | 1 | 0.6 | 96.8 | 110.4 |"
 
 # runs that must fail
 variant no_log
@@ -124,8 +142,63 @@ done
 expect_exit half_capture 1 "captured of ab_dfxtp_sft_1 is 0.5, not 0 or 1" table half_capture "${CORNERS[@]}"
 
 variant disagree
-edit disagree margin ss_m40 '/^captured = 1$/ && ++seen == 3 { print "captured = 0"; next } { print }'
+edit disagree capture ss_m40 '/^captured = 1$/ && ++seen == 3 { print "captured = 0"; next } { print }'
 expect_exit disagree 1 "corner ss_m40: capture and margin disagree on the capture of pair one" table disagree "${CORNERS[@]}"
+
+# explanatory lines that are missing, misplaced, garbled or at odds with their figures
+variant width_without_line
+edit width_without_line capture fs_m40_1v60 '!/^width: / { print }'
+expect_exit width_without_line 1 "capture/fs_m40_1v60/run.log: width of ab_dfxtp_sft_1 is 0 without the line on no pulse" \
+    table width_without_line "${CORNERS[@]}"
+
+variant line_with_width
+edit line_with_width margin ff_m40 '/^width_ps = 110.4$/ { print "width: no pulse of full reached half supply, so 0 is printed" } { print }'
+expect_exit line_with_width 1 "margin/ff_m40/run.log: width of pair full is 110.4 with the line on no pulse" \
+    table line_with_width "${CORNERS[@]}"
+
+variant missed_without_line
+edit missed_without_line margin fs_m40_1v60 '!/^margin: sft missed/ { print }'
+expect_exit missed_without_line 1 "captured of ab_dfxtp_sft_1 is 0 without the line on no search" \
+    table missed_without_line "${CORNERS[@]}"
+
+variant captured_with_line
+edit captured_with_line margin ss_m40 '/^margin_pct = 3.84079$/ { print "margin: one missed the capture without the switch, so no search ran and 0 is printed" } { print }'
+expect_exit captured_with_line 1 "captured of pair one is 1 with the line on no search" \
+    table captured_with_line "${CORNERS[@]}"
+
+variant no_capture_with_margin
+edit no_capture_with_margin margin sf_m40_1v60 '/^lost_ps = 0$/ && !done { print "lost_ps = 0.01"; done = 1; next } { print }'
+expect_exit no_capture_with_margin 1 "pair full has no margin by its line but prints 0 % and 0.01 ps" \
+    table no_capture_with_margin "${CORNERS[@]}"
+
+variant misplaced_line
+edit misplaced_line margin sf_m40_1v60 '/^margin: no step of the search of full/ { sub(/ full /, " one ") } { print }'
+expect_exit misplaced_line 1 "sf_m40_1v60/run.log:[0-9]+: the line on pair one stands before margin_pct of pair full" \
+    table misplaced_line "${CORNERS[@]}"
+
+variant line_in_capture
+edit line_in_capture capture fs_m40_1v60 '/^width: / { print "margin: sft missed the capture without the switch, so no search ran and 0 is printed"; next } { print }'
+expect_exit line_in_capture 1 "the line on ab_dfxtp_sft_1 stands before width_ps of ab_dfxtp_sft_1" \
+    table line_in_capture "${CORNERS[@]}"
+
+variant garbled_line
+edit garbled_line margin sf_m40_1v60 '/^margin: no step of the search of one/ { print "margin: no step of the search of one captured"; next } { print }'
+expect_exit garbled_line 1 "margin/sf_m40_1v60/run.log:[0-9]+: cannot read 'margin: no step of the search of one captured'" \
+    table garbled_line "${CORNERS[@]}"
+
+variant unknown_fixture
+edit unknown_fixture margin sf_m40_1v60 '/^margin: no step of the search of one/ { sub(/ one /, " tspc ") } { print }'
+expect_exit unknown_fixture 1 "unknown fixture tspc" table unknown_fixture "${CORNERS[@]}"
+
+variant two_lines
+edit two_lines margin fs_m40_1v60 '/^margin: sft missed/ { print } { print }'
+expect_exit two_lines 1 "margin/fs_m40_1v60/run.log:[0-9]+: two explanatory lines before one figure" \
+    table two_lines "${CORNERS[@]}"
+
+variant line_at_end
+edit line_at_end margin ss_m40 '{ print } END { print "margin: one missed the capture without the switch, so no search ran and 0 is printed" }'
+expect_exit line_at_end 1 "margin/ss_m40/run.log:[0-9]+: no figure after the explanatory line" \
+    table line_at_end "${CORNERS[@]}"
 
 variant unknown_corner
 expect_exit unknown_corner 1 "corner fs_125_1v95: not in $cases/skew.toml or its includes" table unknown_corner ss_m40 fs_125_1v95
