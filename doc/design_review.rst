@@ -74,7 +74,7 @@ Findings of the first review
      - The capture margin is smaller at the skewed corners (35.9 % at fs_m40 against 39.6 % at ss_m40), which the specification does not list.
      - medium
      - No change to the five corners. The capture bench is also run at sf and fs as a study, and what it finds goes on the pending list.
-     - Partly. ``make skew`` runs the capture and margin benches after extraction at sf and fs, at 1.60 V and 1.95 V, -40 C and 125 C, beside ss and ff (the robustness document, section Skewed process corners, at commit 3ce985d). With D at the ss setup times, every fixture misses the capture at fs at 1.60 V, and so do both pairs at sf at 1.60 V and 125 C. Every miss is on the pending list (``sft:fs_m40_1v60:capture`` and the rows after it). Hold, retention and glitch are not run there (``case:skewed_corners``).
+     - Partly. ``make skew`` runs the capture and margin benches after extraction at sf and fs, at 1.60 V and 1.95 V, -40 C and 125 C, beside ss and ff (``make -o extract skew`` at commit c26e513, 2026-12-20, in the robustness document, section Skewed process corners). The case holds at 1.60 V. With D at the ss setup times, every fixture misses the capture at fs, both pairs miss it at sf at 125 C, where ab_dfxtp_sft_1 has a margin of 7.5 %, and at sf at -40 C no step of the pairs' margin searches captures. At 1.95 V it does not hold. Every fixture captures at sf and fs with a margin of 15.4 to 41.4 %, above its margin at ff of the same temperature. Every miss is on the pending list (``sft:fs_m40_1v60:capture`` and the rows after it). Hold, retention and glitch are not run there (``case:skewed_corners``).
 
 Cases of the second review
 --------------------------
@@ -102,7 +102,7 @@ Cases of the second review
    * - 4
      - No row is run at the skewed process corners.
      - The capture, margin, hold, retention and glitch rows are also to be run at sf and fs, at 1.60 V and 1.95 V and at -40 C and 125 C. The rule is in the about text of each of those rows. The corners are not in the specification yet.
-     - Partly. Capture and margin are run at the eight corners by ``make skew`` as a study, and their misses are on the pending list. Hold, retention and glitch are not built yet (``case:skewed_corners``).
+     - Partly. Capture and margin are run at the eight corners by ``make skew`` as a study. The capture row misses at three of the four corners of 1.60 V and the margin row at all four, and neither misses at 1.95 V (``make -o extract skew`` at commit c26e513, 2026-12-20, in the robustness document, section Skewed process corners). Every miss is on the pending list. Hold, retention and glitch are not built yet (``case:skewed_corners``).
 
 Review of the met1 clock pin
 ----------------------------

@@ -133,73 +133,75 @@ tests/scripts/test_glitch_bench.sh runs the deck on stand-in flops and latches w
 
 The specification's corners use the tt, ss and ff models only. In the kit's sf models the nMOS devices are slow and the pMOS devices fast, and fs is the opposite. The pulse of ab_pgen_1 and the internal pulse of ab_dfxtp_sft_1 are timed by chains in which nMOS and pMOS devices switch in turn, so ss and ff need not bound the pulse width. We therefore run the capture and margin benches at sf and fs at both supplies and both temperatures of the specification (1.60 V and 1.95 V, -40 C and 125 C), eight corners, as a study (the design review of the plan, finding 12). The specification's five corners and its rows are not changed.
 
-signoff/skew.toml includes the library's configuration and adds the eight corners, each named by process, temperature and supply (sf_m40_1v60 is sf at -40 C and 1.60 V). `make skew` runs `signoff sim` on it with both benches on the extracted netlists at the eight corners and at ss_m40, ss_125, ff_m40 and ff_125, two runs at a time. scripts/skew_table.py then reads the figures from each run's log in the benches' print order and writes one table a fixture into build/skew (table.md and values.csv). The target fails while any row misses at any of the twelve corners, and the tables are written first.
+signoff/skew.toml includes the library's configuration and adds the eight corners, each named by process, temperature and supply (sf_m40_1v60 is sf at -40 C and 1.60 V). `make skew` runs `signoff sim` on it with both benches on the extracted netlists at the eight corners and at ss_m40, ss_125, ff_m40 and ff_125, two runs at a time. scripts/skew_table.py then reads the figures from each run's log in the benches' print order, with the lines that explain a printed 0, and writes one table a fixture into build/skew (table.md and values.csv). The target fails while any row misses at any of the twelve corners, and the tables are written first.
 
 No Liberty is made at a skewed corner. The benches take their setup times from the Liberty points, which are picked by supply and temperature, so sf and fs take the setup times of ss at 1.60 V and those of ff at 1.95 V. The study therefore asks whether the ss and ff Liberty holds at the skewed corners of the same supply and temperature, and each group of three rows below starts with that corner.
 
-The bench prints a margin of 0 % in two cases that the tables tell apart. "not searched" means that the run without the switch missed the capture, and the bench searches only a fixture that captured. "no capture in the search" means that no step of the bisection captured. At sf_m40_1v60 the pairs' last steps took only 0.27 ps (eight latches) and 0.33 ps (one latch) out of the chain and still missed.
+The bench prints a margin of 0 % in three cases, and says which on the line before the figure, so the tables give the reason in place of the margin. "not searched" means that the run without the switch missed the capture, and the bench searches only a fixture that captured. "no capture in the search" means that no step of the bisection captured. "no pulse width" would mean that a fixture captured with no pulse reaching half supply, which leaves no width to take the margin of, and it does not occur in this run. The script fails on such a line when it cannot read it, when it stands before another figure than its own, or when it disagrees with the figures (a width of 0 without its line, for example). The Width column is the capture bench's. The margin is a share of the margin bench's own width without the switch, which differs from it by at most 1.3 ps in this run, because the margin deck also holds the chain switches, open in that run (below).
 
-The tables are from `make skew` on 2026-12-20 at commit 3ce985d, which ran `signoff sim signoff/skew.toml capture margin -j 2` at the twelve corners in 2 min 41 s of wall time.
+The tables are from `make -o extract skew` on 2026-12-20 at commit c26e513, which ran `signoff sim signoff/skew.toml capture margin -j 2` at the twelve corners in 2 min 31 s of wall time on the netlists that `signoff extract` had left in build/extracted. That commit's capture and margin block reads the pulse at edges 2 and 3 and takes the delay lost from the pulse width (section Capture and margin). The earlier run, at commit 3ce985d, read the pulse at edge 2 alone and took the delay lost from the chain output's crossing.
 
 ### ab_dfxtp_sft_1
 
 | Corner | Process | VDD (V) | Temperature (C) | Captured | Margin (%) | Peak (% of VDD) | Width (ps) |
 |---|---|---|---|---|---|---|---|
-| ss_m40 | ss | 1.60 | -40 | 1 | 15.9 | n/a | 241.0 |
-| sf_m40_1v60 | sf | 1.60 | -40 | 1 | 13.5 | n/a | 205.3 |
+| ss_m40 | ss | 1.60 | -40 | 1 | 18.8 | n/a | 238.6 |
+| sf_m40_1v60 | sf | 1.60 | -40 | 1 | 18.4 | n/a | 205.2 |
 | fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | n/a | 171.9 |
-| ss_125 | ss | 1.60 | 125 | 1 | 12.1 | n/a | 211.3 |
-| sf_125_1v60 | sf | 1.60 | 125 | 1 | 4.9 | n/a | 156.8 |
-| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | n/a | 164.6 |
-| ff_m40 | ff | 1.95 | -40 | 1 | 8.8 | n/a | 95.2 |
-| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 29.0 | n/a | 130.5 |
-| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 14.3 | n/a | 121.5 |
-| ff_125 | ff | 1.95 | 125 | 1 | 8.5 | n/a | 93.1 |
-| sf_125_1v95 | sf | 1.95 | 125 | 1 | 24.4 | n/a | 117.8 |
-| fs_125_1v95 | fs | 1.95 | 125 | 1 | 12.3 | n/a | 124.9 |
+| ss_125 | ss | 1.60 | 125 | 1 | 14.9 | n/a | 208.7 |
+| sf_125_1v60 | sf | 1.60 | 125 | 1 | 7.5 | n/a | 155.5 |
+| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | n/a | 164.0 |
+| ff_m40 | ff | 1.95 | -40 | 1 | 12.1 | n/a | 93.5 |
+| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 37.9 | n/a | 127.6 |
+| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 17.7 | n/a | 119.6 |
+| ff_125 | ff | 1.95 | 125 | 1 | 12.0 | n/a | 90.9 |
+| sf_125_1v95 | sf | 1.95 | 125 | 1 | 32.5 | n/a | 115.7 |
+| fs_125_1v95 | fs | 1.95 | 125 | 1 | 15.4 | n/a | 123.1 |
 
 ### pair full
 
 | Corner | Process | VDD (V) | Temperature (C) | Captured | Margin (%) | Peak (% of VDD) | Width (ps) |
 |---|---|---|---|---|---|---|---|
-| ss_m40 | ss | 1.60 | -40 | 1 | -0.6 | 102.3 | 291.8 |
-| sf_m40_1v60 | sf | 1.60 | -40 | 1 | no capture in the search | 106.0 | 253.7 |
-| fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | 109.8 | 216.6 |
-| ss_125 | ss | 1.60 | 125 | 1 | 2.4 | 101.3 | 268.3 |
-| sf_125_1v60 | sf | 1.60 | 125 | 0 | not searched | 106.6 | 206.0 |
-| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | 107.3 | 210.8 |
-| ff_m40 | ff | 1.95 | -40 | 1 | 0.6 | 96.8 | 116.1 |
-| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 25.2 | 100.2 | 164.0 |
-| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 10.4 | 100.5 | 148.4 |
-| ff_125 | ff | 1.95 | 125 | 1 | 3.0 | 96.9 | 120.2 |
-| sf_125_1v95 | sf | 1.95 | 125 | 1 | 22.6 | 98.5 | 155.8 |
-| fs_125_1v95 | fs | 1.95 | 125 | 1 | 11.0 | 100.2 | 158.4 |
+| ss_m40 | ss | 1.60 | -40 | 1 | 4.2 | 102.0 | 285.4 |
+| sf_m40_1v60 | sf | 1.60 | -40 | 1 | no capture in the search | 99.6 | 246.8 |
+| fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | 101.3 | 208.0 |
+| ss_125 | ss | 1.60 | 125 | 1 | 5.7 | 100.0 | 263.2 |
+| sf_125_1v60 | sf | 1.60 | 125 | 0 | not searched | 98.1 | 200.8 |
+| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | 99.1 | 205.5 |
+| ff_m40 | ff | 1.95 | -40 | 1 | 7.1 | 90.7 | 111.2 |
+| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 41.4 | 97.2 | 155.0 |
+| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 16.6 | 98.2 | 142.8 |
+| ff_125 | ff | 1.95 | 125 | 1 | 7.5 | 90.7 | 114.7 |
+| sf_125_1v95 | sf | 1.95 | 125 | 1 | 35.9 | 95.4 | 148.3 |
+| fs_125_1v95 | fs | 1.95 | 125 | 1 | 16.2 | 96.4 | 153.5 |
 
 ### pair one
 
 | Corner | Process | VDD (V) | Temperature (C) | Captured | Margin (%) | Peak (% of VDD) | Width (ps) |
 |---|---|---|---|---|---|---|---|
-| ss_m40 | ss | 1.60 | -40 | 1 | 3.8 | 109.4 | 307.3 |
-| sf_m40_1v60 | sf | 1.60 | -40 | 1 | no capture in the search | 107.6 | 277.7 |
-| fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | 111.0 | 214.0 |
-| ss_125 | ss | 1.60 | 125 | 1 | 5.6 | 105.6 | 266.2 |
-| sf_125_1v60 | sf | 1.60 | 125 | 0 | not searched | 105.0 | 212.5 |
-| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | 105.5 | 201.1 |
-| ff_m40 | ff | 1.95 | -40 | 1 | 4.4 | 104.9 | 124.3 |
-| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 30.8 | 105.8 | 172.4 |
-| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 15.8 | 105.9 | 147.3 |
-| ff_125 | ff | 1.95 | 125 | 1 | 4.6 | 103.9 | 122.1 |
-| sf_125_1v95 | sf | 1.95 | 125 | 1 | 27.1 | 104.3 | 157.0 |
-| fs_125_1v95 | fs | 1.95 | 125 | 1 | 15.4 | 104.3 | 151.1 |
+| ss_m40 | ss | 1.60 | -40 | 1 | 8.4 | 109.3 | 308.5 |
+| sf_m40_1v60 | sf | 1.60 | -40 | 1 | no capture in the search | 107.6 | 277.6 |
+| fs_m40_1v60 | fs | 1.60 | -40 | 0 | not searched | 108.8 | 215.1 |
+| ss_125 | ss | 1.60 | 125 | 1 | 8.5 | 105.6 | 266.2 |
+| sf_125_1v60 | sf | 1.60 | 125 | 0 | not searched | 105.0 | 212.4 |
+| fs_125_1v60 | fs | 1.60 | 125 | 0 | not searched | 105.5 | 201.3 |
+| ff_m40 | ff | 1.95 | -40 | 1 | 9.1 | 104.9 | 124.2 |
+| sf_m40_1v95 | sf | 1.95 | -40 | 1 | 36.7 | 105.7 | 172.2 |
+| fs_m40_1v95 | fs | 1.95 | -40 | 1 | 18.7 | 105.6 | 146.7 |
+| ff_125 | ff | 1.95 | 125 | 1 | 7.5 | 103.9 | 122.1 |
+| sf_125_1v95 | sf | 1.95 | 125 | 1 | 30.9 | 104.2 | 156.8 |
+| fs_125_1v95 | fs | 1.95 | 125 | 1 | 17.2 | 104.2 | 151.2 |
 
 ### Findings
 
-At 1.60 V the ss Liberty does not hold at the skewed corners. At fs no fixture captures D at the ss setup time, at either temperature. At sf_125_1v60 both pairs miss the capture and the flip-flop's margin is 4.9 %, and at sf_m40_1v60 the pairs have no margin. The pulse at fs is narrower than at ss by 69 ps (ab_dfxtp_sft_1), 75 ps (eight latches) and 93 ps (one latch) at -40 C, and by 47, 57 and 65 ps at 125 C. The setup times of the flip-flop and of the pair are negative, so D is applied after the CLK rise, and applied earlier it is captured. In a scratch run of the same decks at commit 3ce985d, not kept, every setup time was raised (D applied earlier) by 10, 20, 40 and 80 ps, and by 120 ps at fs_m40_1v60. The first step that captured was 40 ps for the flip-flop at both fs corners, 120 ps (eight latches) and 80 ps (one latch) at fs_m40_1v60, 80 ps for both pairs at fs_125_1v60, and 20 ps for both pairs at sf_125_1v60.
+At 1.60 V the ss Liberty does not hold at the skewed corners. At fs no fixture captures D at the ss setup time, at either temperature. At sf_125_1v60 both pairs miss the capture and the flip-flop's margin is 7.5 %, and at sf_m40_1v60 the pairs have no margin that the search can find. There the last steps of the search closed the switch just ahead of the bracket's late end and took 14.2 ps (eight latches) and 12.7 ps (one latch) out of the pulse width, and still missed. Even that late, the switch steepens the tail of the chain output's fall, so the search takes no less out at this corner, and the pairs' margins are below 5.8 % and 4.6 %. The pulse at fs is narrower than at ss by 67 ps (ab_dfxtp_sft_1), 77 ps (eight latches) and 93 ps (one latch) at -40 C, and by 45, 58 and 65 ps at 125 C. The setup times of the flip-flop and of the pair are negative, so D is applied after the CLK rise, and applied earlier it is captured. In a scratch run of the capture deck of the same run, not kept, every setup time was raised (D applied earlier) by 10, 20, 40, 80, 120 and 160 ps at the three corners that miss the capture. The first step that captured was 40 ps for the flip-flop at both fs corners, 120 ps (eight latches) and 80 ps (one latch) at fs_m40_1v60, 80 ps for both pairs at fs_125_1v60, and 20 ps for both pairs at sf_125_1v60.
 
-At 1.95 V every fixture captures at sf and fs, with margins of 10.4 % to 30.8 %, each above the same fixture's margin at ff of the same temperature. The skewed pulses there are 23 to 48 ps wider than at ff, while D is applied at the ff setup time.
+At 1.95 V every fixture captures at sf and fs, with margins of 15.4 % to 41.4 %, each above the same fixture's margin at ff of the same temperature. The skewed pulses there are 22 to 48 ps wider than at ff, while D is applied at the ff setup time.
 
-No peak falls below 90 %. The lowest is 98.5 % (eight latches at sf_125_1v95). The bench takes the highest voltage of P over the cycle, and P rises above VPWR at most corners, to 111.0 % of VDD with one latch at fs_m40_1v60.
+No peak falls below 90 %. At the skewed corners the lowest is 95.4 % (eight latches at sf_125_1v95), and at the specification's corners it is 90.7 % (eight latches at ff_m40 and ff_125), where the pulse of edge 3 is the lower one. With one latch P rises above VPWR at every corner, to 109.3 % of VDD at ss_m40 and 108.8 % at fs_m40_1v60. With eight latches it does so only at ss_m40 and fs_m40_1v60.
 
-The same run also gives the specification's corners. There the pairs' margin is below 10 % at all four corners (-0.6 % to 5.6 %), and so is the flip-flop's at ff_m40 (8.8 %) and ff_125 (8.5 %). These misses belong to the margin row itself, not to the study.
+Against the run at commit 3ce985d, every fixture captures and misses at the same corners, and the scratch run of raised setup times gives the same first steps. Every margin is higher, by 1.8 to 16.2 points, because the switch shortens the pulse by more than it moves the chain output's crossing. The flip-flop's margin at sf_125_1v60 rose from 4.9 % to 7.5 % and still misses. At sf_m40_1v60 the pairs' last steps took 0.27 and 0.33 ps out of the chain output's crossing then, and take 14.2 and 12.7 ps out of the pulse width now. The widths moved by -9.0 to +1.2 ps, the most with eight latches, whose pulse at edge 3 is the narrower. For the same reason the peaks of the pair with eight latches fell by up to 8.5 points, and the other peaks moved by 2.2 points at most. Widths can grow because the capture deck of commit 3ce985d also held the chain switches, open, and this one does not. With the switches added to a copy of this run's capture deck at ss_m40 (a scratch run, not kept), its widths and peaks came out equal to the margin deck's to the last digit printed, so the open switches alone move a width by up to 1.3 ps.
+
+The same run also gives the specification's corners. There the pairs' margin is below 10 % at all four corners (4.2 % to 9.1 %), while the flip-flop now meets the row there (12.1 % at ff_m40 and 12.0 % at ff_125, against 8.8 % and 8.5 % before). These belong to the margin row itself, not to the study.
 
 Every skewed corner and fixture that misses a row is on the pending list.
