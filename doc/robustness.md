@@ -200,7 +200,7 @@ At 1.95 V every fixture captures at sf and fs, with margins of 15.4 % to 41.4 %,
 
 No peak falls below 90 %. At the skewed corners the lowest is 95.4 % (eight latches at sf_125_1v95), and at the specification's corners it is 90.7 % (eight latches at ff_m40 and ff_125), where the pulse of edge 3 is the lower one. With one latch P rises above VPWR at every corner, to 109.3 % of VDD at ss_m40 and 108.8 % at fs_m40_1v60. With eight latches it does so only at ss_m40 and fs_m40_1v60.
 
-Against the run at commit 3ce985d, every fixture captures and misses at the same corners, and the scratch run of raised setup times gives the same first steps. Every margin is higher, by 1.8 to 16.2 points, because the switch shortens the pulse by more than it moves the chain output's crossing. The flip-flop's margin at sf_125_1v60 rose from 4.9 % to 7.5 % and still misses. At sf_m40_1v60 the pairs' last steps took 0.27 and 0.33 ps out of the chain output's crossing then, and take 14.2 and 12.7 ps out of the pulse width now. The widths moved by -9.0 to +1.2 ps, the most with eight latches, whose pulse at edge 3 is the narrower. For the same reason the peaks of the pair with eight latches fell by up to 8.5 points, and the other peaks moved by 2.2 points at most. Widths can grow because the capture deck of commit 3ce985d also held the chain switches, open, and this one does not. With the switches added to a copy of this run's capture deck at ss_m40 (a scratch run, not kept), its widths and peaks came out equal to the margin deck's to the last digit printed, so the open switches alone move a width by up to 1.3 ps.
+Against the run at commit 3ce985d, every fixture captures and misses at the same corners, and the scratch run of raised setup times gives the same first steps. Every margin is higher, by 1.8 to 16.2 points, because the switch shortens the pulse by more than it moves the chain output's crossing. The flip-flop's margin at sf_125_1v60 rose from 4.9 % to 7.5 % and still misses. At sf_m40_1v60 the pairs' last steps took 0.27 and 0.33 ps out of the chain output's crossing then, and take 14.2 and 12.7 ps out of the pulse width now. The widths moved by -9.0 to +1.2 ps, the most with eight latches, whose pulse at edge 3 is the narrower. For the same reason the peaks of the pair with eight latches fell by up to 8.5 points, and the other peaks moved by 2.2 points at most. Widths can grow because the capture deck of commit 3ce985d also held the chain switches, open, and this one does not. With the switches added to a copy of this run's capture deck at ss_m40 (a scratch run, not kept), its widths and peaks came out equal to the margin deck's to the last digit printed, so at that corner the open switches alone make the difference between the two decks (1.1 ps for the pair with one latch).
 
 The same run also gives the specification's corners. There the pairs' margin is below 10 % at all four corners (4.2 % to 9.1 %), while the flip-flop now meets the row there (12.1 % at ff_m40 and 12.0 % at ff_125, against 8.8 % and 8.5 % before). These belong to the margin row itself, not to the study.
 
