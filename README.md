@@ -26,7 +26,7 @@ make          # builds every cell into build/
 make test     # runs every test
 ```
 
-`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 and then ab_dfxtp_sft_1 beside sky130_fd_sc_hs__dfxtp_1, all extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md and build/compare_sft/table.md). `make pair-sizing` runs the pre-layout sizing bench of ab_pgen_1 with four ab_dlxtp_p_1 at the five corners and at a sharp and a 150 ps CLK edge (build/pair_sizing/table.md; 32 minutes of one core, 6 minutes 22 seconds on this eight-core machine on 2026-12-20). It exits with 1 while any of its limits is missed, and each miss is on the pending list. `make clock-slew` runs the clock-slew bench on the extracted cells at the five corners and writes the max_transition of every CLK and GATE pin to build/clock_slew/max_transition.toml, with a report of every cell, corner and CLK transition beside it (72 s of wall time, two runs at a time, on this machine on 2026-12-20, at commit 0bca1a2). tech/max_transition.toml is a copy of that file. The command exits with 1 while a pin has no passing transition or the latch alone misses its check (the characterisation document, section Clock-slew bench). `make skew` runs the capture and margin benches at sf and fs, at 1.60 V and 1.95 V, -40 C and 125 C, beside ss and ff, and writes one table a fixture to build/skew/table.md (2 min 41 s of wall time on two cores on 2026-12-20, at commit 3ce985d). These corners are a study outside the specification, and the target fails while any row misses at them (the robustness document, section Skewed process corners). The whole sign-off is run as CI runs it:
+`make test` is the test command. `make verify` runs signoff's DRC, LVS and logic checks and the .mag XOR. `make compare` simulates ab_dfxtp_tspc_1 and then ab_dfxtp_sft_1 beside sky130_fd_sc_hs__dfxtp_1, all extracted by Magic, at tt_025, ss_125 and ff_m40, and prints their delays, energy, pin capacitance and area side by side (build/compare/table.md and build/compare_sft/table.md). `make pair-sizing` runs the pre-layout sizing bench of ab_pgen_1 with four ab_dlxtp_p_1 at the five corners and at a sharp and a 150 ps CLK edge (build/pair_sizing/table.md; 32 minutes of one core, 6 minutes 22 seconds on this eight-core machine on 2026-12-20). It exits with 1 while any of its limits is missed, and each miss is on the pending list. `make clock-slew` runs the clock-slew bench on the extracted cells at the five corners and writes the max_transition of every CLK and GATE pin to build/clock_slew/max_transition.toml, with a report of every cell, corner and CLK transition beside it (72 s of wall time, two runs at a time, on this machine on 2026-12-20, at commit 0bca1a2). tech/max_transition.toml is a copy of that file. The command exits with 1 while a pin has no passing transition or the latch alone misses its check (the characterisation document, section Clock-slew bench). `make skew` runs the capture and margin benches at sf and fs, at 1.60 V and 1.95 V, -40 C and 125 C, beside ss and ff, and writes one table a fixture to build/skew/table.md (2 min 31 s of wall time on two cores on 2026-12-20, at commit c26e513). These corners are a study outside the specification, and the target fails while any row misses at them (the robustness document, section Skewed process corners). The whole sign-off is run as CI runs it:
 
 ```
 signoff extract signoff/ablat.toml
