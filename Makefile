@@ -33,6 +33,7 @@ PINACCESS_LEF ?= $(BUILD)/lef
 ALL_CORNERS := tt_025 ss_125 ss_m40 ff_m40 ff_125
 CORNERS ?= $(ALL_CORNERS)
 CHAR_JOBS ?= $(shell nproc)
+MARGINS_OUT ?= doc/margins.md
 SKEW := $(BUILD)/skew
 SKEW_CORNERS := sf_m40_1v60 sf_125_1v60 fs_m40_1v60 fs_125_1v60 sf_m40_1v95 sf_125_1v95 fs_m40_1v95 fs_125_1v95
 SKEW_BESIDE := ss_m40 ss_125 ff_m40 ff_125
@@ -93,7 +94,7 @@ bench-points:
 
 # margin of every robustness row, cell and corner, and the misses with their pending rows
 margins:
-	python3 scripts/margins_report.py --run "$(RUN)" --values $(BUILD)/signoff/ablat/spec/values.csv --out doc/margins.md
+	python3 scripts/margins_report.py --run "$(RUN)" --values $(BUILD)/signoff/ablat/spec/values.csv --out $(MARGINS_OUT)
 
 verify-mag: cells
 	bash scripts/verify_mag.sh $(BUILD)
