@@ -129,6 +129,10 @@ The row is met at every corner. The largest glitch, 6.7 mV on ab_dfxtp_tspc_1 at
 
 tests/scripts/test_glitch_bench.sh runs the deck on stand-in flops and latches whose Q moves off its rail by a share of VDD that the test sets while CLK or GATE is mid-swing. It checks that each fixture's figure comes out in its place, that the greater of the excursions at 0 and at 1 is taken in both orders, and that the greatest of the eight latches is taken whether it is the first or the last. It also checks 9.8 % and 10.2 %, a Q that follows D before a capture (which must be left out), captures that fail (100 %), and a transient that stops early, a missing cell and a garbled one, which must print no figure.
 
+## Run time
+
+signoff runs the corners of a bench side by side. One corner takes about 6 s of one core for capture.sp, 28 s for margin.sp, 67 s for clock_slew.sp, 43 s for hold.sp, 4 s for retention.sp and 13 s for glitch.sp (`signoff sim` of each at commit e2e0aff and of retention and glitch at 53e5645, 2026-12-20, on an otherwise idle core each), so the six benches at five corners take about 13 minutes of one core. In CI on two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone at commit e935eae, 2026-12-20) signoff's spec check took 440 s and the whole `signoff run` 513 s, of 2,681 s for the run, and with all eight cores at commit 0e852e7 the spec check took 99 s.
+
 ## Skewed process corners
 
 The specification's corners use the tt, ss and ff models only. In the kit's sf models the nMOS devices are slow and the pMOS devices fast, and fs is the opposite. The pulse of ab_pgen_1 and the internal pulse of ab_dfxtp_sft_1 are timed by chains in which nMOS and pMOS devices switch in turn, so ss and ff need not bound the pulse width. We therefore run the capture and margin benches at sf and fs at both supplies and both temperatures of the specification (1.60 V and 1.95 V, -40 C and 125 C), eight corners, as a study (the design review of the plan, finding 12). The specification's five corners and its rows are not changed.
