@@ -131,7 +131,7 @@ tests/scripts/test_glitch_bench.sh runs the deck on stand-in flops and latches w
 
 ## Run time
 
-signoff runs the corners of a bench side by side. With the five corners on five cores of the eight-core machine, `signoff sim` took about 6 s of wall time for capture.sp and 28 s for margin.sp at commit 6d8bfc9, 67 s for clock_slew.sp and 43 s for hold.sp at e2e0aff, and retention.sp and glitch.sp took 3.4 to 4.7 s and 12.1 to 14.5 s of one core a corner at 53e5645 (2026-12-20). A corner of all six benches is thus about two and a half minutes of one core, and the five corners about 13 minutes. In CI on two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone at commit e935eae, 2026-12-20) signoff's spec check took 440 s and the whole `signoff run` 513 s, of 2,681 s for the run, and with all eight cores at commit 0e852e7 the spec check took 99 s.
+signoff runs the corners of a bench side by side. With the five corners on five cores of the eight-core machine, `signoff sim` took about 6 s of wall time for capture.sp and 28 s for margin.sp at commit 6d8bfc9, 67 s for clock_slew.sp and 43 s for hold.sp at e2e0aff, and retention.sp and glitch.sp took 3.4 to 4.7 s and 12.1 to 14.5 s of one core a corner at 53e5645 (2026-12-20). A corner of all six benches is thus about 160 s of one core, and the five corners about 13 minutes. In CI on two cores (`taskset -c 0,1 bash .ci/run` on a fresh clone at commit e935eae, 2026-12-20) signoff's spec check took 440 s and the whole `signoff run` 513 s, of 2,681 s for the run, and with all eight cores at commit 0e852e7 the spec check took 99 s.
 
 ## Skewed process corners
 
