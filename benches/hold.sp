@@ -108,7 +108,6 @@ while step < 13
       if step = 1
         if passed > 0
           let const.undecided_{$sense}_{$fx} = 1
-          let const.high_{$sense}_{$fx} = earliest
         end
       end
       if step > 1

@@ -5,8 +5,9 @@ margin: chain delay of ab_dfxtp_sft_1 and of ab_pgen_1 driving ab_dlxtp_p_1 that
 * setup time that the corner's Liberty gives, or for the pair the one that OpenSTA builds from
 * both cells' arcs. A switch pulls the inner node of the chain's last stage high early, so that the
 * chain output falls sooner, as it would with a faster chain, and 11 steps of bisection find the
-* earliest switch that still captures both values. The margin is the chain delay lost there, as a
-* share of the pulse width at half supply. Figures come out in the order sft, full, one.
+* earliest switch that still captures both values. The delay lost is the pulse width lost there,
+* and the margin is that as a share of the width without the switch, both taken at half supply.
+* Figures come out in the order sft, full, one.
 .include $ROOT/benches/liberty_points.sp
 
 .param period = 3n
