@@ -25,13 +25,13 @@ The benches apply D where a user of the library is told that it may arrive or ch
 | full_*, one_* setup and hold | the pair's setup and hold against the CLK rise as OpenSTA 3.1.0 builds them from both cells' arcs |
 | full_wire | P's max_capacitance less eight times GATE's greatest capacitance |
 
-For the pair, bench_points.py writes a netlist of one ab_pgen_1 and one or eight ab_dlxtp_p_1, with the wire as `set_load` on P, and reads OpenSTA's setup and hold paths from the input port to the first latch's D. OpenSTA checks the setup at the GATE rise plus the borrow limit, which is the pulse width less the latch's setup against the GATE fall, so D may arrive that late after the CLK rise. The hold path's required time is P's fall plus the latch's hold against it. At tt_025 with one latch the script wrote a setup of -167.642 ps and a hold of 178.020 ps for D rising, and the same sums worked from the Liberty tables by hand (P's cell_fall into GATE's fall_capacitance, and the latch's constraints at P's fall_transition) agree to the femtosecond (tests/scripts/test_bench_points.sh, 2026-12-20).
+For the pair, bench_points.py writes a netlist of one ab_pgen_1 and one or eight ab_dlxtp_p_1, with the wire as `set_load` on P, and reads OpenSTA's setup and hold paths from the input port to the first latch's D. OpenSTA checks the setup at the GATE rise plus the borrow limit, which is the pulse width less the latch's setup against the GATE fall, so D may arrive that late after the CLK rise. The hold path's required time is P's fall plus the latch's hold against it. At tt_025 with one latch the script wrote a setup of -167.642 ps and a hold of 178.020 ps for D rising, and the same sums worked from the Liberty tables by hand (P's cell_fall into GATE's fall_capacitance, and the latch's constraints at P's fall_transition) agree to the femtosecond (tests/scripts/test_bench_points.sh, in CI at commit 9d8dae1, 2026-12-20).
 
 All times are straight ramps with their 20 % to 80 % time equal to the Liberty transition, so the ramp from rail to rail is the transition over 0.6.
 
 ## Capture and margin
 
-CLK edge k crosses half supply at (k - 0.5) periods. Edge 1 stores 0. D rises at the setup time ahead of edge 2, which must capture the 1, and falls at the setup time ahead of edge 3, which must capture the 0. Capture is judged on Q a quarter period ahead of edges 2 and 3 and at the end of the run, where it must be below 10 %, above 90 % and below 10 % of VDD in turn. `captured` is 1 only when all three hold, so a pulse that never forms, or a runt that does not write the latch, prints 0 and is not a void run. The pulse is read on the pulse node (pc inside ab_dfxtp_sft_1, P for the pair) at both edges, each from a quarter period ahead of its edge, so that a pulse that leads the CLK edge is still its own. `peak_pct` is the lesser of the two pulses' highest voltages, and `width_ps` the lesser of their widths at half supply, or 0, with a line that says so, when either pulse stays below half supply. The two differ: with eight latches the pulse of edge 3, where the latches take a 0, is lower and narrower, because the pass devices load P more with D low (at ff_m40 it peaks at 90.7 % of VDD against 96.8 % at edge 2). The capture bench reads no inner net of ab_pgen_1, so that it also runs on the cell of the planted short-chain fault.
+CLK edge k crosses half supply at (k - 0.5) periods. Edge 1 stores 0. D rises at the setup time ahead of edge 2, which must capture the 1, and falls at the setup time ahead of edge 3, which must capture the 0. Capture is judged on Q a quarter period ahead of edges 2 and 3 and at the end of the run, where it must be below 10 %, above 90 % and below 10 % of VDD in turn. `captured` is 1 only when all three hold, so a pulse that never forms, or a runt that does not write the latch, prints 0 and is not a void run. The pulse is read on the pulse node (pc inside ab_dfxtp_sft_1, P for the pair) at both edges, each from a quarter period ahead of its edge, so that a pulse that leads the CLK edge is still its own. `peak_pct` is the lesser of the two pulses' highest voltages, and `width_ps` the lesser of their widths at half supply, or 0, with a line that says so, when either pulse stays below half supply. The two differ: with eight latches the pulse of edge 3, where the latches take a 0, is lower and narrower, because the pass devices load P more with D low (at ff_m40 it peaks at 90.7 % of VDD, where the run at commit a03cad2, which read edge 2 only, gave 96.8 %, both from `signoff run signoff/ablat.toml --only spec` on 2026-12-20). The capture bench reads no inner net of ab_pgen_1, so that it also runs on the cell of the planted short-chain fault.
 
 The margin is the chain delay that can be lost before the capture at the setup time fails. A switch of 200 ohm, closed in 1 ps, pulls the inner node of the chain's last stage (d2 in ab_dfxtp_sft_1, c1 in ab_pgen_1) high early, so that the chain output (clkbd, s1) falls sooner, as it would with a faster chain. The switch closes at the same time after edges 2 and 3, and 11 steps of bisection find the earliest closing that still captures both values. The bracket runs from an eighth of a period ahead of the edge to 10 ps after the chain output's own fall, the only measure of the margin bench that can fail, and it fails only if the chain does not fall. The delay lost is the pulse width without the switch less the width at the last closing that captures, each the lesser of the two edges, and `margin_pct` is that over the width without the switch. We take the width and not the chain output's crossing, because the pulse ends on the tail of the chain output's fall, which the switch steepens. In the review of the benches (design review, section Review of the robustness benches) the switch on c1 of the pair moved s1's crossing by half as much as it shortened P, while a real faster chain (a negative capacitance on c1) shortened P by its loss of chain delay. With the width, the bench's margin for the pair lies within the range that the faster chain gave. Near the boundary the lost delay can come out a fraction of a picosecond below zero, which we print as it is, and a line says when no step captured or no search ran.
 
