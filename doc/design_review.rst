@@ -316,7 +316,7 @@ The robustness benches depart from the plan's text in a few places: the pair's s
    * - 1
      - The margin took the delay lost from the chain output's 50 % crossing, but P ends on the tail of s1's fall, which the switch steepens. For the pair at tt_025 the switch shortened P about twice as much as it moved s1 (one latch: s1 5.5 ps, P 11.9 ps), so the bench printed 0.2 % and 3.2 % where a real faster chain (a negative capacitance on c1) gave 3.2 to 6.4 % and 6.2 to 9.4 %. ab_dfxtp_sft_1 was not affected.
      - high
-     - The delay lost is the pulse width lost at the last capturing step, the lesser of edges 2 and 3, whose widths are both read now. The bench then gives 4.9 % and 7.3 % for the pair at tt_025, within the reviewer's ranges.
+     - The delay lost is the pulse width lost at the last capturing step, the lesser of edges 2 and 3, whose widths are both read now. The bench then gives 4.9 % and 7.3 % for the pair at tt_025 (``signoff run signoff/ablat.toml --only spec`` at commit c26e513, 2026-12-20), within the reviewer's ranges.
      - The hand reading of one margin (the robustness document), and tests/scripts/test_capture_search.sh.
    * - 2
      - No trim of the chain can raise the pair's margin. OpenSTA lets D arrive as late as P's fall less the latch's setup against it, so a longer pulse moves the setup point by as much, and the margin is only the guard band of the latch's setup (tt_025, one latch: borrow 86.7 ps, the pulse of 174.2 ps less the setup of 87.4 ps). The plan's floor of the trim, the margin at the slow corners, cannot hold for the pair.
