@@ -161,6 +161,40 @@ The stand-in figures are from the run of tests/scripts/test_pulse_arc_check.sh o
 
 We read the tt_025 fall of that run by hand from build/pulse_arcs/tt_025/waves.txt. CLK passes 0.9 V between 7194.875 ps (0.89462 V) and 7195.875 ps (0.91307 V), at 7195.166 ps by linear interpolation. P falls through 0.9 V between 7470.458 ps (0.92796 V) and 7471.458 ps (0.89549 V), at 7471.319 ps. That gives a cell_fall of 276.15 ps, the figure the check printed. The same deck with a step of at most 0.25 ps, measured by ngspice's own `meas` in a scratch run that is not kept, gave 103.63 ps, 42.12 ps, 276.13 ps and 34.97 ps, so the 1 ps step moves no figure by more than 0.03 ps.
 
+## Every point of the Q-rise tables
+
+signoff's arcs check simulates one grid point of each table, so an error that grows with the load can lie between its points. scripts/rise_grid.py simulates every point of the cell_rise and rise_transition tables of each arc of Q of ab_dlxtp_p_1 and ab_dfxtp_sft_1, and holds each value to 5 % of ngspice or 2 ps, whichever is larger. signoff runs it at ff_m40 and ff_125 as the bench rise_grid of signoff/ablat.toml, on the netlists it extracts and with its own header of models and temperature. For each table the check prints allowance_used_pct, the greatest error over the grid as a share of its allowance, and the row rise_grid holds it to at most 100 %. The error is taken as (Liberty - ngspice) / ngspice.
+
+Each arc has one deck, which holds a copy of the cell for every load of the grid and runs one transient for every input transition, changed by `alterparam`. The inputs are straight ramps whose 20 % to 80 % time is the index value, one change a slot, and a slot is the slowest ramp of the grid plus 4 ns. The time step is at most 2.5 ps.
+
+| Arc | Changes, the last one measured |
+|---|---|
+| CLK to Q of a flop | CLK rises with D low, CLK falls, D rises, CLK rises |
+| GATE to Q of a latch | GATE falls with D low, D rises, GATE rises |
+| D to Q of a latch | D rises while GATE is high |
+
+Q must be within 10 % of ground when the measured ramp begins, cross 50 % exactly once after it, rising, and end within 10 % of VDD. ngspice reads the commands of the kit's start-up file, libs.tech/ngspice/spinit, as its .spiceinit, so the decks run in the kit's compatibility mode (`set ngbehavior=hsa`) and skip the model check (`set ng_nomodcheck`), as signoff's own decks do. The check exits with 0 when every point holds, 1 when one does not, and 2 when it cannot run, which fails the bench.
+
+On the Liberty of commit d95e46b, `signoff sim signoff/ablat.toml rise_grid` of 2026-12-21 gave:
+
+| Corner | Points past the limit | Greatest share of the allowance | Where |
+|---|---|---|---|
+| ff_m40 | 78 of 150 | 120.9 % | rise_transition of GATE to Q of ab_dlxtp_p_1 at 0.13172 ns and 0.01742 pF |
+| ff_125 | 0 of 150 | 55.0 % | rise_transition of D to Q of ab_dlxtp_p_1 at 0.13172 ns and 0.01742 pF |
+
+At ff_m40 GATE to Q rising of ab_dlxtp_p_1 at 0.05855 ns and 0.15525 pF is 981.0 ps in the table and 930.2 ps in ngspice (+5.47 %), and from 17.42 fF on every rise_transition of both cells is 5.0 % to 6.1 % above ngspice and every cell_rise 1.9 % to 5.6 %, growing with the load.
+
+tests/scripts/test_rise_grid.sh feeds the check ngspice figures from files and hand-written Liberty files (tests/cases/rise_grid). It passes a cell_rise 4.9 % above and below ngspice and fails it 5.1 % above and below, passes a rise_transition 1.9 ps above and below a 20 ps figure and fails it at 2.1 ps, finds the worst point of a table whether it comes first or last, and fails a missing or garbled Liberty, one without a rise_transition table, one whose two tables have different grids, a cell with no latch group, an arc from a pin that the latch does not have, a voltage other than the specification's, two Liberty files of one corner, none of the corner, an unknown cell, a missing, garbled, zero or incomplete set of figures, a missing netlist, subcircuit or header, a Q that never rises, a missing or failing ngspice, and a kit without the start-up file or with one that holds no command. It also simulates stand-ins of a latch and a flop in which a behavioural source drives Q through 1 kohm into 10 fF and the load, so that Q is the RC response to the input's ramp. Below the ramp's end T, Q is VDD/T (t - RC (1 - exp(-t/RC))), and after it VDD (1 - RC/T exp(-(t - T)/RC) (1 - exp(-T/RC))).
+
+| Stand-in figure at tt_025 | By hand | ngspice, as measured by the check |
+|---|---|---|
+| cell_rise, 0.01 ns, 0 pF | 8.06 ps | 8.07 to 8.08 ps |
+| cell_rise, 0.0585 ns, 0.0209 pF | 28.35 ps | 28.35 ps |
+| rise_transition, 0.01 ns, 0.0209 pF | 42.88 ps | 42.91 ps |
+| rise_transition, 0.0585 ns, 0 pF | 59.05 ps | 59.05 ps |
+
+Every one of the 24 figures of the three arcs lies within 0.03 ps of the hand calculation, and the test holds them to 0.2 ps. With 2 kohm in place of 1 kohm the check fails 21 of the 24 points. The figures are from `bash tests/scripts/test_rise_grid.sh` on 2026-12-21, on the check as it is committed here.
+
 ## Static timing of the pulsed pair
 
 P of ab_pgen_1 is written as a `pulse_clock : "rise_triggered_high_pulse"` pin with no function and two arcs from CLK, a positive_unate one that holds only cell_rise and rise_transition and a negative_unate one that holds only cell_fall and fall_transition. OpenSTA 3.1.0 then gives GATE of every latch on P an opening edge at the CLK rise plus the CLK to P rise delay and a closing edge at the same CLK rise plus the CLK to P fall delay. A path from one latch to the next is checked for setup at the next rising edge of CLK plus the rise delay, and the capturing latch may borrow up to the pulse width less its setup time. OpenSTA prints that limit as a nominal pulse width of zero, because both edges come from one CLK edge, plus the clock latency difference of the GATE fall over the GATE rise, less the library setup time. Clock uncertainty and reconvergence pessimism would be taken off as well, and the fixture has neither. The hold check of the same path is made against the pulse's falling edge, the CLK rise plus the fall delay. Two latches in series on one P net are therefore a race, and the launching latch's GATE to Q delay must exceed the pulse width plus the hold time, or D of the second latch needs delay.
