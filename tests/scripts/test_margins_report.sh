@@ -397,6 +397,23 @@ variant schematic
 set_line schematic 20 "hold,ff_m40,100.0,ps,schematic"
 fails schematic ".csv:20: netlist schematic" report schematic
 
+# rows of the configuration's own, outside the limits
+variant own_row
+echo "rise_grid,ff_m40,40.5,% of the allowed error,layout" >>"$work/own_row/values.csv"
+expect_exit own_row 0 "^margins_report: 74 lines, 0 misses" report own_row --config "$cases/config.toml"
+has own_row "The rows of $cases/config.toml that are not in the specification are left out: rise_grid."
+lacks own_row "| rise_grid |"
+lacks base "are left out: rise_grid"
+variant not_own_row
+echo "rise_grid,ff_m40,40.5,% of the allowed error,layout" >>"$work/not_own_row/values.csv"
+fails not_own_row ".csv:62: row rise_grid is not in the limits or the configuration" \
+    report not_own_row --config "$cases/limits.toml"
+for name in no_config garbled_config; do
+    variant $name
+done
+fails no_config "no_such.toml: cannot read the configuration" report no_config --config "$work/no_such.toml"
+fails garbled_config "garbled_limits.toml: " report garbled_config --config "$cases/garbled_limits.toml"
+
 # limits, pending list and run
 for name in no_limits garbled_limits no_pending run_date run_commit run_short; do
     variant $name

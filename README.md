@@ -39,7 +39,7 @@ signoff run signoff/ablat.toml
 
 `make char` characterises every cell at the five corners with `ablat char` into build/char/lib and build/char/verilog, each cell's transition index ending at the max_transition that `make clock-slew` sets, and `make lib` copies those files to lib/ and verilog/, which signoff's rebuilt check holds to a fresh build. `make corners` does the same for all five corners whatever CORNERS holds. The four central cells at five corners take about 2,560 s of one core (the characterisation document, section Run time). `make char-reference` runs the same characterisation on sky130_fd_sc_hs__dfxtp_1, extracted from the platform's GDS, and compares its tables with the platform's Liberty. doc/characterisation.md gives the method, that comparison and the run time. `make pulse-arcs` simulates ab_pgen_1 at every corner of lib/ and holds the CLK to P arcs of its Liberty to ngspice within 5 % or 2 ps, because signoff's arcs check does not simulate the fall arc. signoff also runs scripts/rise_grid.py at ff_m40 and ff_125 as its bench rise_grid, which simulates every grid point of the Q-rise delay and transition tables of ab_dlxtp_p_1 and ab_dfxtp_sft_1 and holds each to 5 % or 2 ps of ngspice, where signoff's arcs check takes one point a table.
 
-The robustness benches (benches/capture.sp, margin.sp, clock_slew.sp, hold.sp, retention.sp and glitch.sp) are signoff's own [[bench]] decks, which it runs on the extracted cells at the five corners for the rows of the specification. They apply D at the setup and hold times that the committed Liberty gives, which `make bench-points` reads into build/benches/liberty_points.sp (with OpenSTA for the pair), and signoff's rebuilt check holds benches/liberty_points.sp to that file. doc/robustness.md gives the method and the findings. `make margins RUN="DATE COMMIT COMMAND"` writes doc/margins.md from the values that the last sign-off left in build/signoff/ablat/spec/values.csv. It gives the margin of every robustness row of signoff/ablat.limits.toml at each cell and corner, and lists the misses with their rows on the pending list. RUN names the run that made the values, as in `RUN="2026-12-20 6d8bfc9 signoff run signoff/ablat.toml"`. values.csv keeps only the distinct values of a row at a corner, in the order first printed, and has no cell column. So scripts/margins_report.py reads every cell's value from the bench's log of the same run (spec/BENCH/CORNER/run.log beside values.csv, or the folder given with --logs) and names the cell by the line's place in the bench's print order, which the robustness document gives for every bench. For example, three lines `captured = 1`, `captured = 0` and `captured = 1` in capture/ss_125/run.log give pair full a miss at ss_125, while values.csv holds 1 and 0. The log must print the row's figure once for each cell of that order, and the distinct values of those lines must be the row's values in values.csv, so a stale or foreign log fails. A missing log, a figure line without a number and a binding row without a value fail too. doc/margins.md is made so from the sign-off named in its first sentence.
+The robustness benches (benches/capture.sp, margin.sp, clock_slew.sp, hold.sp, retention.sp and glitch.sp) are signoff's own [[bench]] decks, which it runs on the extracted cells at the five corners for the rows of the specification. They apply D at the setup and hold times that the committed Liberty gives, which `make bench-points` reads into build/benches/liberty_points.sp (with OpenSTA for the pair), and signoff's rebuilt check holds benches/liberty_points.sp to that file. doc/robustness.md gives the method and the findings. `make margins RUN="DATE COMMIT COMMAND"` writes doc/margins.md from the values that the last sign-off left in build/signoff/ablat/spec/values.csv. It gives the margin of every robustness row of signoff/ablat.limits.toml at each cell and corner, and lists the misses with their rows on the pending list. The rows that signoff/ablat.toml holds itself, such as rise_grid, are not rows of the specification, and the report names them and leaves them out. RUN names the run that made the values, as in `RUN="2026-12-20 6d8bfc9 signoff run signoff/ablat.toml"`. values.csv keeps only the distinct values of a row at a corner, in the order first printed, and has no cell column. So scripts/margins_report.py reads every cell's value from the bench's log of the same run (spec/BENCH/CORNER/run.log beside values.csv, or the folder given with --logs) and names the cell by the line's place in the bench's print order, which the robustness document gives for every bench. For example, three lines `captured = 1`, `captured = 0` and `captured = 1` in capture/ss_125/run.log give pair full a miss at ss_125, while values.csv holds 1 and 0. The log must print the row's figure once for each cell of that order, and the distinct values of those lines must be the row's values in values.csv, so a stale or foreign log fails. A missing log, a figure line without a number and a binding row without a value fail too. doc/margins.md is made so from the sign-off named in its first sentence.
 
 `make chain` places and routes block/chain/chain.v, every row cell in one shift chain from D to Q, with OpenROAD on sky130hs and streams it with KLayout. It writes build/chain/6_final.odb, 6_final.def and 6_final.gds, which signoff's routed check reads, and `make block` runs the chain and the pin access block. The block has six ablat cells among 94 instances with the platform's taps and fill, and its routed GDS matches its netlist in 122 devices (`make chain` and `signoff run signoff/ablat.toml --only routed`, 13 s of wall time for `make chain` on this machine, 2026-12-20). The platform's KLayout technology file for sky130hs names its DEF layers with keys that KLayout 0.30 ignores, so the stream uses the one of sky130hd, whose SKY130 layer map is the same.
 
