@@ -271,8 +271,8 @@ The second part of ``ablat char`` departs from the plan in a few places: every c
    * - 7
      - The pending row on missing setup and hold had nothing failing under it, and D to Q rising of ab_dlxtp_p_1 at ff_m40 (58.55 ps, 155.2 fF) is 5.3 % from signoff's ngspice. The reviewer's runs reproduce the table at a 1 ps step and with default tolerances, and signoff's deck uses Gear integration with trtol 0.15 and reltol 1e-3.
      - medium
-     - The stale row is removed. The cause of the 5.3 % is not found.
-     - ``ablat:arcs:ab_dlxtp_p_1/ff_m40/delay/D-Q/rise``.
+     - The stale row is removed. The cause is that ``ablat char`` runs ngspice outside the kit's compatibility mode; characterising in it is held back, because it worsened other listed misses by more than a tenth.
+     - The row ``rise_grid``; ``ablat:spec:rise_grid``.
    * - 8
      - OpenSTA checks no minimum pulse width on the pair's CLK or GATE, so the Liberty widths guard nothing there. With ideal clocks it gives the pulse zero width.
      - low

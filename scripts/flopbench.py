@@ -257,10 +257,17 @@ def deck(title, corner_file, flops, bench):
 
 def simulate(folder, text, vectors_wanted, environment=None):
     """Runs the deck text as bench.sp in folder, with environment added to ngspice's, and reads waves.txt."""
+    if os.path.exists(os.path.join(folder, "waves.txt")):
+        os.remove(os.path.join(folder, "waves.txt"))
+    run_deck(folder, text, environment)
+    return read_waves(os.path.join(folder, "waves.txt"), vectors_wanted)
+
+
+def run_deck(folder, text, environment=None):
+    """Runs the deck text as bench.sp in folder, with environment added to ngspice's; a failed run raises."""
     os.makedirs(folder, exist_ok=True)
-    for stale in ("waves.txt", "ngspice.log"):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
+    if os.path.exists(os.path.join(folder, "ngspice.log")):
+        os.remove(os.path.join(folder, "ngspice.log"))
     with open(os.path.join(folder, "bench.sp"), "w") as out:
         out.write(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", **(environment or {}))
@@ -276,7 +283,6 @@ def simulate(folder, text, vectors_wanted, environment=None):
     if status != 0 or problem:
         reason = problem.group(0).strip() if problem else f"exit status {status}"
         raise BenchError(f"{folder}: ngspice failed: {reason}")
-    return read_waves(os.path.join(folder, "waves.txt"), vectors_wanted)
 
 
 # waveforms and measures

@@ -20,12 +20,11 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from flopbench import NS, PS, BenchError, crossing, read_waves, settled, subckt_ports, value_at  # noqa: E402
+from flopbench import NS, PS, BenchError, crossing, read_waves, run_deck, settled, subckt_ports, value_at  # noqa: E402
 from libcompare import Library, grid  # noqa: E402
 from pulse_arc_check import Corner, crossings, header, one_number, operating_point  # noqa: E402
 
@@ -231,25 +230,11 @@ def run_ngspice(folder, text, startup):
     """Runs the deck in folder with the start-up file as its .spiceinit, which ngspice finds by SPICE_USERINIT_DIR."""
     os.makedirs(folder, exist_ok=True)
     for name in os.listdir(folder):
-        if name.startswith("waves_") or name == "ngspice.log":
+        if name.startswith("waves_"):
             os.remove(os.path.join(folder, name))
-    with open(os.path.join(folder, "bench.sp"), "w") as out:
-        out.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as out:
         out.write(startup)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=os.path.abspath(folder))
-    try:
-        with open(os.path.join(folder, "ngspice.log"), "w") as log:
-            status = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, env=environment).returncode
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    with open(os.path.join(folder, "ngspice.log"), errors="replace") as log:
-        log_text = log.read()
-    problem = re.search(r"^.*(error|could not find|timestep too small|aborted|no such).*$", log_text, re.IGNORECASE | re.MULTILINE)
-    if status != 0 or problem:
-        reason = problem.group(0).strip() if problem else f"exit status {status}"
-        raise BenchError(f"{folder}: ngspice failed: {reason}")
+    run_deck(folder, text, {"SPICE_USERINIT_DIR": os.path.abspath(folder)})
 
 
 def measure(arc, corner, waves, slew, edges, stop):

@@ -15,6 +15,8 @@ make char-bench  # seconds of one core
 
 The work of each cell at each corner is split into two jobs: the delay, energy and leakage tables, and the searches, which are the setup and hold sweeps and then the pulse width bisections. Each job runs in an ngspice process of its own in pipe mode with one thread, which sources one deck and so parses the corner's models once. `ablat char --jobs N` runs N such processes at a time (`make char` takes the machine's cores), the searches first because they take longest. A job holds one cell only, so the figures do not depend on how many run at once, and every machine writes the same bytes. The plan had one session hold all five corners, but each later deck that a process sources takes longer, even after `remcirc` (5.6 s, 15.5 s and 27.6 s for three corners in one process), so no process loads a second corner.
 
+ngspice is started with `-n`, so it reads no start-up file and runs outside the kit's compatibility mode, which libs.tech/ngspice/spinit sets (`set ngbehavior=hsa` and `set ng_nomodcheck`) and in which signoff's decks run. The two give different devices at the fast corners. At ff_m40 the Q-rise tables of ab_dlxtp_p_1 and ab_dfxtp_sft_1 are up to 5.6 % slow in delay and 6.1 % in transition against ngspice in the kit's mode, past the 5 % that signoff allows (the section Every point of the Q-rise tables). Characterising in the kit's mode is held back, because it moves the setup of ab_dfxtp_sft_1 at ss_125 and 0.05855 ns by one step of the fine sweep, from -134.0 to -139.5 ps, which takes the margin of that flop at sf, 1.60 V, 125 C from 7.5 % to 4.2 % (the pending rows ablat:spec:rise_grid and sft:sf_125_1v60:margin).
+
 A table job writes one deck that holds the cell once for each load of the grid, each copy with its own supply source and input sources. The circuit is selected by the title that `setcirc` lists beside its number. For each input transition of the grid, the input sources are set with `alter` and one transient runs every copy through the cell's sequence at once. The waveforms come back as a binary raw file and are measured in Rust.
 
 Leakage is measured first, because every energy is taken net of it. A cell that stores nothing (ab_pgen_1) has one operating point in each input state, which ngspice solves with `op`. A flop or latch is taken through its sequence once more with every step held for 1 ms, and the leakage of each state is read over the last tenth of its hold, which must agree with the tenth before it within 1 % and 1 pW.
@@ -128,7 +130,7 @@ tests/cases/char/ab_test_latch.spice is a latch of the same kind: while GATE is 
 
 The figures are from tests/scripts/test_char.sh on 2026-12-20 at commit 1842c22. The same test narrows the sweep to offsets that all pass and the bisection to a narrowest width that passes, and each must stop with its error. The unit tests of crates/ablat/src/char/constraint.rs hold the boundary of a sweep with passes above and below a failure in both orders, sweeps that pass or fail everywhere, the fine sweep's result when all, none or some of its offsets pass, delays at, just inside and just past 110 % of the relaxed one, a pulse's fall 10 % either side, the greater of two unequal widths in both orders, overlapping edges and the trial shapes of each search.
 
-signoff's arcs check simulates our tables again at its own grid points, and works each cell at one point of each setup and hold table and disturbs it 30 % short. In its run of 2026-12-20 at commit 0bca1a2 (`signoff run signoff/ablat.toml --only logic,liberty,arcs`), 298 of its 299 items passed at the five corners, among them every setup and hold item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1. The one that failed is D to Q rising of ab_dlxtp_p_1 at ff_m40, 58.55 ps and 155.2 fF, where our table gives 971.7 ps and signoff's ngspice 922.8 ps (+5.3 %, against 5 % allowed), whose cause we have not found (row ablat:arcs:ab_dlxtp_p_1/ff_m40/delay/D-Q/rise). signoff notes that it does not simulate min_pulse_width, nor ab_pgen_1, for which a bench stands in. It leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
+signoff's arcs check simulates our tables again at its own grid points, and works each cell at one point of each setup and hold table and disturbs it 30 % short. In its run of 2026-12-20 at commit 0bca1a2 (`signoff run signoff/ablat.toml --only logic,liberty,arcs`), 298 of its 299 items passed at the five corners, among them every setup and hold item of ab_dfxtp_tspc_1, ab_dlxtp_p_1 and ab_dfxtp_sft_1. The one that failed is D to Q rising of ab_dlxtp_p_1 at ff_m40, 58.55 ps and 155.2 fF, where our table gives 971.7 ps and signoff's ngspice 922.8 ps (+5.3 %, against 5 % allowed), because the tables are characterised outside the kit's compatibility mode (row ablat:arcs:ab_dlxtp_p_1/ff_m40/delay/D-Q/rise, and How a corner is run). `signoff run signoff/ablat.toml --only arcs` of 2026-12-21 on the same Liberty gave the same item and figures. signoff notes that it does not simulate min_pulse_width, nor ab_pgen_1, for which a bench stands in. It leaves out the leakage of ab_dfxtp_sft_1 in the states that its operating point loses.
 
 ## The pulse generator's arcs
 
@@ -136,7 +138,7 @@ signoff's arcs check does not simulate the CLK to P fall arc of ab_pgen_1, so `m
 
 Every table is read at one grid point, a CLK transition of 0.05855 ns and 0.0121 pF on P. Both are inner points of the pulse grids at every corner, because the characteriser keeps the transition of the Verilog specify delays in every slew index and 12.1 fF is a point of both pulse load grids. 12.1 fF is also close to the load that the generator was sized for, four GATE pins of 1.7 fF and 5 fF of wire.
 
-The testbench drives CLK with a straight ramp whose rail-to-rail time is the index value over the library's 20 % to 80 % span (0.05855 ns / 0.6), and P drives one capacitor. VDD and temperature come from the Liberty's operating conditions and the process section of the kit's combined models from the specification. CLK rises, falls and rises again, 3 ns apart, and the second rise is measured, because from the operating point with CLK low pb rests below VPWR (ab_pgen_1's topology note, Operation). The first rise of the same testbench gives a cell_rise 6.9 ps shorter at tt_025 (96.72 ps against 103.66 ps) and 6.6 ps shorter at ss_125, read from the waveforms of `make pulse-arcs` at commit 4efb58c in a scratch measurement, so a characteriser that times the first rise from its operating point fails this check at tt_025. The time step is at most 1 ps. Each corner runs in its own ngspice process in build/pulse_arcs/CORNER, two at a time.
+The testbench drives CLK with a straight ramp whose rail-to-rail time is the index value over the library's 20 % to 80 % span (0.05855 ns / 0.6), and P drives one capacitor. VDD and temperature come from the Liberty's operating conditions and the process section of the kit's combined models from the specification. CLK rises, falls and rises again, 3 ns apart, and the second rise is measured, because from the operating point with CLK low pb rests below VPWR (ab_pgen_1's topology note, Operation). The first rise of the same testbench gives a cell_rise 6.9 ps shorter at tt_025 (96.72 ps against 103.66 ps) and 6.6 ps shorter at ss_125, read from the waveforms of `make pulse-arcs` at commit 4efb58c in a scratch measurement, so a characteriser that times the first rise from its operating point fails this check at tt_025. The time step is at most 1 ps. Each corner runs in its own ngspice process in build/pulse_arcs/CORNER, two at a time. Like `ablat char`, the check starts ngspice without the kit's start-up file. With it, as signoff runs, the same check moved no ngspice figure by more than 0.2 ps (cell_rise at ff_m40, 76.89 against 77.09 ps, in a scratch run of 2026-12-21 that is not kept).
 
 tests/scripts/test_pulse_arc_check.sh feeds the check ngspice figures from a file and hand-written Liberty files (tests/cases/pulse_arcs). It passes cell_fall 4.9 % above and below ngspice and fails it 5.1 % above and below, passes fall_transition 1.9 ps above and below a 20 ps figure and fails it at 2.1 ps, and fails a Liberty without the cell_fall table, one without the negative_unate arc, one whose single arc holds all four tables, a garbled or missing Liberty, a missing ngspice and one that fails. It also simulates a stand-in of ideal switches, resistors and capacitors whose pulse can be worked out by hand. Its switches close at 80 % of CLK, 0.3 of the ramp after the 50 % point, so a wrong ramp moves both delays.
 
@@ -184,6 +186,17 @@ On the Liberty of commit d95e46b, `signoff sim signoff/ablat.toml rise_grid` of 
 
 At ff_m40 GATE to Q rising of ab_dlxtp_p_1 at 0.05855 ns and 0.15525 pF is 981.0 ps in the table and 930.2 ps in ngspice (+5.47 %), and from 17.42 fF on every rise_transition of both cells is 5.0 % to 6.1 % above ngspice and every cell_rise 1.9 % to 5.6 %, growing with the load.
 
+At the grid point that signoff's arcs check takes for each of these tables, its ngspice and ours agree within 2 ps and 0.2 %, on the same Liberty and netlists (`signoff run signoff/ablat.toml --only arcs` and `signoff sim signoff/ablat.toml rise_grid`, both on 2026-12-21 on the Liberty of commit d95e46b):
+
+| Corner | Arc and table | Point (ns, pF) | signoff's ngspice | rise_grid's ngspice |
+|---|---|---|---|---|
+| ff_m40 | D to Q cell_rise of ab_dlxtp_p_1 | 0.05855, 0.15525 | 922.8 ps | 920.95 ps |
+| ff_m40 | D to Q rise_transition of ab_dlxtp_p_1 | 0.05855, 0.15525 | 1156 to 1157 ps | 1154.67 ps |
+| ff_m40 | GATE to Q cell_rise of ab_dlxtp_p_1 | 0.01, 0.04333 | 349.2 ps | 349.16 ps |
+| ff_m40 | CLK to Q cell_rise of ab_dfxtp_sft_1 | 0.01, 0.01742 | 291 ps | 290.90 ps |
+| ff_125 | GATE to Q rise_transition of ab_dlxtp_p_1 | 0.02602, 0.08985 | 592.1 ps | 590.92 ps |
+| ff_125 | CLK to Q cell_rise of ab_dfxtp_sft_1 | 0.05855, 0.15525 | 897.3 ps | 896.94 ps |
+
 tests/scripts/test_rise_grid.sh feeds the check ngspice figures from files and hand-written Liberty files (tests/cases/rise_grid). It passes a cell_rise 4.9 % above and below ngspice and fails it 5.1 % above and below, passes a rise_transition 1.9 ps above and below a 20 ps figure and fails it at 2.1 ps, finds the worst point of a table whether it comes first or last, and fails a missing or garbled Liberty, one without a rise_transition table, one whose two tables have different grids, a cell with no latch group, an arc from a pin that the latch does not have, a voltage other than the specification's, two Liberty files of one corner, none of the corner, an unknown cell, a missing, garbled, zero or incomplete set of figures, a missing netlist, subcircuit or header, a Q that never rises, a missing or failing ngspice, and a kit without the start-up file or with one that holds no command. It also simulates stand-ins of a latch and a flop in which a behavioural source drives Q through 1 kohm into 10 fF and the load, so that Q is the RC response to the input's ramp. Below the ramp's end T, Q is VDD/T (t - RC (1 - exp(-t/RC))), and after it VDD (1 - RC/T exp(-(t - T)/RC) (1 - exp(-T/RC))).
 
 | Stand-in figure at tt_025 | By hand | ngspice, as measured by the check |
@@ -193,7 +206,7 @@ tests/scripts/test_rise_grid.sh feeds the check ngspice figures from files and h
 | rise_transition, 0.01 ns, 0.0209 pF | 42.88 ps | 42.91 ps |
 | rise_transition, 0.0585 ns, 0 pF | 59.05 ps | 59.05 ps |
 
-Every one of the 24 figures of the three arcs lies within 0.03 ps of the hand calculation, and the test holds them to 0.2 ps. With 2 kohm in place of 1 kohm the check fails 21 of the 24 points. The figures are from `bash tests/scripts/test_rise_grid.sh` on 2026-12-21, on the check as it is committed here.
+Every one of the 24 figures of the three arcs lies within 0.03 ps of the hand calculation, and the test holds them to 0.2 ps. With 2 kohm in place of 1 kohm the check fails 21 of the 24 points. The figures are from `bash tests/scripts/test_rise_grid.sh` on 2026-12-21 at commit fc5d04a.
 
 ## Static timing of the pulsed pair
 
