@@ -197,7 +197,7 @@ At the grid point that signoff's arcs check takes for each of these tables, its 
 | ff_125 | GATE to Q rise_transition of ab_dlxtp_p_1 | 0.02602, 0.08985 | 592.1 ps | 590.92 ps |
 | ff_125 | CLK to Q cell_rise of ab_dfxtp_sft_1 | 0.05855, 0.15525 | 897.3 ps | 896.94 ps |
 
-tests/scripts/test_rise_grid.sh feeds the check ngspice figures from files and hand-written Liberty files (tests/cases/rise_grid). It passes a cell_rise 4.9 % above and below ngspice and fails it 5.1 % above and below, passes a rise_transition 1.9 ps above and below a 20 ps figure and fails it at 2.1 ps, finds the worst point of a table whether it comes first or last, and fails a missing or garbled Liberty, one without a rise_transition table, one whose two tables have different grids, a cell with no latch group, an arc from a pin that the latch does not have, a voltage other than the specification's, two Liberty files of one corner, none of the corner, an unknown cell, a missing, garbled, zero or incomplete set of figures, a missing netlist, subcircuit or header, a Q that never rises, a missing or failing ngspice, and a kit without the start-up file or with one that holds no command. It also simulates stand-ins of a latch and a flop in which a behavioural source drives Q through 1 kohm into 10 fF and the load, so that Q is the RC response to the input's ramp. Below the ramp's end T, Q is VDD/T (t - RC (1 - exp(-t/RC))), and after it VDD (1 - RC/T exp(-(t - T)/RC) (1 - exp(-T/RC))).
+tests/scripts/test_rise_grid.sh feeds the check ngspice figures from files and hand-written Liberty files (tests/cases/rise_grid). It passes a cell_rise 4.9 % above and below ngspice and fails it 5.1 % above and below, passes a rise_transition 1.9 ps above and below a 20 ps figure and fails it 2.1 ps above and below, finds the worst point of a table whether it comes first or last, and fails a missing or garbled Liberty, one without a rise_transition table, one whose two tables have different grids, a cell with no latch group, an arc from a pin that the latch does not have, a voltage other than the specification's, two Liberty files of one corner, none of the corner, an unknown cell, a missing, garbled, zero or incomplete set of figures, a missing netlist, subcircuit or header, a Q that never rises, a missing or failing ngspice, and a kit without the start-up file or with one that holds no command. It also simulates stand-ins of a latch and a flop in which a behavioural source drives Q through 1 kohm into 10 fF and the load, so that Q is the RC response to the input's ramp. Below the ramp's end T, Q is VDD/T (t - RC (1 - exp(-t/RC))), and after it VDD (1 - RC/T exp(-(t - T)/RC) (1 - exp(-T/RC))).
 
 | Stand-in figure at tt_025 | By hand | ngspice, as measured by the check |
 |---|---|---|
