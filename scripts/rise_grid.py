@@ -37,7 +37,7 @@ ABSOLUTE = 2 * PS
 TABLES = ("cell_rise", "rise_transition")
 
 START = 1 * NS
-SETTLE = 4 * NS
+SETTLE = 3 * NS
 MAX_STEP = 2.5 * PS
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 

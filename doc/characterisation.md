@@ -167,7 +167,7 @@ We read the tt_025 fall of that run by hand from build/pulse_arcs/tt_025/waves.t
 
 signoff's arcs check simulates one grid point of each table, so an error that grows with the load can lie between its points. scripts/rise_grid.py simulates every point of the cell_rise and rise_transition tables of each arc of Q of ab_dlxtp_p_1 and ab_dfxtp_sft_1, and holds each value to 5 % of ngspice or 2 ps, whichever is larger. signoff runs it at ff_m40 and ff_125 as the bench rise_grid of signoff/ablat.toml, on the netlists it extracts and with its own header of models and temperature. For each table the check prints allowance_used_pct, the greatest error over the grid as a share of its allowance, and the row rise_grid holds it to at most 100 %. The error is taken as (Liberty - ngspice) / ngspice.
 
-Each arc has one deck, which holds a copy of the cell for every load of the grid and runs one transient for every input transition, changed by `alterparam`. The inputs are straight ramps whose 20 % to 80 % time is the index value, one change a slot, and a slot is the slowest ramp of the grid plus 4 ns. The time step is at most 2.5 ps.
+Each arc has one deck, which holds a copy of the cell for every load of the grid and runs one transient for every input transition, changed by `alterparam`. The inputs are straight ramps whose 20 % to 80 % time is the index value, one change a slot, and a slot is the slowest ramp of the grid plus 3 ns. The time step is at most 2.5 ps.
 
 | Arc | Changes, the last one measured |
 |---|---|
@@ -269,6 +269,6 @@ We have not found the cause. The measure meets the hand calculation above, so we
 | ab_dfxtp_sft_1 at ss_m40, one job at a time | 158.6 | 158.6 |
 | the four central cells at five corners, four jobs at a time | 2421.5 | 121.1 |
 
-The plan asks for the constraint grids to be sized from a benchmark of one pulsed flip-flop at ss_m40, with a target of 30 s of one core a flop and corner. The first runs of the searches on ab_dfxtp_sft_1 at ss_m40 set the method, all scratch runs whose results are not kept. With every search of a corner as a copy of the cell in one transient, the coarse transient alone ran for over 10 minutes, because each copy's edges force small steps on all the others. With one copy a transient and the default truncation tolerance, the sweeps took 186 s while the step was limited to a quarter of the sharpest ramp (5 ps), and 92 s with a fixed 20 ps step, while the table and bisection jobs took 43 s and 15 s. On a single coarse transient the tables' tolerances took 2.3 times as long as the default one. The period went from 4 ns to 2.6 ns (now 2.8 ns), because at 4 ns most of the 3,500 time points of a coarse transient fell in the quiet time between edges. The 3 by 3 grids were kept at every corner, because the whole of CI still fits its budget on two cores, but the target is missed by a factor of four to five (row char:benchmark on the pending list). In the run of all four cells at five corners with seven jobs at a time at commit 341be21 (6 min 13 s of wall time, 2,560 s of one core), the longest jobs were the sweeps of ab_dfxtp_tspc_1 at about 174 s a corner, whose CLK index reaches 1.5 ns, so that its slowest trials need a period of 13.6 ns, then those of ab_dfxtp_sft_1 at about 118 s; every table job took 12 s to 50 s and every bisection job 8 s to 17 s.
+The plan asks for the constraint grids to be sized from a benchmark of one pulsed flip-flop at ss_m40, with a target of 30 s of one core a flop and corner. The first runs of the searches on ab_dfxtp_sft_1 at ss_m40 set the method, all scratch runs whose results are not kept. With every search of a corner as a copy of the cell in one transient, the coarse transient alone ran for over 10 minutes, because each copy's edges force small steps on all the others. With one copy a transient and the default truncation tolerance, the sweeps took 186 s while the step was limited to a quarter of the sharpest ramp (5 ps), and 92 s with a fixed 20 ps step, while the table and bisection jobs took 43 s and 15 s. On a single coarse transient the tables' tolerances took 2.3 times as long as the default one. The period went from 4 ns to 2.6 ns (now 2.8 ns), because at 4 ns most of the 3,500 time points of a coarse transient fell in the quiet time between edges. The 3 by 3 grids are kept at every corner, and the target is missed by a factor of four to five (row char:benchmark on the pending list). In the run of all four cells at five corners with seven jobs at a time at commit 341be21 (6 min 13 s of wall time, 2,560 s of one core), the longest jobs were the sweeps of ab_dfxtp_tspc_1 at about 174 s a corner, whose CLK index reaches 1.5 ns, so that its slowest trials need a period of 13.6 ns, then those of ab_dfxtp_sft_1 at about 118 s; every table job took 12 s to 50 s and every bisection job 8 s to 17 s.
 
-In CI, on two cores of this machine (`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 4a8bc11, with other work on the other cores), `make clock-slew` took 132 s, `make char` 1,355 s and `make pulse-arcs` 28 s of wall time, and the whole run 2,839 s, against a budget of 60 minutes. `make test` took 751 s of it, `make compare` 323 s and the installation 165 s.
+In CI on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 51e191c, 2026-12-21), `make clock-slew` took 126 s, `make char` 2,089 s and `make pulse-arcs` 45 s of wall time, and the whole run 4,354 s, over the budget of 60 minutes (row ci:two_cores on the pending list). `make test` took 611 s of it, `make compare` 486 s, `signoff run` 802 s and the installation 143 s. The same run at commit 4a8bc11 on 2026-12-20 took 2,839 s, with 1,355 s for `make char`, whose characteriser has not changed since. On 2026-12-21 ab_dfxtp_sft_1 at tt_025 alone took 285 s of one core, against the 130.7 s of the benchmark above.
