@@ -279,7 +279,7 @@ def run_deck(folder, text, environment=None):
         raise BenchError("ngspice is not on PATH")
     with open(os.path.join(folder, "ngspice.log"), errors="replace") as log:
         log_text = log.read()
-    problem = re.search(r"^.*(error|could not find|timestep too small|aborted).*$", log_text, re.IGNORECASE | re.MULTILINE)
+    problem = re.search(r"^.*(error|could not find|no such|timestep too small|aborted).*$", log_text, re.IGNORECASE | re.MULTILINE)
     if status != 0 or problem:
         reason = problem.group(0).strip() if problem else f"exit status {status}"
         raise BenchError(f"{folder}: ngspice failed: {reason}")

@@ -104,6 +104,8 @@ check no_startup 2 "no ngspice start-up file at $root/$work/kit/sky130A/libs.tec
 mkdir -p "$root/$work/kit/sky130A/libs.tech/ngspice"
 printf '* comments only\n\n' >"$root/$work/kit/sky130A/libs.tech/ngspice/spinit"
 check empty_startup 2 "spinit: no ngspice command in the start-up file" --netlist "$cases/stand_in.spice" "${stand_in[@]}"
+printf 'set ngbehavior=hsa\nnosuchcommand\n' >"$root/$work/kit/sky130A/libs.tech/ngspice/spinit"
+check refused_startup 2 "ngspice failed: .*nosuchcommand: no such command" --netlist "$cases/stand_in.spice" "${stand_in[@]}"
 launch=(python3)
 
 # Every deck must start ngspice with the kit's start-up commands.
