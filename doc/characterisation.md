@@ -15,7 +15,7 @@ make char-bench  # seconds of one core
 
 The work of each cell at each corner is split into two jobs: the delay, energy and leakage tables, and the searches, which are the setup and hold sweeps and then the pulse width bisections. Each job runs in an ngspice process of its own in pipe mode with one thread, which sources one deck and so parses the corner's models once. `ablat char --jobs N` runs N such processes at a time (`make char` takes the machine's cores), the searches first because they take longest. A job holds one cell only, so the figures do not depend on how many run at once, and every machine writes the same bytes. The plan had one session hold all five corners, but each later deck that a process sources takes longer, even after `remcirc` (5.6 s, 15.5 s and 27.6 s for three corners in one process), so no process loads a second corner.
 
-ngspice is started with `-n`, so it reads no start-up file and runs outside the kit's compatibility mode, which libs.tech/ngspice/spinit sets (`set ngbehavior=hsa` and `set ng_nomodcheck`) and in which signoff's decks run. The two give different devices at the fast corners. At ff_m40 the Q-rise tables of ab_dlxtp_p_1 and ab_dfxtp_sft_1 are up to 5.6 % slow in delay and 6.1 % in transition against ngspice in the kit's mode, past the 5 % that signoff allows (the section Every point of the Q-rise tables). Characterising in the kit's mode is held back, because it moves the setup of ab_dfxtp_sft_1 at ss_125 and 0.05855 ns by one step of the fine sweep, from -134.0 to -139.5 ps, which takes the margin of that flop at sf, 1.60 V, 125 C from 7.5 % to 4.2 % (the pending rows ablat:spec:rise_grid and sft:sf_125_1v60:margin).
+ngspice is started with `-n`, so it reads no start-up file and runs outside the kit's compatibility mode, which libs.tech/ngspice/spinit sets (`set ngbehavior=hsa` and `set ng_nomodcheck`) and in which signoff's decks run. The two give different devices at the fast corners. At ff_m40 the Q-rise tables of ab_dlxtp_p_1 and ab_dfxtp_sft_1 are up to 5.6 % slow in delay and 6.1 % in transition against ngspice in the kit's mode, past the 5 % that signoff allows (`signoff sim signoff/ablat.toml rise_grid` of 2026-12-21, in the section Every point of the Q-rise tables). Characterising in the kit's mode is held back, because it moves the setup of ab_dfxtp_sft_1 at ss_125 and 0.05855 ns by one step of the fine sweep, from -134.0 to -139.5 ps, which takes the margin of that flop at sf, 1.60 V, 125 C from 7.5 % to 4.2 % (`make char` and `make -o extract skew` of 2026-12-21 in the kit's mode, not committed; the pending rows ablat:spec:rise_grid and sft:sf_125_1v60:margin).
 
 A table job writes one deck that holds the cell once for each load of the grid, each copy with its own supply source and input sources. The circuit is selected by the title that `setcirc` lists beside its number. For each input transition of the grid, the input sources are set with `alter` and one transient runs every copy through the cell's sequence at once. The waveforms come back as a binary raw file and are measured in Rust.
 
@@ -197,7 +197,7 @@ At the grid point that signoff's arcs check takes for each of these tables, its 
 | ff_125 | GATE to Q rise_transition of ab_dlxtp_p_1 | 0.02602, 0.08985 | 592.1 ps | 590.92 ps |
 | ff_125 | CLK to Q cell_rise of ab_dfxtp_sft_1 | 0.05855, 0.15525 | 897.3 ps | 896.94 ps |
 
-tests/scripts/test_rise_grid.sh feeds the check ngspice figures from files and hand-written Liberty files (tests/cases/rise_grid). It passes a cell_rise 4.9 % above and below ngspice and fails it 5.1 % above and below, passes a rise_transition 1.9 ps above and below a 20 ps figure and fails it 2.1 ps above and below, finds the worst point of a table whether it comes first or last, and fails a missing or garbled Liberty, one without a rise_transition table, one whose two tables have different grids, a cell with no latch group, an arc from a pin that the latch does not have, a voltage other than the specification's, two Liberty files of one corner, none of the corner, an unknown cell, a missing, garbled, zero or incomplete set of figures, a missing netlist, subcircuit or header, a Q that never rises, a missing or failing ngspice, and a kit without the start-up file or with one that holds no command. It also simulates stand-ins of a latch and a flop in which a behavioural source drives Q through 1 kohm into 10 fF and the load, so that Q is the RC response to the input's ramp. Below the ramp's end T, Q is VDD/T (t - RC (1 - exp(-t/RC))), and after it VDD (1 - RC/T exp(-(t - T)/RC) (1 - exp(-T/RC))).
+tests/scripts/test_rise_grid.sh feeds the check ngspice figures from files and hand-written Liberty files (tests/cases/rise_grid). It passes a cell_rise 4.9 % above and below ngspice and fails it 5.1 % above and below, passes a rise_transition 1.9 ps above and below a 20 ps figure and fails it 2.1 ps above and below, finds the worst point of a table whether it comes first or last, and fails a missing or garbled Liberty, one without a rise_transition table, one whose two tables have different grids, a cell with no latch group, an arc from a pin that the latch does not have, a voltage other than the specification's, two Liberty files of one corner, none of the corner, an unknown cell, a missing, garbled, zero or incomplete set of figures, a missing netlist, subcircuit or header, a Q that never rises, a missing or failing ngspice, and a kit without the start-up file, with one that holds no command or with one that holds a command ngspice refuses. It also simulates stand-ins of a latch and a flop in which a behavioural source drives Q through 1 kohm into 10 fF and the load, so that Q is the RC response to the input's ramp. Below the ramp's end T, Q is VDD/T (t - RC (1 - exp(-t/RC))), and after it VDD (1 - RC/T exp(-(t - T)/RC) (1 - exp(-T/RC))).
 
 | Stand-in figure at tt_025 | By hand | ngspice, as measured by the check |
 |---|---|---|
@@ -271,4 +271,4 @@ We have not found the cause. The measure meets the hand calculation above, so we
 
 The plan asks for the constraint grids to be sized from a benchmark of one pulsed flip-flop at ss_m40, with a target of 30 s of one core a flop and corner. The first runs of the searches on ab_dfxtp_sft_1 at ss_m40 set the method, all scratch runs whose results are not kept. With every search of a corner as a copy of the cell in one transient, the coarse transient alone ran for over 10 minutes, because each copy's edges force small steps on all the others. With one copy a transient and the default truncation tolerance, the sweeps took 186 s while the step was limited to a quarter of the sharpest ramp (5 ps), and 92 s with a fixed 20 ps step, while the table and bisection jobs took 43 s and 15 s. On a single coarse transient the tables' tolerances took 2.3 times as long as the default one. The period went from 4 ns to 2.6 ns (now 2.8 ns), because at 4 ns most of the 3,500 time points of a coarse transient fell in the quiet time between edges. The 3 by 3 grids are kept at every corner, and the target is missed by a factor of four to five (row char:benchmark on the pending list). In the run of all four cells at five corners with seven jobs at a time at commit 341be21 (6 min 13 s of wall time, 2,560 s of one core), the longest jobs were the sweeps of ab_dfxtp_tspc_1 at about 174 s a corner, whose CLK index reaches 1.5 ns, so that its slowest trials need a period of 13.6 ns, then those of ab_dfxtp_sft_1 at about 118 s; every table job took 12 s to 50 s and every bisection job 8 s to 17 s.
 
-In CI on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 51e191c, 2026-12-21), `make clock-slew` took 126 s, `make char` 2,089 s and `make pulse-arcs` 45 s of wall time, and the whole run 4,354 s, over the budget of 60 minutes (row ci:two_cores on the pending list). `make test` took 611 s of it, `make compare` 486 s, `signoff run` 802 s and the installation 143 s. The same run at commit 4a8bc11 on 2026-12-20 took 2,839 s, with 1,355 s for `make char`, whose characteriser has not changed since. On 2026-12-21 ab_dfxtp_sft_1 at tt_025 alone took 285 s of one core, against the 130.7 s of the benchmark above.
+In CI on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 51e191c, 2026-12-21), `make clock-slew` took 126 s, `make char` 2,089 s and `make pulse-arcs` 45 s of wall time, and the whole run 4,354 s, over the budget of 60 minutes (row ci:two_cores on the pending list). `make test` took 611 s of it, `make compare` 486 s, `signoff run` 802 s and the installation 143 s. The same run at commit 4a8bc11 on 2026-12-20 took 2,839 s, with 1,355 s for `make char`, whose characteriser has not changed since. On 2026-12-21 `ablat char ab_dfxtp_sft_1 --corner tt_025 --jobs 1` with the characteriser of commit d95e46b took 285 s of one core, against the 130.7 s of the benchmark above.
