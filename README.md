@@ -70,7 +70,7 @@ The robustness benches (benches/capture.sp, margin.sp, clock_slew.sp, hold.sp, r
 
 - The Liberty covers the five corners, with delays, transitions, energy, capacitance, leakage, setup, hold and least pulse widths, and P of ab_pgen_1 as a pulse_clock with two arcs. `ablat char` runs ngspice outside the kit's compatibility mode, in which signoff simulates, so at ff_m40 the Q-rise tables of ab_dlxtp_p_1 and ab_dfxtp_sft_1 are up to 5.6 % slow in delay and 6.1 % in transition, past signoff's 5 % (`signoff sim signoff/ablat.toml rise_grid`, 2026-12-21, on the Liberty of commit d95e46b). Characterisation also takes far longer than its target of 30 s of one core a flop and corner. Both are on the pending list. Run on the platform's own flop, `ablat char` misses the platform's tables by a median of 3.55 % in clock-to-Q delay and 8.74 % in output transition, against a goal of 3 % (doc/characterisation.md, `make char-reference` at commit ec331c1).
 - ab_dlxtp_p_1's setup and hold against the GATE fall are characterised with a wide GATE pulse, and with the narrow pulse of ab_pgen_1 the latch needs more. So the hold of the pair against CLK that OpenSTA builds from the Liberty is 62 to 77 ps shorter than the simulated one, and with D at the setup time that OpenSTA builds the pair's chain can lose only 4.2 to 9.1 % of its pulse, against at least 10 % (the robustness benches, doc/robustness.md, and the pending rows char:latch_pulse_width, ablat:spec:hold and ablat:spec:margin).
-- D of ab_dlxtp_p_1 and ab_dfxtp_sft_1 feeds a source and drain terminal of the feed-through, while `ablat char` drives it from an ideal source. In a reviewer's scratch run at tt_025 behind a two-inverter driver, the latch needed about 40 ps more setup than its Liberty gives. D also shares the clock pin's transition index, so its max_transition is 0.13172 ns on the latch. Both are on the pending list (char:data_driver, char:data_index).
+- D of ab_dlxtp_p_1 and ab_dfxtp_sft_1 feeds a source and drain terminal of the feed-through, while `ablat char` and the robustness benches drive it from an ideal ramp, so their setup and capture figures hold for that source only. Behind a real driver, a 1 at the Liberty setup time is missed by ab_dfxtp_sft_1 at ff_m40 and ff_125 and by the pair with eight latches at tt_025, and behind the platform's xor2_1 by both at every corner (scratch runs described in Robustness benches, section Capture and margin). D also shares the clock pin's transition index, so its max_transition is 0.13172 ns on the latch. Both are on the pending list (char:data_driver, char:data_index).
 
 - lef21 3.0.0-pre.2 writes the macro line as `MACRO name ;`, and ablat corrects that line after writing the LEF (crates/geometry/src/lef.rs). We draw no PATH shapes, which lef21 refuses to write. OpenROAD's `read_lef` and signoff's lef check both accept the corrected LEF.
 - VPB and VNB are labels on the nwell and the substrate in the GDS, as in the kit's cells, and have no PORT in the LEF. The platform's technology LEF has no well layers, and the met1 squares that the platform's own LEFs give these pins lie on the rails' metal, which signoff's lef check refuses.

@@ -20,7 +20,7 @@ MN3 is what sets this cell apart from ab_dlxtp_p_1. With D and Q both 1, qb is l
 | VPWR, VGND | supply | power and ground |
 | VPB, VNB | supply | nwell and substrate |
 
-As in ab_dlxtp_p_1, D is not a plain gate input. For the whole pulse MNX ties qi to the D net, so D's driver must pull qi against the keeper, and a glitch on D during the pulse reaches Q. The benches drive D through two inverters, the second with the widths of sky130_fd_sc_hd__inv_1.
+As in ab_dlxtp_p_1, D is not a plain gate input. For the whole pulse MNX ties qi to the D net, so D's driver must pull qi against the keeper, and a glitch on D during the pulse reaches Q. The pre-layout benches, `make compare` and `make clock-slew` drive D through two inverters, the second with the widths of sky130_fd_sc_hd__inv_1. `ablat char` and the robustness benches drive D from an ideal ramp. Behind a real driver a 1 at the Liberty setup time is missed at ff_m40 and ff_125, and the clock-to-Q of a captured 0 is slower than the Liberty's, both on the pending list as char:data_driver.
 
 ## Devices
 

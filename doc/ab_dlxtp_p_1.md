@@ -16,7 +16,7 @@ When GATE falls, MN1 and MNX turn off. MP1 lifts x again and turns MP2 off, and 
 | VPWR, VGND | supply | power and ground |
 | VPB, VNB | supply | nwell and substrate |
 
-Note that D is not a plain gate input. For the whole pulse MNX ties qi to the D net, so D's driver must pull qi against the keeper, and a glitch on D during the pulse reaches Q. D must be characterised with a realistic driver, and the benches drive it through two inverters of the kit's inv_1 size.
+Note that D is not a plain gate input. For the whole pulse MNX ties qi to the D net, so D's driver must pull qi against the keeper, and a glitch on D during the pulse reaches Q. The pre-layout pair bench (`make pair-sizing`) and `make clock-slew` therefore drive D through two inverters, the second with the widths of sky130_fd_sc_hd__inv_1. `ablat char` and the robustness benches drive D from an ideal ramp, so the Liberty's setup and delays and the robustness figures hold for that source only. Behind a real driver a 1 at the Liberty setup time can be missed, which is on the pending list as char:data_driver.
 
 ## Devices
 

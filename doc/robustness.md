@@ -39,6 +39,17 @@ capture.sp and margin.sp use a sharp CLK of 58.55 ps. clock_slew.sp runs the sam
 
 In `signoff run signoff/ablat.toml --only spec` at commit c26e513 (2026-12-20), every fixture captures at every corner, at the sharp edge and at the CLK max_transition, and P peaks at 90.7 % of VDD or more, the least with eight latches at ff_m40 and ff_125. ab_dfxtp_sft_1 can lose 12.0 to 18.8 % of its pulse at the sharp edge, and 7.5 % and 8.7 % at ff_125 and ff_m40 at its CLK max_transition. The pair misses the margin at every corner: with D at the Liberty setup time it can lose 4.2 to 7.5 % with eight latches and 7.3 to 9.1 % with one, against at least 10 %, and 5.0 to 8.2 % at the CLK max_transition. doc/margins.md gives every value. The pair's setup is the latch's setup against the GATE fall less P's fall delay, and the latch's setup was characterised with a GATE pulse of 1.4 ns, where the latch has long settled before the fall. With the generator's pulse of 90 to 310 ps the latch needs more (below), so D at OpenSTA's setup time is close to the edge of capture already. No trim of the chain helps, because a longer pulse moves OpenSTA's setup point by as much.
 
+D is an ideal straight ramp in every robustness bench, so these figures hold for that source only. Behind a real driver, D at the Liberty setup time is not captured as a 1 by ab_dfxtp_sft_1 at ff_m40 and ff_125 or by the pair with eight latches at tt_025, nor by either behind the platform's xor2_1 at any corner. That was found in scratch runs on the extracted cells, not kept, with CLK through the platform's buf_1 and clkbuf_2, D through two of its inv_1 and D's 50 % crossing at the pin placed at the setup time. In those runs ab_dfxtp_sft_1's margin for a 1 also fell below 10 % at tt_025, ss_125 and ss_m40, and at the CLK max_transition ab_dfxtp_sft_1 missed a 1 at tt_025, ff_m40 and ff_125, and the pair with eight latches at tt_025 and ss_125. With an ideal ramp in place of the driver, every one of those trials captured. The cause is on the pending list as char:data_driver.
+
+Where the capture fails depends on the setup point taken. A second scratch run put ab_dfxtp_sft_1 alone behind the same drivers, fed from 50 ps ramps, at ff_m40 and ff_125 (2026-12-21 at commit 9f52368, whose cells and Liberty are those of commit 1842c22, not kept). With the setup time of the tables' point at 58.55 ps on both pins, which the benches take, the 1 was missed at ff_m40 with D crossing the pin anywhere from 2.7 ps after that time to 6.2 ps ahead of it, and captured 10.0 ps ahead. At ff_125 it was captured with D up to 0.5 ps late and missed 1.3 ps late. With the setup time that the tables give at the edges the drivers made, it was captured at both corners.
+
+| Corner | CLK at the pin (ps) | D at the pin (ps) | Setup at 58.55 ps (ps) | Setup at the pins' edges (ps) |
+| --- | --- | --- | --- | --- |
+| ff_m40 | 35.4 | 76.3 | -73.9 | -60.4 |
+| ff_125 | 35.7 | 55.8 | -68.4 | -64.7 |
+
+The edges are from 20 % to 80 % of VDD, and the setup times are D's rise against the CLK rise, each at 50 %.
+
 ## Hand reading of one margin
 
 The margin of ab_dfxtp_sft_1 at tt_025 was read again from the bench's own waveforms. The deck that `signoff sim signoff/ablat.toml margin --corner tt_025` left at commit 9c918c1 (2026-12-20) was run again with one `wrdata` of pc and Q after each of its twelve transients and nothing else changed, so that every transient is the bench's own. A short script, not kept, read pc's 50 % crossings at edges 2 and 3 by a straight line between the time points around them, took the lesser width, and judged Q a quarter period ahead of edges 2 and 3 and at the end, as the bench does.
