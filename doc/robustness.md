@@ -41,7 +41,7 @@ In `signoff run signoff/ablat.toml --only spec` at commit c26e513 (2026-12-20), 
 
 D is an ideal straight ramp in every robustness bench, so these figures hold for that source only. Behind a real driver, D at the Liberty setup time is not captured as a 1 by ab_dfxtp_sft_1 at ff_m40 and ff_125 or by the pair with eight latches at tt_025, nor by either behind the platform's xor2_1 at any corner. That was found in scratch runs on the extracted cells, not kept, with CLK through the platform's buf_1 and clkbuf_2, D through two of its inv_1 and D's 50 % crossing at the pin placed at the setup time. In those runs ab_dfxtp_sft_1's margin for a 1 also fell below 10 % at tt_025, ss_125 and ss_m40, and at the CLK max_transition ab_dfxtp_sft_1 missed a 1 at tt_025, ff_m40 and ff_125, and the pair with eight latches at tt_025 and ss_125. With an ideal ramp in place of the driver, every one of those trials captured. The cause is on the pending list as char:data_driver.
 
-Where the capture fails depends on the setup point taken. A second scratch run put ab_dfxtp_sft_1 alone behind the same drivers, fed from 50 ps ramps, at ff_m40 and ff_125 (2026-12-21 at commit 9f52368, whose cells and Liberty are those of commit 1842c22, not kept). With the setup time of the tables' point at 58.55 ps on both pins, which the benches take, the 1 was missed at ff_m40 with D crossing the pin anywhere from 2.7 ps after that time to 6.2 ps ahead of it, and captured 10.0 ps ahead. At ff_125 it was captured with D up to 0.5 ps late and missed 1.3 ps late. With the setup time that the tables give at the edges the drivers made, it was captured at both corners.
+Where the capture fails depends on the setup point taken. A second scratch run put ab_dfxtp_sft_1 alone behind the same drivers, fed from 50 ps ramps, at ff_m40 and ff_125 (2026-12-21 at commit 9f52368, whose cells and Liberty are those of commit 1842c22, not kept). With the setup time of the tables' point at 58.55 ps on both pins, which the benches take, the 1 was missed at ff_m40 with D crossing the pin anywhere from 2.7 ps after that time to 6.2 ps ahead of it, and captured 10.0 ps ahead. At ff_125 this run captured the 1 at the setup time, with D up to 0.5 ps late, and missed it 1.3 ps late, so the miss found there lies within about a picosecond of the setup time. With the setup time that the tables give at the edges the drivers made, it was captured at both corners.
 
 | Corner | CLK at the pin (ps) | D at the pin (ps) | Setup at 58.55 ps (ps) | Setup at the pins' edges (ps) |
 | --- | --- | --- | --- | --- |
