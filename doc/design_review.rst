@@ -302,7 +302,7 @@ The second part of ``ablat char`` departs from the plan in a few places: every c
 Review of the robustness benches
 --------------------------------
 
-The robustness benches depart from the plan's text in a few places: the pair's setup and hold come from OpenSTA on a netlist of one generator and one or eight latches with wire, the margin is found by a switch that pulls the inner node of the chain's last stage high early, hold_ps is the greater of the simulated hold and the one that the Liberty or OpenSTA gives, and the pair's full load is eight latches and wire up to P's max_capacitance. One reviewer who had no part in the benches reviewed them at commit a2dd8c9 against the plan, with scratch ngspice runs of the benches' own decks, none of which are kept. The fixes went in at commits 9c918c1 (findings 1 and 6) and eba3553 (findings 3 and 7). Finding 10 came later, from scratch runs behind a real driver.
+The robustness benches depart from the plan's text in a few places: the pair's setup and hold come from OpenSTA on a netlist of one generator and one or eight latches with wire, the margin is found by a switch that pulls the inner node of the chain's last stage high early, hold_ps is the greater of the simulated hold and the one that the Liberty or OpenSTA gives, and the pair's full load is eight latches and wire up to P's max_capacitance. One reviewer who had no part in the benches reviewed them at commit a2dd8c9 against the plan, with scratch ngspice runs of the benches' own decks, none of which are kept. The fixes went in at commits 9c918c1 (findings 1 and 6) and eba3553 (findings 3 and 7). Finding 10 came later, from scratch runs behind a real driver (Robustness benches, section Capture and margin).
 
 .. list-table::
    :header-rows: 1

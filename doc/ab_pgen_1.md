@@ -18,9 +18,7 @@ We keep the survey's four devices and their roles, and let each device pass only
 
 ## Operation
 
-While CLK is low, s0 and s1 are high. The pass devices MNGA to MNGC are on and hold pb at s0's high level, the pull-ups MPGA and MPGB are off, and P is low. An nMOS passes a high level only up to a threshold below its gate, so pb's level with CLK low depends on how it got there, and P stays low while the output inverter's pMOS draws a current that grows as pb falls. After a pulse, MPGA and MPGB hold pb at VPWR until s1 rises again, a chain delay after CLK falls. s1 then turns them off, and its rise couples through the gates of the pull-ups and the pass devices into pb, which now floats, and lifts it above VPWR, to 2.00 V at tt_025, 1.76 V at ss_m40 and 2.11 V at ff_125 (a scratch run of the extracted cell driving one ab_dlxtp_p_1, 2026-12-21 at commit 9f52368, not kept). At ff_125 it is back at VPWR within 100 ns, while at tt_025 and ss_m40 it is still 0.10 V and 0.16 V above VPWR after 2 us. With CLK stopped low it then sinks slowly (1.85 V after 10 us, 1.73 V after 300 us and 1.68 V after 2 ms at tt_025 in an earlier scratch run of the extracted cell, not kept) to its operating point, which is 1.68 V at tt_025, 1.10 V at ss_m40 and VPWR at ff_125 (`op` of the extracted cell with CLK at VGND, 2026-12-21 at commit 9f52368, not kept). The cell's leakage with CLK low, 11.4 nW at tt_025 against 2.1 nW with CLK high, is taken at that operating point (`make char` at commit ec331c1).
-
-After a power-up with CLK held low, only the pass devices have charged pb, so it sits about an nMOS threshold below VPWR and rises only by their subthreshold current. The output driver conducts meanwhile, until pb has crept up or the first rising edge of CLK resets pb, so the leakage with CLK low holds only after a first pulse. In a scratch run of one ab_pgen_1 driving eight ab_dlxtp_p_1 with D low and 12.1 fF on each Q, after a supply ramp of 10 ns, pb was at 0.60, 0.70 and 0.88 of VDD at ss_m40, tt_025 and ff_125 100 ns later. At tt_025 it was 1.50 V after 100 us and 1.67 V after 1 ms, while the nine cells drew 2.7 uA, 0.29 uA after 10 us and 12 nA after 1 ms from VPWR. At ss_m40 pb had reached its operating point of 1.10 V within 1 ms, and at ff_125 VPWR within 1 us. P stayed below 1.4 % of VDD (2026-12-21 at commit 9f52368, whose cells are those of commit 1842c22; not kept).
+While CLK is low, s0 and s1 are high. The pass devices MNGA to MNGC are on and keep pb high, the pull-ups MPGA and MPGB are off, and P is low. How high pb sits then depends on what came before (section Counts and floating nodes).
 
 When CLK rises, the inverting stage pulls s0 low. pb follows it through the pass devices, so P rises. The rising edge also runs down the delay stage: c1 rises and s1 falls. When s1 falls, the pass devices turn off and MPGA and MPGB pull pb back to VPWR, which ends the pulse. The pulse is therefore about as long as the delay stage plus the pull-up of pb, less the pass delay.
 
@@ -64,7 +62,11 @@ The survey counts 4 transistors for its pulse generator. ab_pgen_1 has 19. The s
 
 With the latch's 11, one generator and one latch have 30 transistors against the survey's 15. A generator shared by four latches costs under 5 transistors a bit, so four bits take 63 transistors.
 
-ab_pgen_1 holds no state, and no node floats with CLK stopped at either level. With CLK high, MPGA and MPGB hold pb at VPWR. With CLK low, the pass devices tie pb to s0, which is high. pb can then sit as low as about an nMOS threshold below VPWR, after a power-up or at the operating point at ss_m40, and for microseconds after a pulse up to 0.2 V above it. P stays low, but the driver's pMOS conducts while pb is low (section Operation). The chain and P are static.
+ab_pgen_1 holds no state, and pb is the only node that floats, while CLK is low. With CLK high, MPGA and MPGB hold pb at VPWR. With CLK low they are off, and the pass devices pass s0's high level only up to a threshold below VPWR, so they keep pb from falling further than that but do not hold it at VPWR. P stays low wherever pb sits, but the output inverter's pMOS draws a current that grows as pb falls. The chain and P are static.
+
+After a pulse, MPGA and MPGB hold pb at VPWR until s1 rises again, a chain delay after CLK falls. s1 then turns them off, and its rise couples through the gates of the pull-ups and the pass devices into pb, which now floats, and lifts it above VPWR, to 2.00 V at tt_025, 1.76 V at ss_m40 and 2.11 V at ff_125 (a scratch run of the extracted cell driving one ab_dlxtp_p_1, 2026-12-21 at commit 9f52368, not kept). At ff_125 it is back at VPWR within 100 ns, while at tt_025 and ss_m40 it is still 0.10 V and 0.16 V above VPWR after 2 us. With CLK stopped low it then sinks slowly (1.85 V after 10 us, 1.73 V after 300 us and 1.68 V after 2 ms at tt_025 in an earlier scratch run of the extracted cell, not kept) to its operating point, which is 1.68 V at tt_025, 1.10 V at ss_m40 and VPWR at ff_125 (`op` of the extracted cell with CLK at VGND, 2026-12-21 at commit 9f52368, not kept). The cell's leakage with CLK low, 11.4 nW at tt_025 against 2.1 nW with CLK high, is taken at that operating point (`make char` at commit ec331c1).
+
+After a power-up with CLK held low, only the pass devices have charged pb, so it sits about an nMOS threshold below VPWR and rises only by their subthreshold current. The output driver conducts meanwhile, until pb has crept up or the first rising edge of CLK resets pb, so the leakage with CLK low holds only after a first pulse. In a scratch run of one ab_pgen_1 driving eight ab_dlxtp_p_1 with D low and 12.1 fF on each Q, after a supply ramp of 10 ns, pb was at 0.60, 0.70 and 0.88 of VDD at ss_m40, tt_025 and ff_125 100 ns later. At tt_025 it was 1.50 V after 100 us and 1.67 V after 1 ms, while the nine cells drew 2.7 uA, 0.29 uA after 10 us and 12 nA after 1 ms from VPWR. At ss_m40 pb had reached its operating point of 1.10 V within 1 ms, and at ff_125 VPWR within 1 us. P stayed below 1.4 % of VDD (2026-12-21 at commit 9f52368, whose cells are those of commit 1842c22; not kept).
 
 ## Sizing
 
